@@ -1,0 +1,88 @@
+* calibration source
+
+* logic cells
+.subckt cal_source_inv vdd vss a y
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends
+
+.subckt cal_source_nand2 vdd vss a b y
+xpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xna y a mid vss sg13_lv_nmos w=0.3u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends
+
+.subckt cal_source_nor2 vdd vss a b y
+xpa mid a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpb y b mid vdd sg13_lv_pmos w=0.6u l=0.13u
+xna y a vss vss sg13_lv_nmos w=0.15u l=0.13u
+xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends
+
+.subckt cal_source vdd vss ibias_cal en cal_p cal_n tpp tpn tpcm
+
+* reference at the bias pin
+* 16/2 um: the 2 uA bias keeps it in weak inversion, where the source's share is exponential in the drop below
+* the bias drops about 1.3 n u_T across the 22 kOhm rsil string (4 x 400 um), and the source's gate sits that
+* much above the reference's gate; the drop grows with temperature and cancels the bias's rise
+xreference degenerate ibias_cal vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xdegenerate0 degenerate string1 vss rsil w=0.5u l=400u
+xdegenerate1 string1 string2 vss rsil w=0.5u l=400u
+xdegenerate2 string2 string3 vss rsil w=0.5u l=400u
+xdegenerate3 string3 ibias_cal vss rsil w=0.5u l=400u
+
+* enable
+xenable_inv vdd vss en en_bar cal_source_inv
+
+* 80 nA source
+* 1.4/2 um sets 80 nA at typical; no cascode, because the steering node stays within a millivolt of tpcm
+* and a cascode's drain would add charge there; switched off at its source when disabled
+xsource_enable source_top en_bar vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsource steer degenerate source_top vdd sg13_lv_pmos w=1.4u l=2u
+
+* steering control
+xp_nand vdd vss cal_p en p_bar cal_source_nand2
+xn_nand vdd vss cal_n en n_bar cal_source_nand2
+xp_inv vdd vss p_bar p_on cal_source_inv
+xn_inv vdd vss n_bar n_on cal_source_inv
+
+* dump control from its own inverters
+* the NOR's two inputs load unequally; on p_on and n_on that skewed each switch against its dummy
+* its pull-up is long and slow, so it cannot glitch the dump switch on while p and n cross
+xp_copy vdd vss p_bar p_copy cal_source_inv
+xn_copy vdd vss n_bar n_copy cal_source_inv
+xdump_pull_p dump_mid p_copy vdd vdd sg13_lv_pmos w=0.15u l=2u
+xdump_pull_n dump_on n_copy dump_mid vdd sg13_lv_pmos w=0.15u l=2u
+xdump_down_p dump_on p_copy vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdump_down_n dump_on n_copy vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* steering switches
+* two minimum fingers each, so that a half-width dummy is one minimum finger
+* the dummies on tpp and tpn, driven in antiphase, take back each switch's channel and overlap charge
+xswitch_p tpp p_on steer vss sg13_lv_nmos w=0.3u l=0.13u
+xswitch_n tpn n_on steer vss sg13_lv_nmos w=0.3u l=0.13u
+xswitch_dump tpcm dump_on steer vss sg13_lv_nmos w=0.3u l=0.13u
+xdummy_p tpp n_on tpp vss sg13_lv_nmos w=0.15u l=0.13u
+xdummy_n tpn p_on tpn vss sg13_lv_nmos w=0.15u l=0.13u
+
+* tpcm device
+* a flipped voltage follower: tpcm sits a follower's weak-inversion gate-source drop below a long
+* diode's, about 0.2 to 0.3 V over the corners (headroom bench), which splits the first stage's
+* room between the input pair and its tail; a few kOhm at 2 uA
+* feeds of 0.5 and 2 uA at 25 C; the shunt's 1/2 um keeps the follower's drain 0.2 V above tpcm
+xdiode_feed diode ibias_cal feed_top vdd sg13_lv_pmos w=4u l=2u ng=2
+xfollower_feed follow ibias_cal feed_top vdd sg13_lv_pmos w=16u l=2u ng=4
+xfeed_enable feed_top en_bar vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdiode diode diode vss vss sg13_lv_nmos w=0.3u l=4u
+xfollower follow diode tpcm vss sg13_lv_nmos w=60u l=1u ng=12
+xshunt tpcm follow vss vss sg13_lv_nmos w=1u l=2u
+
+* wire loads
+xwire_steer steer vss cparasitic c=2f
+xwire_tpp tpp vss cparasitic c=2f
+xwire_tpn tpn vss cparasitic c=2f
+xwire_tpcm tpcm vss cparasitic c=5f
+xwire_degenerate degenerate vss cparasitic c=5f
+
+.ends

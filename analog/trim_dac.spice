@@ -1,0 +1,72 @@
+* trim DAC
+
+.subckt trim_dac vdd vss ibias_dac code0 code1 code2 code3 code4 code5 itrim
+
+* source reference at the bias pin
+* 50 units of 1/8 um: the 5 uA bias gives an LSB of 0.1 uA, about 30 MHz of ring frequency
+* every current device has 1 um fingers, so narrow-width effects cancel in the ratios
+xreference ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=50u l=8u ng=50
+xfilter ibias_dac vdd cap_cmim w=20u l=20u
+
+* binary-weighted sources, one device a bit
+* a wide device draws the mismatch of its whole area, as the same number of units would
+xsource0 drain0 ibias_dac vdd vdd sg13_lv_pmos w=1u l=8u
+xsource1 drain1 ibias_dac vdd vdd sg13_lv_pmos w=2u l=8u ng=2
+xsource2 drain2 ibias_dac vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xsource3 drain3 ibias_dac vdd vdd sg13_lv_pmos w=8u l=8u ng=8
+xsource4 drain4 ibias_dac vdd vdd sg13_lv_pmos w=16u l=8u ng=16
+xsource5 drain5 ibias_dac vdd vdd sg13_lv_pmos w=32u l=8u ng=32
+
+* code inverters
+xinvn0 code0_bar code0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinvp0 code0_bar code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xinvn1 code1_bar code1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinvp1 code1_bar code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xinvn2 code2_bar code2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinvp2 code2_bar code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xinvn3 code3_bar code3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinvp3 code3_bar code3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xinvn4 code4_bar code4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinvp4 code4_bar code4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xinvn5 code5_bar code5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinvp5 code5_bar code5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* steering: a set bit into the cascode, a clear bit dumped to vss
+xon0 steer code0_bar drain0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xoff0 vss code0 drain0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xon1 steer code1_bar drain1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xoff1 vss code1 drain1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xon2 steer code2_bar drain2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xoff2 vss code2 drain2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xon3 steer code3_bar drain3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xoff3 vss code3 drain3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xon4 steer code4_bar drain4 vdd sg13_lv_pmos w=0.6u l=0.13u
+xoff4 vss code4 drain4 vdd sg13_lv_pmos w=0.6u l=0.13u
+xon5 steer code5_bar drain5 vdd sg13_lv_pmos w=1u l=0.13u
+xoff5 vss code5 drain5 vdd sg13_lv_pmos w=1u l=0.13u
+
+* common source cascode
+* the steering node is low impedance, so the switches' capacitance stays off the core's node
+xcascode itrim cascode_gate steer vdd sg13_lv_pmos w=4u l=1u
+xcascode_feed cascode_gate sink_gate vss vss sg13_lv_nmos w=1u l=8u
+xcascode_diode cascode_gate cascode_gate vdd vdd sg13_lv_pmos w=0.15u l=10u
+* 0.4 pF holds the gate: its diode's noise reached the input at 3 nV/rtHz at 125 C
+xcascode_filter cascode_gate vdd cap_cmim w=20u l=20u
+
+* constant sink of 32 LSBs
+* fed by two source units into a two-unit diode, so the sink follows the source LSB
+xsink_feed sink_gate ibias_dac vdd vdd sg13_lv_pmos w=2u l=8u ng=2
+xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=2u l=8u ng=2
+xsink sink_drain sink_gate vss vss sg13_lv_nmos w=32u l=8u ng=32
+xsink_cascode itrim sink_cascode_gate sink_drain vss sg13_lv_nmos w=2u l=1u
+
+* sink cascode gate: one LSB into two stacked long diodes, about 0.2 V across the sink
+xsink_cascode_feed sink_cascode_gate ibias_dac vdd vdd sg13_lv_pmos w=1u l=8u
+xsink_cascode_diode sink_cascode_gate sink_cascode_gate sink_cascode_mid vss sg13_lv_nmos w=0.15u l=10u
+xsink_cascode_lower sink_cascode_mid sink_cascode_mid vss vss sg13_lv_nmos w=2u l=4u
+
+* wire loads
+xwire_itrim itrim vss cparasitic c=2f
+xwire_steer steer vss cparasitic c=5f
+xwire_reference ibias_dac vss cparasitic c=5f
+.ends trim_dac

@@ -1,0 +1,5 @@
+"""Measurement errors."""
+
+
+class MeasureError(ValueError):
+    """An input that cannot give a trustworthy figure."""

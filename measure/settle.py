@@ -1,0 +1,71 @@
+"""Settling time."""
+
+import math
+
+import numpy as np
+
+from .errors import MeasureError
+
+
+def settled_after(time, value, final, tolerance):
+    """The last time value lies outside final +/- tolerance; its first sample if never.
+
+    A record that ends outside the band has not settled, and raises.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional records of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("record not finite")
+    if not (math.isfinite(final) and math.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError(f"final {final!r} or tolerance {tolerance!r} unusable")
+    outside = np.flatnonzero(np.abs(value - final) > tolerance)
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        raise MeasureError("record ends outside the band: not settled")
+    return float(time[outside[-1] + 1])
+
+
+def cycle_frequency(edges):
+    """Frequency of each cycle between rising edges, at the cycle's end."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise MeasureError("fewer than three edges")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasureError("edges not in increasing order")
+    return edges[1:], 1.0 / periods
+
+
+def startup(clock_time, clock, bias_time, bias, supply, enable, final_window, frequency_tolerance,
+            bias_tolerance):
+    """Time after enable at which both the ring's frequency and the bias node have settled.
+
+    Each settles when it stays within its tolerance of its mean over the record's last
+    final_window (the frequency's tolerance is relative). The later of the two counts.
+    Returns (settling time after enable, ring settled at, bias settled at, final frequency).
+    """
+    clock_time = np.asarray(clock_time, dtype=float)
+    bias_time = np.asarray(bias_time, dtype=float)
+    bias = np.asarray(bias, dtype=float)
+    if not (supply > 0 and final_window > 0):
+        raise MeasureError(f"supply {supply!r} or window {final_window!r} unusable")
+    stop = min(clock_time[-1], bias_time[-1])
+
+    # ring frequency, cycle by cycle
+    from .edges import rising_edges
+    rising = rising_edges(clock_time, clock, supply / 2)
+    cycle_time, cycle = cycle_frequency(rising[rising > enable])
+    late = cycle_time > stop - final_window
+    if not np.any(late):
+        raise MeasureError("no ring cycle in the final window")
+    final = float(np.mean(cycle[late]))
+    ring = settled_after(cycle_time, cycle, final, frequency_tolerance * final)
+
+    # bias node
+    after = bias_time > enable
+    bias_final = float(np.mean(bias[bias_time > stop - final_window]))
+    biased = settled_after(bias_time[after], bias[after], bias_final, bias_tolerance)
+    return max(ring, biased) - enable, ring, biased, final

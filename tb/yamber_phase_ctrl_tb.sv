@@ -1,0 +1,459 @@
+// Conversion control testbench
+
+`timescale 1ns / 1fs
+
+module yamber_phase_ctrl_tb;
+
+  localparam real CLK_HALF_NS = 1000.0 / 75.0 / 2.0;
+  localparam real CLK_NS      = 2.0 * CLK_HALF_NS;
+  localparam real PERIOD_NS   = 64.0 * CLK_NS;
+  localparam real DELAY_DEG   = 2.5;
+  localparam real CAL_RATIO   = 1.2;
+
+  // tolerance: 3 sigma of the quantization budget, 0.82/(G sqrt(N)) a conversion, plus 0.3 deg
+  localparam real QUANT_DEG = 0.82;
+  localparam real RESIDUAL_DEG = 0.3;
+
+  // input noise at 125 C, 0.075 deg over 572 Hz, is 2.4 deg rms a drive period
+  localparam real NOISE_DEG = 2.4;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start = 1'b0;
+  logic        cal_mode = 1'b0;
+  logic        trim_mode = 1'b0;
+  logic [3:0]  log2_periods = 4'd2;
+  logic        clk_cco;
+  logic        drive;
+  logic        cal_p;
+  logic        cal_n;
+  logic        busy;
+  logic        done;
+  logic        over;
+  logic        no_signal;
+  logic        bad_setting;
+  logic [15:0] phase;
+  logic [7:0]  freq_count;
+
+  int passed = 0;
+  int failed = 0;
+
+  always #(CLK_HALF_NS) clk = !clk;
+
+  yamber_phase_ctrl dut (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .clk_cco      (clk_cco),
+    .start        (start),
+    .cal_mode     (cal_mode),
+    .trim_mode    (trim_mode),
+    .log2_periods (log2_periods),
+    .drive        (drive),
+    .cal_p        (cal_p),
+    .cal_n        (cal_n),
+    .busy         (busy),
+    .done         (done),
+    .over         (over),
+    .no_signal    (no_signal),
+    .bad_setting  (bad_setting),
+    .phase        (phase),
+    .freq_count   (freq_count)
+  );
+
+  yamber_phase_frontend frontend (
+    .drive   (drive),
+    .cal_p   (cal_p),
+    .clk_cco (clk_cco)
+  );
+
+  // reference decimation from the per-period data inside the design
+  int  reference_count = 0;
+  real reference_worst = 0.0;
+  int  reference_code_sum;
+  int  reference_residue;
+  int  reference_probe_a;
+  int  reference_probe_b;
+
+  always @(posedge clk) begin
+    real theta;
+    real error;
+    if (dut.accept) begin
+      reference_code_sum = 0;
+      reference_residue = 0;
+    end
+    if (dut.at_sample && dut.fresh) begin
+      if (dut.period == 2)
+        reference_probe_a = $signed(dut.delta);
+      if (dut.period == 3)
+        reference_probe_b = $signed(dut.delta);
+      if (dut.period >= 4) begin
+        reference_code_sum += dut.code;
+        reference_residue += $signed(dut.delta);
+      end
+    end
+    if (dut.state == dut.FINISH) begin
+      theta = 11.25 + (11.25 * reference_code_sum
+                       + 22.5 * reference_residue / (reference_probe_a - reference_probe_b))
+                      / (2.0 ** dut.periods_log2);
+      error = $abs(theta - $itor(dut.theta_wide) / 256.0);
+      if (error > reference_worst)
+        reference_worst = error;
+      reference_count++;
+    end
+  end
+
+  // result bookkeeping
+  task automatic check(input string name, input bit ok, input string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS %s: %s", name, detail);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  function automatic real phase_deg();
+    return $itor($signed(phase)) / 256.0;
+  endfunction
+
+  function automatic real tolerance(input real gain, input int periods, input int conversions);
+    return RESIDUAL_DEG + 3.0 * QUANT_DEG * $sqrt(conversions) / (gain * $sqrt(periods));
+  endfunction
+
+  function automatic real noisy_tolerance(input real gain, input int periods, input int conversions);
+    real quantization;
+    real noise;
+    quantization = QUANT_DEG / (gain * $sqrt(periods));
+    noise = NOISE_DEG / $sqrt(periods);
+    return RESIDUAL_DEG + 3.0 * $sqrt(conversions * (quantization ** 2 + noise ** 2));
+  endfunction
+
+  function automatic string flags();
+    return $sformatf("busy %0b done %0b over %0b no_signal %0b bad_setting %0b",
+                     busy, done, over, no_signal, bad_setting);
+  endfunction
+
+  // apply inputs away from the clock edge
+  task automatic pulse_start();
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+  endtask
+
+  task automatic set_front_end(input real phase_in, input real gain);
+    frontend.filter_phase_deg = phase_in;
+    frontend.filter_gain = gain;
+    frontend.cal_gain = CAL_RATIO * gain;
+    frontend.readout_delay_deg = DELAY_DEG;
+    frontend.free_running_mhz = 250.0;
+    frontend.noise_deg = 0.0;
+    frontend.stopped = 1'b0;
+  endtask
+
+  // run one conversion and wait for done, or for busy to fall
+  task automatic convert(input bit calibrate, input int log2_n, output bit finished);
+    real limit_ns;
+    @(negedge clk);
+    trim_mode = 1'b0;
+    cal_mode = calibrate;
+    log2_periods = log2_n[3:0];
+    // let the filter settle on the new drive before starting
+    #(2.0 * PERIOD_NS);
+    pulse_start();
+    limit_ns = (2.0 ** log2_n + 8.0) * PERIOD_NS;
+    fork
+      begin
+        wait (!busy);
+      end
+      begin
+        #(limit_ns);
+      end
+    join_any
+    disable fork;
+    finished = done && !busy;
+    @(negedge clk);
+  endtask
+
+  task automatic measure(input string name, input bit calibrate, input int log2_n,
+                         input real expected, input real tol);
+    bit finished;
+    convert(calibrate, log2_n, finished);
+    check(name, finished && !over && !no_signal && $abs(phase_deg() - expected) <= tol,
+          $sformatf("phase %.3f deg, expected %.3f +- %.3f, %s", phase_deg(), expected, tol, flags()));
+  endtask
+
+  // TRIM measurement through start and done
+  task automatic trim(input string name, input real mhz, input int low, input int high);
+    real limit_ns;
+    @(negedge clk);
+    frontend.free_running_mhz = mhz;
+    frontend.filter_gain = 0.0;
+    frontend.cal_gain = 0.0;
+    trim_mode = 1'b1;
+    cal_mode = 1'b0;
+    #(PERIOD_NS);
+    pulse_start();
+    limit_ns = 5.0 * PERIOD_NS;
+    fork
+      wait (!busy);
+      #(limit_ns);
+    join_any
+    disable fork;
+    check(name, done && !busy && freq_count >= low && freq_count <= high,
+          $sformatf("freq_count %0d, expected %0d..%0d, %s", freq_count, low, high, flags()));
+    // the count is refreshed every period without a start
+    #(2.0 * PERIOD_NS);
+    check({name, " continuous"}, freq_count >= low && freq_count <= high,
+          $sformatf("freq_count %0d two periods later", freq_count));
+  endtask
+
+  // pin timing of each mode
+  task automatic pins();
+    real rise;
+    real fall;
+    real next_rise;
+    real cal_rise;
+    int  toggles;
+    @(negedge clk);
+    trim_mode = 1'b0;
+    cal_mode = 1'b0;
+    #(2.0 * PERIOD_NS);
+    @(posedge drive) rise = $realtime;
+    @(negedge drive) fall = $realtime;
+    @(posedge drive) next_rise = $realtime;
+    check("pins normal drive", $abs(next_rise - rise - PERIOD_NS) < 0.01 && $abs(fall - rise - PERIOD_NS / 2.0) < 0.01
+          && !cal_p && !cal_n,
+          $sformatf("period %.3f ns, high %.3f ns, cal_p %0b cal_n %0b", next_rise - rise, fall - rise, cal_p, cal_n));
+
+    // calibration source 4 clocks after the internal drive edge
+    @(negedge clk);
+    cal_mode = 1'b1;
+    @(posedge cal_p) cal_rise = $realtime;
+    // count between clock edges, so no toggle sits on a window boundary
+    #(CLK_HALF_NS);
+    toggles = 0;
+    fork
+      forever @(drive) toggles++;
+      #(10.0 * CLK_NS);
+    join_any
+    disable fork;
+    check("pins cal timing",
+          $abs((cal_rise - next_rise) - PERIOD_NS * $floor((cal_rise - next_rise) / PERIOD_NS) - 4.0 * CLK_NS) < 0.01
+          && cal_n == !cal_p && toggles == 10,
+          $sformatf("cal_p rise %.3f clocks after a drive edge, %0d drive toggles in 10 clocks",
+                    ((cal_rise - next_rise) - PERIOD_NS * $floor((cal_rise - next_rise) / PERIOD_NS)) / CLK_NS, toggles));
+    #(PERIOD_NS / 2.0);
+    check("pins cal complement", cal_n == !cal_p, $sformatf("cal_p %0b cal_n %0b", cal_p, cal_n));
+
+    // TRIM keeps the fast drive and dumps the source
+    @(negedge clk);
+    trim_mode = 1'b1;
+    #(2.0 * CLK_NS);
+    toggles = 0;
+    fork
+      forever @(drive) toggles++;
+      #(PERIOD_NS);
+    join_any
+    disable fork;
+    check("pins trim", toggles == 64 && !cal_p && !cal_n,
+          $sformatf("%0d drive toggles a period, cal_p %0b cal_n %0b", toggles, cal_p, cal_n));
+    @(negedge clk);
+    trim_mode = 1'b0;
+    cal_mode = 1'b0;
+  endtask
+
+  initial begin
+    bit   finished;
+    real  tol;
+    real  previous_phase;
+    real  start_ns;
+    static int  phases[5] = '{20, 35, 50, 65, 80};
+    static real gains[5] = '{0.5, 0.75, 1.0, 1.25, 1.5};
+    static real noisy_gains[2] = '{0.75, 0.93};
+
+    if ($test$plusargs("vcd")) begin
+      $dumpfile("yamber_phase_ctrl_tb.vcd");
+      $dumpvars(0, yamber_phase_ctrl_tb);
+    end
+
+    set_front_end(45.0, 0.93);
+    #(10.0 * CLK_NS);
+    rst_n = 1'b1;
+    #(4.0 * PERIOD_NS);
+
+    $display("case group: pins");
+    pins();
+
+    $display("case group: normal conversions without calibration, G 0.93");
+    foreach (phases[i]) begin
+      set_front_end(phases[i], 0.93);
+      measure($sformatf("normal %0d deg N 4", phases[i]), 1'b0, 2, phases[i] + DELAY_DEG, tolerance(0.93, 4, 1));
+      measure($sformatf("normal %0d deg N 16", phases[i]), 1'b0, 4, phases[i] + DELAY_DEG, tolerance(0.93, 16, 1));
+    end
+
+    $display("case group: calibration, then conversion");
+    set_front_end(35.0, 0.93);
+    measure("calibration N 4", 1'b1, 2, 22.5 + DELAY_DEG, tolerance(CAL_RATIO * 0.93, 4, 1));
+    measure("calibrated 35 deg N 4", 1'b0, 2, 35.0, tolerance(0.93, 4, 2));
+    set_front_end(60.0, 0.93);
+    measure("calibrated 60 deg N 4", 1'b0, 2, 60.0, tolerance(0.93, 4, 2));
+    measure("calibration N 16", 1'b1, 4, 22.5 + DELAY_DEG, tolerance(CAL_RATIO * 0.93, 16, 1));
+    set_front_end(35.0, 0.93);
+    measure("calibrated 35 deg N 16", 1'b0, 4, 35.0, tolerance(0.93, 16, 2));
+    set_front_end(60.0, 0.93);
+    measure("calibrated 60 deg N 16", 1'b0, 4, 60.0, tolerance(0.93, 16, 2));
+    set_front_end(47.5, 0.93);
+    measure("calibrated 47.5 deg N 1024", 1'b0, 10, 47.5, tolerance(0.93, 1024, 2));
+
+    $display("case group: gain from 0.5 to 1.5 count/deg");
+    foreach (gains[i]) begin
+      set_front_end(45.0, gains[i]);
+      measure($sformatf("gain %.2f calibration", gains[i]), 1'b1, 4, 22.5 + DELAY_DEG,
+              tolerance(CAL_RATIO * gains[i], 16, 1));
+      measure($sformatf("gain %.2f 45 deg N 16", gains[i]), 1'b0, 4, 45.0, tolerance(gains[i], 16, 2));
+    end
+
+    $display("case group: input noise, seeded");
+    foreach (noisy_gains[i]) begin
+      set_front_end(45.0, noisy_gains[i]);
+      frontend.noise_deg = NOISE_DEG;
+      measure($sformatf("noisy gain %.2f calibration N 64", noisy_gains[i]), 1'b1, 6, 22.5 + DELAY_DEG,
+              noisy_tolerance(CAL_RATIO * noisy_gains[i], 64, 1));
+      measure($sformatf("noisy gain %.2f 45 deg N 64", noisy_gains[i]), 1'b0, 6, 45.0,
+              noisy_tolerance(noisy_gains[i], 64, 2));
+    end
+
+    $display("case group: TRIM");
+    trim("trim 0 Hz", 0.0, 0, 0);
+    trim("trim 250 MHz", 250.0, 53, 54);
+    trim("trim 1 GHz", 1000.0, 213, 214);
+    trim("trim 1.2 GHz", 1200.0, 255, 255);
+    @(negedge clk);
+    trim_mode = 1'b0;
+
+    $display("case group: misuse");
+    set_front_end(45.0, 0.0);
+    previous_phase = phase_deg();
+    convert(1'b0, 2, finished);
+    check("zero amplitude", finished && no_signal && !over && phase_deg() == previous_phase, flags());
+
+    set_front_end(45.0, 0.93);
+    frontend.stopped = 1'b1;
+    convert(1'b0, 2, finished);
+    check("clk_cco stopped", finished && no_signal && !over && phase_deg() == previous_phase, flags());
+
+    set_front_end(45.0, 0.93);
+    @(negedge clk);
+    log2_periods = 4'd4;
+    #(2.0 * PERIOD_NS);
+    pulse_start();
+    #(8.0 * PERIOD_NS);
+    frontend.stopped = 1'b1;
+    #(2.0 * PERIOD_NS);
+    check("clk_cco stops in the closed loop", done && !busy && no_signal && !over, flags());
+
+    set_front_end(105.0, 0.93);
+    convert(1'b0, 2, finished);
+    check("105 deg N 4", finished && over && !no_signal, flags());
+
+    set_front_end(150.0, 0.93);
+    convert(1'b0, 2, finished);
+    check("150 deg N 4", finished && over && !no_signal, flags());
+
+    set_front_end(5.0, 0.93);
+    convert(1'b0, 2, finished);
+    check("5 deg N 4", finished && over && !no_signal, flags());
+
+    set_front_end(45.0, 0.93);
+    @(negedge clk);
+    log2_periods = 4'd1;
+    pulse_start();
+    #(4.0 * CLK_NS);
+    check("log2_periods 1", bad_setting && !busy && !done, flags());
+    #(PERIOD_NS);
+    check("log2_periods 1 stays idle", bad_setting && !busy && !done, flags());
+    @(negedge clk);
+    log2_periods = 4'd11;
+    pulse_start();
+    #(4.0 * CLK_NS);
+    check("log2_periods 11", bad_setting && !busy && !done, flags());
+    #(PERIOD_NS);
+    check("log2_periods 11 stays idle", bad_setting && !busy && !done, flags());
+
+    // a second start with N 1024 must not change the running N 4 conversion
+    set_front_end(50.0, 0.93);
+    @(negedge clk);
+    log2_periods = 4'd2;
+    pulse_start();
+    start_ns = $realtime;
+    #(3.0 * PERIOD_NS);
+    @(negedge clk);
+    log2_periods = 4'd10;
+    pulse_start();
+    @(negedge clk);
+    log2_periods = 4'd2;
+    fork
+      wait (!busy);
+      #(20.0 * PERIOD_NS);
+    join_any
+    disable fork;
+    tol = tolerance(0.93, 4, 2);
+    check("start while busy", done && !busy && !over && !no_signal && $realtime - start_ns < 10.0 * PERIOD_NS
+          && $abs(phase_deg() - 50.0) <= tol,
+          $sformatf("phase %.3f deg after %.2f periods, expected 50 +- %.3f, %s", phase_deg(),
+                    ($realtime - start_ns) / PERIOD_NS, tol, flags()));
+
+    // a calibration aborted by cal_mode must leave the stored calibration alone
+    set_front_end(45.0, 0.93);
+    frontend.readout_delay_deg = 12.0;
+    @(negedge clk);
+    cal_mode = 1'b1;
+    log2_periods = 4'd2;
+    #(2.0 * PERIOD_NS);
+    pulse_start();
+    #(5.0 * PERIOD_NS);
+    @(negedge clk);
+    cal_mode = 1'b0;
+    #(4.0 * CLK_NS);
+    check("cal_mode change aborts", !busy && !done && !over && !no_signal, flags());
+    #(8.0 * PERIOD_NS);
+    check("aborted calibration gives no done", !busy && !done, flags());
+    set_front_end(45.0, 0.93);
+    measure("old calibration kept", 1'b0, 4, 45.0, tolerance(0.93, 16, 2));
+
+    // a conversion aborted by cal_mode or trim_mode
+    @(negedge clk);
+    log2_periods = 4'd4;
+    pulse_start();
+    #(6.0 * PERIOD_NS);
+    @(negedge clk);
+    cal_mode = 1'b1;
+    #(4.0 * CLK_NS);
+    check("cal_mode raised mid-conversion aborts", !busy && !done, flags());
+    @(negedge clk);
+    cal_mode = 1'b0;
+    #(2.0 * PERIOD_NS);
+    pulse_start();
+    #(6.0 * PERIOD_NS);
+    @(negedge clk);
+    trim_mode = 1'b1;
+    #(4.0 * CLK_NS);
+    check("trim_mode raised mid-conversion aborts", !busy && !done, flags());
+    @(negedge clk);
+    trim_mode = 1'b0;
+    measure("conversion after aborts", 1'b0, 4, 45.0, tolerance(0.93, 16, 2));
+
+    // two LSBs of truncation, in the residue division and in the shift by N
+    check("decimation arithmetic", reference_count >= 20 && reference_worst <= 2.0 / 256.0,
+          $sformatf("%0d conversions against the formula, worst difference %.4f deg",
+                    reference_count, reference_worst));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "logic bench failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,89 @@
+// Gate-level activity of one conversion
+
+`timescale 1ns / 1fs
+
+module yamber_phase_power_tb;
+
+  localparam real CLK_HALF_NS = 1000.0 / 75.0 / 2.0;
+  localparam real PERIOD_NS   = 128.0 * CLK_HALF_NS;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start = 1'b0;
+  logic        cal_mode = 1'b0;
+  logic        trim_mode = 1'b0;
+  logic [3:0]  log2_periods = 4'd4;
+  logic        clk_cco;
+  logic        drive;
+  logic        cal_p;
+  logic        cal_n;
+  logic        busy;
+  logic        done;
+  logic        over;
+  logic        no_signal;
+  logic        bad_setting;
+  logic [15:0] phase;
+  logic [7:0]  freq_count;
+  real         window_start;
+
+  always #(CLK_HALF_NS) clk = !clk;
+
+  yamber_phase_ctrl dut (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .clk_cco      (clk_cco),
+    .start        (start),
+    .cal_mode     (cal_mode),
+    .trim_mode    (trim_mode),
+    .log2_periods (log2_periods),
+    .drive        (drive),
+    .cal_p        (cal_p),
+    .cal_n        (cal_n),
+    .busy         (busy),
+    .done         (done),
+    .over         (over),
+    .no_signal    (no_signal),
+    .bad_setting  (bad_setting),
+    .phase        (phase),
+    .freq_count   (freq_count)
+  );
+
+  yamber_phase_frontend frontend (
+    .drive   (drive),
+    .cal_p   (cal_p),
+    .clk_cco (clk_cco)
+  );
+
+  initial begin
+    frontend.filter_phase_deg = 45.0;
+    frontend.filter_gain = 0.93;
+    frontend.readout_delay_deg = 2.5;
+    #(10.0 * CLK_HALF_NS);
+    rst_n = 1'b1;
+    #(3.0 * PERIOD_NS);
+
+    // record from start to done of a 16-period conversion
+    @(negedge clk);
+    $dumpfile("power.vcd");
+    $dumpvars(0, yamber_phase_power_tb.dut);
+    window_start = $realtime;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    fork
+      wait (done);
+      #(30.0 * PERIOD_NS);
+    join_any
+    disable fork;
+    @(negedge clk);
+    $dumpoff;
+    $display("window %.1f ns, done %0b, over %0b, no_signal %0b, phase %.3f deg",
+             $realtime - window_start, done, over, no_signal, $itor($signed(phase)) / 256.0);
+    // the netlist must convert like the RTL, 45 deg plus the 2.5 deg readout delay
+    if (!done || over || no_signal || $abs($itor($signed(phase)) / 256.0 - 47.5) > 1.0)
+      $fatal(1, "power window did not end in a valid conversion");
+    $display("power window done");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,108 @@
+// Reset test with the oscillator held still
+
+`timescale 1ns / 1ps
+
+module yamber_phase_reset_tb;
+
+  localparam real CLK_HALF_NS = 1000.0 / 75.0 / 2.0;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        clk_cco = 1'b0;
+  logic        start = 1'b0;
+  logic        cal_mode = 1'b0;
+  logic        trim_mode = 1'b0;
+  logic [3:0]  log2_periods = 4'd4;
+  logic        drive;
+  logic        cal_p;
+  logic        cal_n;
+  logic        busy;
+  logic        done;
+  logic        over;
+  logic        no_signal;
+  logic        bad_setting;
+  logic [15:0] phase;
+  logic [7:0]  freq_count;
+  logic [31:0] outputs;
+  logic [31:0] unknown;
+
+  always #(CLK_HALF_NS) clk = !clk;
+
+  yamber_phase_ctrl dut (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .clk_cco      (clk_cco),
+    .start        (start),
+    .cal_mode     (cal_mode),
+    .trim_mode    (trim_mode),
+    .log2_periods (log2_periods),
+    .drive        (drive),
+    .cal_p        (cal_p),
+    .cal_n        (cal_n),
+    .busy         (busy),
+    .done         (done),
+    .over         (over),
+    .no_signal    (no_signal),
+    .bad_setting  (bad_setting),
+    .phase        (phase),
+    .freq_count   (freq_count)
+  );
+
+  assign outputs = {drive, cal_p, cal_n, busy, done, over, no_signal, bad_setting, phase, freq_count};
+
+  // mark every output bit that reads X or Z at a check point
+  task automatic sample(input string when);
+    int count;
+    count = 0;
+    for (int i = 0; i < 32; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
+        unknown[i] = 1'b1;
+        count++;
+      end
+    $display("check %s: %0d unknown bits, outputs %b", when, count, outputs);
+  endtask
+
+  initial begin
+    unknown = 32'd0;
+
+    // reset with clk running and clk_cco still
+    repeat (4) @(posedge clk);
+    #1;
+    sample("in reset");
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    #1;
+    sample("3 clocks after reset");
+    repeat (200) @(posedge clk);
+    #1;
+    sample("200 clocks after reset");
+
+    // modes and a conversion with the oscillator still stopped
+    @(negedge clk);
+    trim_mode = 1'b1;
+    repeat (300) @(posedge clk);
+    #1;
+    sample("TRIM, clk_cco still");
+    @(negedge clk);
+    trim_mode = 1'b0;
+    cal_mode = 1'b1;
+    repeat (100) @(posedge clk);
+    #1;
+    sample("CAL_MODE, clk_cco still");
+    @(negedge clk);
+    cal_mode = 1'b0;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    repeat (600) @(posedge clk);
+    #1;
+    sample("conversion, clk_cco still");
+
+    $display("unknown_outputs = %0d", $countones(unknown));
+    if (unknown != 32'd0)
+      $fatal(1, "reset test failed");
+    $finish;
+  end
+
+endmodule

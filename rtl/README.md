@@ -1,0 +1,183 @@
+# Conversion control logic
+
+`yamber_phase_ctrl` runs the phase readout. It divides the 75 MHz clock by 64 into the 1.171875 MHz drive, generates F_DEM through a 3-bit phase DAC, counts the oscillator's edges up and down in the clk_cco domain, closes the first-order sigma-delta loop, and turns a conversion into a phase in degrees. It also provides CAL_MODE for the calibration conversion and TRIM for the oscillator frequency search.
+
+## Files
+
+| File | Contents |
+|---|---|
+| `yamber_phase_ctrl.sv` | top level: drive period timing, phase DAC, modes, sequencer, decimation |
+| `yamber_phase_counter.sv` | 8-bit up/down counter, its synchronizers and the sample hand-over (clk_cco domain) |
+| `yamber_phase_trim_counter.sv` | divide-by-4 and the saturating TRIM counter |
+| `yamber_phase_divider.sv` | sequential restoring divider for the preset and the residue |
+| `yamber_phase_sync.sv`, `yamber_phase_reset_sync.sv` | two-flop synchronizer, reset synchronizer |
+| `yamber_phase_clock_gate.sv` | latch-based clock gate, mapped to `sg13g2_lgcp_1` in synthesis |
+| `yamber_phase_cosim.sv` | one-vector wrapper for ngspice's d_cosim |
+| `Makefile` | `sim`, `reset`, `cosim`, `synth`, `power` |
+
+The testbenches are in `tb/` and the synthesis and power scripts in `syn/`.
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| `clk` | in | 1 | 75 MHz clock; `start`, `cal_mode`, `trim_mode` and `log2_periods` are sampled on its rising edge |
+| `rst_n` | in | 1 | asynchronous reset, active low; release is synchronized inside |
+| `clk_cco` | in | 1 | level-shifted ring oscillator, 55 to 450 MHz in normal and calibration use, up to 1.2 GHz in TRIM |
+| `start` | in | 1 | starts a conversion, or a TRIM measurement, when high while `busy` is low |
+| `cal_mode` | in | 1 | CAL_MODE: drive pin at 37.5 MHz, calibration source switched, conversions are calibrations |
+| `trim_mode` | in | 1 | TRIM; takes priority over `cal_mode` |
+| `log2_periods` | in | 4 | p, with N = 2^p closed-loop periods a conversion; 2 to 10 |
+| `drive` | out | 1 | filter drive pin |
+| `cal_p`, `cal_n` | out | 1 | calibration source steering, both low outside CAL_MODE |
+| `busy` | out | 1 | high from the clock after an accepted start until the conversion ends or aborts |
+| `done` | out | 1 | high from the end of a conversion or TRIM measurement until the next start |
+| `over` | out | 1 | the last conversion left the DAC range or read outside 11.25 to 90 degrees |
+| `no_signal` | out | 1 | the probes differed by less than 5 counts, or a sample hand-over was missing |
+| `bad_setting` | out | 1 | the last start was refused because p was outside 2 to 10 |
+| `phase` | out | 16 | result in degrees x 256, two's complement |
+| `freq_count` | out | 8 | clk_cco / 4 counted over one drive period, saturating at 255; 0 for a stopped ring |
+
+Every output comes straight from a register in the `clk` domain.
+
+## One drive period
+
+A 6-bit counter numbers the 64 clocks of the drive period (5.625 degrees a clock). Every pin and internal strobe below is a register, so all of them share one clock of latency and keep their relative timing.
+
+| Clocks | Event |
+|---|---|
+| 0 to 31 | drive (normal mode) and the internal reference high; the reference's rising edge is the drive edge |
+| 4 to 35 | `cal_p` high in CAL_MODE, `cal_n` low (22.5 degrees after the drive edge) |
+| about 1 to 5 | the counter is sampled in the clk_cco domain and its toggle reaches the `clk` domain (clock 2 at 250 MHz, clock 5 at 55 MHz) |
+| 10 | the period's increment dS = S(n) - S(n-1) is taken and the loop is updated |
+| 11 to 14 | preset division, in the third period of a conversion only |
+| 15 | running count preset, in the third period only |
+| 16 | phase DAC code loaded for this period |
+| 18 + 2k to 49 + 2k | F_DEM high for code k, a phase of 101.25 + 11.25k degrees |
+| 48 | `freq_count` updated in TRIM |
+
+F_DEM is low from clock 0 to clock 17 for every code, so the code may change at clock 16 and the high half never leaves the period. The counter counts up while F_DEM is high and down while it is low, so the free-running counts cancel between two samples.
+
+## Modes
+
+| Mode | `drive` | `cal_p`, `cal_n` | clk_cco logic |
+|---|---|---|---|
+| normal | 1.17 MHz, high for clocks 0 to 31 | both low | up/down counter while `busy`, otherwise gated off and reset |
+| CAL_MODE | 37.5 MHz, toggling every clock | square wave from clock 4, and its complement | as normal |
+| TRIM | 37.5 MHz | both low | divide-by-4 and TRIM counter only; the up/down counter is gated off and reset |
+
+The pins follow `cal_mode` and `trim_mode` at once, whether or not a conversion runs, so the filter keeps its self-heating. The internal 1.17 MHz reference keeps running in every mode and stays the timing reference.
+
+## Conversion
+
+A start is accepted when `start` is high, `busy` is low and p is in range. The settings are latched, `busy` rises, `done`, `over`, `no_signal` and `bad_setting` clear, and the oscillator domain leaves reset. The conversion then begins at the first drive edge at least 16 clocks later.
+
+| Period | Code | Use |
+|---|---|---|
+| 0 | first probe | settling |
+| 1 | first probe a | probe dS_a |
+| 2 | a + 2 | probe dS_b |
+| 3 to N + 2 | closed loop, C[7:5] | N periods counted into the result |
+
+The probe codes are 0 and 2 for a calibration and 2 and 4 otherwise. At clock 10 of period 3 the logic checks the probe split D = dS_a - dS_b. With |D| < 5 the conversion ends with `no_signal`, and with D <= -5 (the characteristic falls between the probes) it ends with `over`. Otherwise it divides 2 dS_a by D and presets the running count C to 32 (a + 1 + floor(2 dS_a / D)), the code boundary nearest the balance, clamped to the DAC range 0 to 224. Each closed-loop period adds its signed 8-bit increment to C (12 bits) and its code to the code sum. A C outside 0 to 255 ends the conversion with `over`.
+
+After the last period the residue R = C(N) - C(0) is divided by D, and
+
+theta = 11.25 + (11.25 sum(k) + 22.5 R / D) / N degrees,
+
+which is the architecture's 11.25 + (11.25/32)(32 sum(k) + r R)/N with r = 32 / (11.25 G) and G = D / 22.5. A theta outside 11.25 to 90 degrees ends the conversion with `over`. Otherwise:
+
+- a calibration stores theta_cal = theta and shows `phase` = theta_cal;
+- a normal conversion shows `phase` = theta - theta_cal + 22.5.
+
+Before any calibration theta_cal is 22.5 degrees, so `phase` is the raw theta. A conversion that ends with a flag leaves `phase` and theta_cal unchanged. `done` rises and `busy` falls in the same clock at the end of every conversion, flagged or not.
+
+### Timing of a conversion
+
+From the accepted start, a conversion takes up to 1.25 periods of arming, N + 3 periods, and 33 clocks for the last sample, the division and the result: up to 7.5 us for N = 4, 17.7 us for N = 16 and 878 us for N = 1024.
+
+### Misuse
+
+| Case | Result |
+|---|---|
+| `start` while `busy` | ignored |
+| p outside 2 to 10 | `bad_setting` rises, `busy` and `done` stay low, nothing else changes |
+| `cal_mode` or `trim_mode` changes while `busy` | abort: `busy` falls, `done` stays low, theta_cal and `phase` are kept |
+| no hand-over from the clk_cco domain by clock 10 of a period | `no_signal`, with `done` |
+
+## TRIM
+
+While `trim_mode` is high, the oscillator is divided by 4 and the quarter-rate edges are counted between two synchronized drive edges, one period (853.3 ns) apart. The result is handed to the `clk` domain by a toggle and loaded into `freq_count` at clock 48 of every period. A period with no hand-over loads 0, so a stopped ring reads 0. The count saturates at 255, which is reached at 1.2 GHz. 250 MHz reads 53 or 54.
+
+A start in TRIM needs no valid p. It raises `busy`, and `done` rises once `freq_count` holds a window that began at least 16 clocks after the start (up to 3 periods, 2.6 us). You can also read `freq_count` without a start, since it is refreshed every period. Readings follow the ring down to about 15 MHz (checked at 12 and 20 MHz). A slower ring cannot deliver its hand-over by clock 48 and reads 0 or a wrong small count.
+
+## Clock domains
+
+| Domain | Clock | Contents |
+|---|---|---|
+| control | `clk` | everything except the blocks below |
+| counter | `clk_cco`, gated by the conversion's run enable | two synchronizers (F_DEM, reference), 8-bit counter, sample and toggle |
+| TRIM | `clk_cco`, gated by TRIM, then divided by 4 | divide-by-4, reference synchronizer, window counter, result and toggle |
+
+Only single-bit synchronizers cross between the domains: F_DEM and the reference into the counter domain, the reference into the TRIM domain, and the two toggles back into `clk`. The sample and TRIM result buses are read only after their toggle has passed its synchronizer, and they stay still for a whole period. Every clk_cco flop has an asynchronously asserted reset that is released by its own reset synchronizer. The clock gates' enables come straight from `clk` registers, which is safe because each gated domain is held in reset whenever its enable changes.
+
+In the counter domain the counter is split into 2-bit groups that load only on a carry from below. This keeps its logic short enough for the 1.8 ns budget of the counter domain. Only the two divider flops run at 1.2 GHz.
+
+## Power
+
+Registers that change only at drive-period events are written with enables, and synthesis gates their clocks with `sg13g2_lgcp_1` cells. `make power` estimates the logic's power with OpenSTA from a gate-level simulation of one 16-period conversion (clk 75 MHz, clk_cco around 250 MHz) on the typical Liberty. This is a Liberty estimate, not a transistor simulation.
+
+| Figure | Value | Run |
+|---|---|---|
+| cells | 1608 (242 flip-flops, 23 clock gates), 26070 um^2 | `make -C rtl synth` |
+| logic power, one conversion | 0.401 mW | `make -C rtl power` |
+
+The 15 flops that run at clk_cco during a conversion take about half of it, so the logic exceeds the 0.25 mW that the architecture's Budgets table plans for it (failure note "Logic power above the plan").
+
+## Testbenches
+
+| Target | Bench | Prints |
+|---|---|---|
+| `make -C rtl sim` | `tb/yamber_phase_ctrl_tb.sv` with the behavioural front end `tb/yamber_phase_frontend.sv` | one line a case, then `N passed, M failed` |
+| `make -C rtl reset` | `tb/yamber_phase_reset_tb.sv`, clk_cco held still | `unknown_outputs = N` |
+| `make -C rtl cosim` | `tb/cosim_smoke.sp` in ngspice through d_cosim | `freq_count = N`, `cosim_check = 1` |
+| `make -C rtl power` | `tb/yamber_phase_power_tb.sv` on the synthesized netlist, then `syn/power.tcl` | `logic_power_mw = X` |
+
+Each target fails when its tool or an input is missing or when its check fails. Build output goes to `rtl/build`, or to `BUILD=...`.
+
+The front end sets the oscillator's frequency to f0 + 90 G f_drive s(t - phi), where s is a sine for the filter and a square wave for the calibration source, so that G is the loop's gain in counts per degree. Its readout delay is 2.5 degrees. A case passes within 0.3 degrees plus three times the architecture's quantization figure, 0.82/(G sqrt(N)) a conversion, and the seeded noise cases add 2.4 degrees rms a period, the architecture's input noise at 125 C. The bench also recomputes every completed conversion from the design's own per-period data and checks the result to two LSBs.
+
+The bench currently prints `60 passed, 1 failed`. The miss is "gain 0.75 45 deg N 16", which reads 46.54 degrees against 45.00 +- 1.46 because the noiseless front end locks the loop into a repeating code pattern (failure note "Idle pattern in a noiseless conversion").
+
+## Co-simulation in ngspice
+
+`make -C rtl cosim` builds `build/cosim/yamber_phase_cosim.so` from the RTL with ngspice's `vlnggen` script and Verilator, then runs the smoke deck from that folder. The deck loads it with
+
+```
+.model control d_cosim simulation="./yamber_phase_cosim.so"
+```
+
+The wrapper `yamber_phase_cosim` has one input vector and one output vector, because vlnggen reorders separate ports. d_cosim lists each vector from its most significant bit down, so the first node of each list is the highest bit.
+
+| Input bit | Signal | Output bit | Signal |
+|---|---|---|---|
+| 9 | `clk` | 31 | `drive` |
+| 8 | `clk_cco` | 30 | `cal_p` |
+| 7 | `rst_n` | 29 | `cal_n` |
+| 6 | `start` | 28 | `busy` |
+| 5 | `cal_mode` | 27 | `done` |
+| 4 | `trim_mode` | 26 | `over` |
+| 3 to 0 | `log2_periods[3:0]` | 25 | `no_signal` |
+| | | 24 | `bad_setting` |
+| | | 23 to 8 | `phase[15:0]` |
+| | | 7 to 0 | `freq_count[7:0]` |
+
+An instance therefore reads
+
+```
+alogic [d_clk d_cco d_rst_n d_start d_cal d_trim d_p3 d_p2 d_p1 d_p0]
++ [d_drive d_cal_p d_cal_n d_busy d_done d_over d_no_signal d_bad_setting
++ d_ph15 ... d_ph0 d_fc7 ... d_fc0] control
+```
+
+Give every adc_bridge and dac_bridge its rise, fall and delay, since the defaults are 1 ns. The Icarus route (`simulation="ivlng"`) is not used because it miscounted fast inputs on this machine (failure note "Icarus through d_cosim miscounted fast inputs").
