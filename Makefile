@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIG := signoff/yamber_phase.toml
 PYTHON ?= python3
 
-.PHONY: all rtl cosim synth power test test-python test-rtl demo signoff pending clean
+.PHONY: all rtl cosim synth power test test-python test-rtl demo blocks time-core signoff pending clean
 
 all: rtl
 
@@ -34,6 +34,25 @@ test-rtl:
 # whole readout at typical, filter model at 35 degrees
 demo: cosim
 	signoff sim $(CONFIG) conversion --corner typical --samples 0 --at phase=35
+
+# block benches at typical, each in build/blocks
+BLOCKS := $(wildcard benches/blocks/*.sp)
+
+build/blocks/.spiceinit:
+	mkdir -p build/blocks
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
+	echo "set num_threads=1" >> $@
+
+blocks: build/blocks/.spiceinit
+	for deck in $(BLOCKS); do \
+	  echo "running $$deck"; \
+	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck) > build/blocks/$$(basename $$deck .sp).log 2>&1 || exit 1; \
+	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$(basename $$deck .sp).log || true; \
+	done
+
+# time one 1 us transient of the readout at typical
+time-core: build/blocks/.spiceinit
+	cd build/blocks && time PDK=ihp-sg13g2 ngspice -b ../../benches/blocks/core_transient.sp
 
 # sign-off, then the open items
 signoff: rtl

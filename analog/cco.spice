@@ -3,7 +3,8 @@
 .subckt cco vdd vss ccol ring1 ring2 ring3
 
 * three stages between vdd and ccol, NMOS bodies on the substrate
-* 1/0.13 and 2/0.13: about 250 MHz at 10 uA with the level shifter's gate on each node
+* 2/0.13 and 4/0.13: about 250 MHz at 12 uA with the level shifter's gate on each node,
+* and minimum length keeps the ring's voltage, and so ccol's room below it, small
 xn1 ring2 ring1 ccol vss sg13_lv_nmos w=2u l=0.13u
 xp1 ring2 ring1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xn2 ring3 ring2 ccol vss sg13_lv_nmos w=2u l=0.13u

@@ -3,19 +3,21 @@
 .subckt gm_stage vdd vss en inp inn itrim ibias_dac ibias_cal ibias_ls ccol
 
 * constant-gm bias
-* beta multiplier: 10 uA a branch, K = 8, rsil sets gm = 1/R
+* beta multiplier: 10 uA a branch, K = 8, rsil sets gm = 1/R; long devices for matching
+* rsil of 21 segments of 52 um, about 15 kOhm
 xmb1 nbias nbias vss vss sg13_lv_nmos w=2u l=1u
 xmb2 pbias nbias nsrc vss sg13_lv_nmos w=16u l=1u ng=2
 xrb nsrc vss vss rsil w=0.5u l=52u b=20
 xmb3 nbias pbias vdd vdd sg13_lv_pmos w=4u l=2u
 xmb4 pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u
 * start-up: pulls pbias low until nbias rises
+* the 0.15/10 pull-up is weak, so xms2 takes nst low once the loop carries current
 xms1 nst vss vdd vdd sg13_lv_pmos w=0.15u l=10u
 xms2 nst nbias vss vss sg13_lv_nmos w=2u l=0.5u
 xms3 pbias nst vss vss sg13_lv_nmos w=0.5u l=0.5u
 * bias filter: 1 pF against supply noise on the gates
 xcb pbias vdd cap_cmim w=30u l=30u
-* enable: off holds pbias at vdd and nbias at vss
+* enable: off holds pbias at vdd and nbias at vss; minimum switches, they carry no current when on
 xmen1 pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xinv1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinv2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -23,7 +25,7 @@ xmen2 nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmen3 nst enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * bias outputs
-* trim DAC reference 5 uA, calibration source reference 2 uA, level shifter 30 uA
+* trim DAC reference 5 uA, calibration source reference 2 uA, level shifter 30 uA, by width from xmb1
 xmo1 ibias_dac nbias vss vss sg13_lv_nmos w=1u l=1u
 xmo2 ibias_cal nbias vss vss sg13_lv_nmos w=0.4u l=1u
 xmo3 ibias_ls nbias vss vss sg13_lv_nmos w=6u l=1u
@@ -52,13 +54,13 @@ xm5 n2 itrim vss vss sg13_lv_nmos w=16u l=1u ng=2
 xm6 ccol ncas n2 vss sg13_lv_nmos w=10u l=0.5u ng=2
 xc3 n2 vss cparasitic c=3f
 
-* cascode bias: 10 uA into a long diode, about Vgs + 0.25 V
+* cascode bias: 10 uA into a long diode, which splits ccol's room between the second stage and its cascode
 xmc1 ncas pbias vdd vdd sg13_lv_pmos w=4u l=2u
-xmc2 ncas ncas vss vss sg13_lv_nmos w=1u l=4u
+xmc2 ncas ncas vss vss sg13_lv_nmos w=0.8u l=4u
 
 * excess-current source into ccol
-* 6.8x the bias, about 68 uA: the ring takes the rest of the second stage's current,
+* 7x the bias, about 70 uA: the ring takes the rest of the second stage's current,
 * so the whole small-signal current of the second stage goes into the ring
-xmsrc ccol pbias vdd vdd sg13_lv_pmos w=27.3u l=2u ng=2
+xmsrc ccol pbias vdd vdd sg13_lv_pmos w=28u l=2u ng=2
 xc4 ccol vss cparasitic c=5f
 .ends gm_stage

@@ -3,7 +3,7 @@
 .subckt level_shifter vdd vss ccol ring1 ring2 ring3 ibias_ls clk_cco
 
 * replica inverter on the ring's rails
-* half a ring stage: its threshold is the reference, for 5 uA of extra ring current
+* a quarter of a ring stage: its threshold is the reference, for a few uA of extra ring current
 xrn vref vref ccol vss sg13_lv_nmos w=0.5u l=0.13u
 xrp vref vref vdd vdd sg13_lv_pmos w=1u l=0.13u
 xcr vref vss cparasitic c=10f
@@ -20,6 +20,7 @@ xd2 ibias_ls ring2 ibias_ls vss sg13_lv_nmos w=2u l=0.13u
 xd3 ibias_ls ring3 ibias_ls vss sg13_lv_nmos w=2u l=0.13u
 
 * tapered inverters to full swing
+* a taper of three drives the counter's clock tree input and its wire (about 15 fF)
 xi1n s1 amp vss vss sg13_lv_nmos w=0.5u l=0.13u
 xi1p s1 amp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xi2n s2 s1 vss vss sg13_lv_nmos w=1.5u l=0.13u

@@ -1,6 +1,7 @@
 """Conversion of the filter model less a calibration conversion, on transistors with the logic."""
 
 import readout
+from measure import etf, logic
 
 LOGIC = readout.ROOT / "rtl/build/cosim/yamber_phase_cosim.so"
 RESET = 50e-9
@@ -96,10 +97,9 @@ def bench():
     def high(name):
         if name not in figures:
             raise readout.BenchError(f"{name} was not measured")
-        return figures[name] > vddd / 2
+        return logic.bit(figures[name], vddd) == 1
 
-    raw = sum(1 << bit for bit in range(BITS) if high(f"bit{bit}"))
-    reading = raw / 256
+    reading = logic.phase_degrees([figures.get(f"bit{index}") for index in range(BITS)], vddd)
     print(f"calibration: done {int(high('cal_done'))}, busy {int(high('cal_busy'))}, "
           f"no_signal {int(high('cal_no_signal'))}, over {int(high('cal_over'))}", flush=True)
     print(f"conversion: done {int(high('end_done'))}, busy {int(high('end_busy'))}, "
@@ -111,6 +111,9 @@ def bench():
     if amplitude > 0:
         print(f"reading_deg = {reading:.4f}")
         print(f"error_deg = {abs(reading - filter_phase):.4f}")
+
+        # a delay-free readout reads the model's harmonics too, so this much is the model's own
+        print(f"ideal_reading_deg = {etf.ideal_reading(filter_phase):.4f}")
 
 
 readout.main(bench)

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working
-concrete cases through it by hand. A second review of the plan added cases 14 and 15.
+The architecture was reviewed before design work by reviewers who had no part in it, working
+concrete cases through it by hand. A second review of the architecture added cases 14 and 15.
 Each row gives the failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. The last column says whether that test or run is built now.
 
@@ -48,8 +48,11 @@ test or run that covers it. The last column says whether that test or run is bui
      - serious
      - The PMOS pair enters triode at 125 C unless tpcm rises to 0.32 to 0.38 V, while at
        ss, 1.08 V and -40 C tpcm must stay under 0.36 V.
-     - tpcm is set by a replica of pair and mirror in the calibration source, and its
-       current is the same in every mode.
+     - The window turned out narrower than the case assumed: at 0.30 V the tail would lose
+       its margin at typical. tpcm is held by a flipped voltage follower in the calibration
+       source at 0.2 to 0.3 V, which splits the first stage's room between pair and tail,
+       and its current is the same in every mode. The second stage and its cascode share
+       what the ring leaves below ccol, which is too little at the slow corners.
      - headroom bench (project rows headroom_pair, _tail, _stage2, _cascode).
      - yes
    * - 5

@@ -132,7 +132,7 @@ Registers that change only at drive-period events are written with enables, and 
 | cells | 1608 (242 flip-flops, 23 clock gates), 26070 um^2 | `make -C rtl synth` |
 | logic power, one conversion | 0.401 mW | `make -C rtl power` |
 
-The 15 flops that run at clk_cco during a conversion take about half of it, so the logic exceeds the 0.25 mW that the architecture's Budgets table plans for it (failure note "Logic power above the plan").
+The 15 flops that run at clk_cco during a conversion take about half of it, so the logic exceeds the 0.25 mW that the architecture's Budgets table plans for it (failure note "Logic power above its budget").
 
 ## Testbenches
 

@@ -1,6 +1,6 @@
 # Calibration source: tpcm window of the first stage
 
-The plan put tpcm at about 0.30 V (-40 C) to 0.42 V (125 C). With the gm stage's first-stage sizes and the model's own saturation voltage (vdss), the tail needs its 0.1 V margin at tpcm below 0.27 V at typical and below 0.125 V at slow_cold, and the pair needs tpcm above 0.10 V and 0.093 V. At 0.30 V the tail would have fallen under its margin at typical.
+The architecture's Budgets table put tpcm at about 0.30 V (-40 C) to 0.42 V (125 C). With the gm stage's first-stage sizes and the model's own saturation voltage (vdss), the tail needs its 0.1 V margin at tpcm below 0.27 V at typical and below 0.125 V at slow_cold, and the pair needs tpcm above 0.10 V and 0.093 V. At 0.30 V the tail would have fallen under its margin at typical.
 
 The tpcm device was designed to the window instead: a flipped voltage follower whose follower sits u_T ln(K) below its diode's gate, 0.10 V at -40 C to 0.20 V at 125 C. At slow_hot no tpcm meets both margins: pair and tail need about 0.07 V more than the 1.08 V supply leaves above the mirror, so the follower favours the pair (0.089 V) and the tail runs at -0.066 V. This stays open; a wider tail device in the gm stage (lower vdss) would open the window.
 

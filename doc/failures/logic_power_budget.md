@@ -1,4 +1,4 @@
-# Logic power above the plan
+# Logic power above its budget
 
 ## Failure
 
