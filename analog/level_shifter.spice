@@ -10,10 +10,12 @@ xcr vref vss cparasitic c=10f
 
 * differential amplifier
 * tail of 30 uA from the bias (ibias_ls); 2/0.13 keeps the ring's load to a few fF
+* the load's 0.26 um length gives the gain to pull amp below the first inverter's threshold
+* on the small ring swing at fast_hot
 xa1 amp ring1 ibias_ls vss sg13_lv_nmos w=2u l=0.13u
 xa2 ampd vref ibias_ls vss sg13_lv_nmos w=2u l=0.13u
-xa3 ampd ampd vdd vdd sg13_lv_pmos w=2u l=0.13u
-xa4 amp ampd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xa3 ampd ampd vdd vdd sg13_lv_pmos w=2u l=0.26u
+xa4 amp ampd vdd vdd sg13_lv_pmos w=2u l=0.26u
 
 * dummy gates load the other two ring nodes alike
 xd2 ibias_ls ring2 ibias_ls vss sg13_lv_nmos w=2u l=0.13u

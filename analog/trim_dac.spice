@@ -48,10 +48,11 @@ xoff5 vss code5 drain5 vdd sg13_lv_pmos w=1u l=0.13u
 * common source cascode
 * the steering node is low impedance, so the switches' capacitance stays off the core's node
 xcascode itrim cascode_gate steer vdd sg13_lv_pmos w=4u l=1u
-xcascode_feed cascode_gate sink_gate vss vss sg13_lv_nmos w=1u l=8u
-xcascode_diode cascode_gate cascode_gate vdd vdd sg13_lv_pmos w=0.15u l=10u
-* 0.4 pF holds the gate: its diode's noise reached the input at 3 nV/rtHz at 125 C
-xcascode_filter cascode_gate vdd cap_cmim w=20u l=20u
+* the gate's bias runs at 4 LSBs: at one LSB its diode's noise reached the input at 3 nV/rtHz
+* at 125 C, and a filter capacitor large enough to stop it slewed for 2 us at start-up
+xcascode_feed cascode_gate sink_gate vss vss sg13_lv_nmos w=4u l=8u ng=4
+xcascode_diode cascode_gate cascode_gate vdd vdd sg13_lv_pmos w=0.6u l=10u
+xcascode_filter cascode_gate vdd cap_cmim w=10u l=10u
 
 * constant sink of 32 LSBs
 * fed by two source units into a two-unit diode, so the sink follows the source LSB

@@ -11,9 +11,11 @@ def response(name, code, drive, cal, filter_phase, vdd):
     """Reading of the ring's clk_cco over three drive periods after settling.
 
     The drive's rising edges fall on whole periods from 0, so the reading starts at one.
+    The record runs 200 ns past the last period, so a ring slowed near a stall still has
+    an edge after it.
     """
     reference = SETTLE_PERIODS * readout.PERIOD
-    stop = reference + PERIODS * readout.PERIOD + 20e-9
+    stop = reference + PERIODS * readout.PERIOD + 200e-9
     body = readout.readout(code, drive, cal, filter_phase, 1.3e-3, vdd) + readout.kick() + ".save v(clk_cco)\n"
     control = f"tran 100p {stop:.4e}\nwrdata clk.txt v(clk_cco)"
     _, where = readout.run(name, readout.deck(name, body, control))

@@ -27,7 +27,9 @@ xwire clk_cco 0 cparasitic c=10f
 
 .save v(clk_cco) v(xcore.xgm.pbias) v(xcore.xgm.nbias) v(vdd) v(en)
 .control
-tran 100p 10u uic
+* no uic: the operating point at zero supply holds the filter model's heater average at its
+* mean duty, as after a long run; uic would start its 100 us self-heating from zero
+tran 100p 10u
 wrdata startup.txt v(clk_cco) v(xcore.xgm.pbias) v(en)
 .endc
 .end
