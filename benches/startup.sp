@@ -29,7 +29,8 @@ xwire clk_cco 0 cparasitic c=10f
 .control
 * no uic: the operating point at zero supply holds the filter model's heater average at its
 * mean duty, as after a long run; uic would start its 100 us self-heating from zero
-tran 100p 10u
+* 13 us leaves 5 us of record after settling up to 6 us after enable
+tran 100p 13u
 wrdata startup.txt v(clk_cco) v(xcore.xgm.pbias) v(en)
 .endc
 .end

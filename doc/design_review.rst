@@ -24,7 +24,10 @@ test or run that covers it. The last column says whether that test or run is bui
      - The second stage sinks several times the ring current and a PMOS source into
        ccol carries the excess. The first stage's load is a partial mirror with a diode
        shunt, so its gain is a ratio of transconductances and no longer goes as 1/T.
-       The counter domain is timed at 1.8 ns.
+       The counter domain is timed at 1.8 ns. The ring's own current gain still rises at
+       the fast and cold corners: Kvco is about 176 MHz/mV at typical (core sweep with
+       ideal bias pins, -1 to +1 mV), and at fast_cold the calibration source's 1.3 mVpp
+       swings the ring from about 19 to 458 MHz (core_response, fast_cold).
      - Model bench, kvco_mhz_per_mv at every corner (project row).
      - no: the model comes later
    * - 2

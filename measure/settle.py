@@ -28,23 +28,31 @@ def settled_after(time, value, final, tolerance):
     return float(time[outside[-1] + 1])
 
 
-def cycle_frequency(edges):
-    """Frequency of each cycle between rising edges, at the cycle's end."""
+def cycle_frequency(edges, cycles=1):
+    """Frequency over each run of cycles between rising edges, at the run's last edge.
+
+    Averaging over several cycles keeps the simulator's edge-time resolution, a few
+    percent of a cycle at 500 MHz, out of a settling band of a few percent.
+    """
     edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 3:
-        raise MeasureError("fewer than three edges")
-    periods = np.diff(edges)
-    if np.any(periods <= 0):
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles {cycles!r} is not a whole number of at least 1")
+    cycles = int(cycles)
+    if edges.ndim != 1 or edges.size < cycles + 2:
+        raise MeasureError(f"fewer than {cycles + 2} edges")
+    if np.any(np.diff(edges) <= 0):
         raise MeasureError("edges not in increasing order")
-    return edges[1:], 1.0 / periods
+    spans = edges[cycles:] - edges[:-cycles]
+    return edges[cycles:], cycles / spans
 
 
 def startup(clock_time, clock, bias_time, bias, supply, enable, final_window, frequency_tolerance,
-            bias_tolerance):
+            bias_tolerance, cycles=16):
     """Time after enable at which both the ring's frequency and the bias node have settled.
 
     Each settles when it stays within its tolerance of its mean over the record's last
-    final_window (the frequency's tolerance is relative). The later of the two counts.
+    final_window (the frequency's tolerance is relative, on the frequency over each run of
+    cycles). The later of the two counts.
     Returns (settling time after enable, ring settled at, bias settled at, final frequency).
     """
     clock_time = np.asarray(clock_time, dtype=float)
@@ -57,7 +65,7 @@ def startup(clock_time, clock, bias_time, bias, supply, enable, final_window, fr
     # ring frequency, cycle by cycle
     from .edges import rising_edges
     rising = rising_edges(clock_time, clock, supply / 2)
-    cycle_time, cycle = cycle_frequency(rising[rising > enable])
+    cycle_time, cycle = cycle_frequency(rising[rising > enable], cycles)
     late = cycle_time > stop - final_window
     if not np.any(late):
         raise MeasureError("no ring cycle in the final window")

@@ -67,6 +67,13 @@ def test_cycle_frequency_known_and_order():
     time, frequency = settle.cycle_frequency(edges)
     assert np.allclose(frequency, 250e6)
     assert time[0] == pytest.approx(4e-9)
+
+    # over four cycles: the same frequency, at the fourth edge
+    time, frequency = settle.cycle_frequency(edges, 4)
+    assert np.allclose(frequency, 250e6)
+    assert time[0] == pytest.approx(16e-9)
+    with pytest.raises(MeasureError):
+        settle.cycle_frequency(edges, 0)
     with pytest.raises(MeasureError):
         settle.cycle_frequency(edges[::-1])
     with pytest.raises(MeasureError):
@@ -89,12 +96,14 @@ def startup_record(ring_tau, bias_tau, enable=2e-6, stop=10e-6):
 def test_startup_takes_the_later_in_both_orders(ring_tau, bias_tau):
     settled, ring, biased, final = settle.startup(*startup_record(ring_tau, bias_tau), 1.2, 2e-6,
                                                   2e-6, 0.02, 2e-3)
-    # ring: 0.5 exp(-t/tau) < 0.02 at tau ln 25; bias: 0.7 exp(-t/tau) < 2 mV at tau ln 350
-    ring_expected = ring_tau * np.log(25)
+    # ring over 16 cycles (W = 64 ns): 0.5 exp(-t/tau) (tau/W) (exp(W/tau) - 1) < 0.02;
+    # bias: 0.7 exp(-t/tau) < 2 mV at tau ln 350
+    window = 16 / 250e6
+    ring_expected = ring_tau * np.log(25 * ring_tau / window * np.expm1(window / ring_tau))
     bias_expected = bias_tau * np.log(350)
-    assert ring - 2e-6 == pytest.approx(ring_expected, abs=10e-9)
+    assert ring - 2e-6 == pytest.approx(ring_expected, abs=5e-9)
     assert biased - 2e-6 == pytest.approx(bias_expected, abs=5e-9)
-    assert settled == pytest.approx(max(ring_expected, bias_expected), abs=10e-9)
+    assert settled == pytest.approx(max(ring_expected, bias_expected), abs=5e-9)
     assert final == pytest.approx(250e6, rel=1e-3)
 
 

@@ -17,9 +17,36 @@ The gm stage turns the thermopile voltage into the ring oscillator's current. It
 
 ## Results
 
-The table is from `signoff run signoff/yamber_phase.toml` on this commit's parent tree (RESULTS_RUN). Every figure is on the schematic (transistors with estimated wire loads), at the corner named; no block is drawn yet.
+The table is the one that `signoff run signoff/yamber_phase.toml` wrote in `.ci/run` on commit 64b4e27, run on 2026-12-19 in a fresh clone (8 cores). Every figure is on the schematic (transistors with estimated wire loads) at the corner named, and the worst of all corners and samples is shown; no block is drawn yet. The power row adds the logic's 0.40 mW, a Liberty estimate from OpenSTA on the synthesised netlist, to 0.33 mW simulated on the transistors.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Readout phase delay at 1.17 MHz, before calibration | at most 4 | 3.7001 | deg | slow_hot phase=60 | 2.6429 | 3.7001 | met on the schematic |
+| Residual phase error after calibration, filter model against calibration source | at most 0.3 | 0.143 | deg | fast_hot phase=60 | 0.0018 | 0.143 | met on the schematic |
+| Residual phase error after calibration over mismatch samples, filter model at 35 degrees | at most 0.3 | 0.1489 | deg | typical phase=35 sample 2 | 0.006 | 0.1489 | met on the schematic |
+| Input noise at 1.17 MHz, thermopile excluded, 125 C (a .noise estimate) | at most 15 | 14.238 | nV/rtHz | slow_cold temp=125 | 12.961 | 14.238 | met on the schematic |
+| Trimmed oscillator frequency | at least 220, at most 280 | 254.59 | MHz | typical | 246.12 | 254.59 | met on the schematic |
+| Trimmed oscillator frequency over mismatch samples | at least 220, at most 280 | 241.84 | MHz | typical sample 6 | 241.84 | 256.05 | met on the schematic |
+| 4-period conversion less 4-period calibration conversion, error against the filter model's 35 degrees | at most 3 | 1.25 | deg | typical phase=35 | 0.1875 | 1.25 | met on the schematic |
+| 4-period conversion less 4-period calibration conversion, error against the filter model's 60 degrees | at most 3 | 1.0586 | deg | typical phase=60 | 1.0586 | 1.0586 | met on the schematic |
+| Resolution at 1 kSa/s, thermopile noise included (model) | at most 0.6 |  | C rms |  |  |  | not measured |
+| Resolution at 1 kSa/s, stretch goal (model) | at most 0.5 |  | C rms |  |  |  | not measured (stretch) |
+| Model against transistor readout phase delay | at most 0.15 |  | deg |  |  |  | not measured |
+| Readout phase error drift from -40 to 125 C after one calibration at 25 C | at most 0.5 |  | deg |  |  |  | not measured (stretch) |
+| Readout power, heater excluded | at most 0.8 | 0.729 | mW | typical | 0.729 | 0.729 | met on the schematic |
+| Bias and oscillator settle after supply ramp and enable | at most 20 |  | us |  |  |  | not measured |
+| Self-checking logic bench around the model: failed checks | at most 0 | 1 |  | typical | 1 | 1 | missed |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Setup slack after routing, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack after routing, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the logic | at most 0 |  |  |  |  |  | not measured |
+| Input pair drain-source voltage above saturation | at least 0.1 | 0.17311 | V | slow_hot | 0.17311 | 0.20403 | met on the schematic |
+| Tail source drain-source voltage above saturation | at least 0.1 | 0.049949 | V | slow_hot | 0.049949 | 0.32571 | missed on the schematic |
+| Second-stage device drain-source voltage above saturation | at least 0.1 | 0.066676 | V | slow_cold | 0.066676 | 0.18888 | missed on the schematic |
+| Second-stage cascode drain-source voltage above saturation | at least 0.1 | -0.1164 | V | slow_hot | -0.1164 | 0.26672 | missed on the schematic |
+| Conversion with the filter's amplitude at 0 sets no_signal | at least 1 | 1 |  | typical amplitude=0 phase=35 | 1 | 1 | met on the schematic |
+
+The start-up row was not measured in that run: its 10 us record ended less than 5 us after the ring settled at three corners, so the bench refused it (failure note "Start-up bench never settled"). With the 13 us record and the ring's frequency taken over runs of 16 cycles, `signoff sim signoff/yamber_phase.toml startup` gave 3.91 us at slow_hot and 2.64 us at fast_hot (the worst corners; at most 20 us), and the 10 us records of that run, read the same way, give 2.80 us at typical, 3.29 us at slow_cold and 2.04 us at fast_cold.
 
 Rows not yet met and parts not yet built are listed, with their reasons, in `signoff/pending`, which CI prints after every run.
 
@@ -59,7 +86,9 @@ The logic is described in `rtl/README.md`.
 
 ## Simulation time
 
-TIMING_TEXT
+One 1 us transient of the readout at typical (core, trim DAC, calibration source and filter model, `make time-core`) took 42 s on this machine with ngspice 45 on one thread. Each device costs about the same to evaluate, so the run time follows the device count: a conversion through the logic, 16 us, takes 15 to 20 minutes, and the trim search adds seven 0.3 us runs to every command bench.
+
+The whole CI run of commit 64b4e27 (`.ci/run`) took 2,521 s (42 minutes) on 8 cores up to the end of `signoff run`, which took 2,506 s of it; that run stopped there, on the start-up row, and `make test` takes under a minute more. Its 51 simulation runs took about 240 minutes between them (from the file times in their run folders), so a machine with 2 cores would need about two hours, close to the time CI allows.
 
 ## Layout of the repository
 
