@@ -35,16 +35,18 @@ test or run that covers it. The last column says whether that test or run is bui
      - The delay budget left out the Miller capacitance that a first-stage gain of 20 or
        more puts at the input, and the first-stage pole: 3.7 to 4.2° typical, 6.5 to
        7.4° at the slow corners.
-     - First-stage gain about 8, set by the diode shunt. Delay budgeted with loaded
-       nodes.
+     - First-stage gain about 10, set by the diode shunt. Delay budgeted with loaded
+       nodes; 2.6 to 3.7° over the corners on the schematic (signoff run of commit
+       64b4e27).
      - core_response phase_delay at every corner (locked row).
      - yes
    * - 3
      - serious
      - The kit's PMOS flicker noise needs 71 µm² per input device for 4 nV/√Hz, which costs
        0.5 pF and 1.7° of delay.
-     - 16 µm² per device (64/0.25 in 16 fingers, weak inversion at 40 µA for thermal
-       noise), flicker budgeted at 8.5 nV/√Hz.
+     - 20 µm² per device (80/0.25 in 20 fingers, weak inversion at 50 µA a side for
+       thermal noise): 13.0 to 14.2 nV/√Hz over the corners (signoff run of commit
+       64b4e27).
      - noise bench at 125 C (locked row), with its largest contributions printed.
      - yes
    * - 4
@@ -62,7 +64,11 @@ test or run that covers it. The last column says whether that test or run is bui
      - serious
      - Charge injection of the calibration switches, 0.08 to 0.16 fC per edge, makes
        θ_cal read 0.4 to 0.8° late.
-     - The 80 nA is steered at low-impedance nodes behind cascodes with DC gates.
+     - The 80 nA is steered by NMOS switches into tpp, tpn or tpcm, with half-width
+       antiphase dummies on tpp and tpn (the steering node stays within a millivolt of
+       tpcm, so it needs no cascode). The block bench reads 0.017 to 0.019 fC per edge at
+       typical and the slow corners, and 0.028 and 0.032 fC at the fast corners (listed
+       in signoff/pending); the residual row is met at every corner.
      - core_response residual with the transistor calibration source and real
        cal_p/cal_n edges (locked row).
      - yes
@@ -123,7 +129,8 @@ test or run that covers it. The last column says whether that test or run is bui
    * - 12
      - minor
      - About 115 flops at 75 MHz draw 0.38 mW, so the readout totals 0.67 to 0.76 mW.
-     - Registers that change only at drive edges are clock-gated.
+     - Registers that change only at drive edges are clock-gated. The logic still takes
+       0.40 mW (a Liberty estimate), and the readout 0.73 mW in all.
      - power bench (locked row).
      - yes
    * - 13

@@ -13,7 +13,7 @@ yamber-phase is the phase readout of a thermal-diffusivity temperature sensor, I
                     cal_source ┴─ 80 nA into tpp or tpn, sets tpcm    └────────────────────────────────────────┘
 ```
 
-The gm stage turns the thermopile voltage into the ring oscillator's current. Its first stage is a PMOS pair whose load mirrors 88 % of the current and shunts the rest through a diode, so its gain of about 10 is a ratio of transconductances. The second stage sinks about 76 µA through a cascode from the ring's lower rail (ccol), and a PMOS source returns all but the ring's 10 µA, so the whole small-signal current of the second stage reaches the ring. The three-stage ring runs near 250 MHz between vdd and ccol, and a differential amplifier referenced to a replica inverter, followed by tapered inverters, gives clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs.
+The gm stage turns the thermopile voltage into the ring oscillator's current. Its first stage is a PMOS pair whose load mirrors 88 % of the current and shunts the rest through a diode, so its gain of about 10 is a ratio of transconductances. The second stage sinks about 80 µA through a cascode from the ring's lower rail (ccol), and a PMOS source returns about 70 µA of it, so the whole small-signal current of the second stage reaches the ring. The three-stage ring runs near 250 MHz between vdd and ccol, and a differential amplifier referenced to a replica inverter, followed by tapered inverters, gives clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs.
 
 ## Results
 
@@ -62,7 +62,7 @@ Run the tests of the project's own code (measurement code, logic bench and reset
 
     make test
 
-`make signoff` runs the whole check, as CI does (`.ci/run`).
+`make demo` also runs the same conversion with the filter's amplitude at 0, which must set no_signal. `make signoff` runs the whole check, as CI does (`.ci/run`).
 
 ## Operation
 
