@@ -88,7 +88,7 @@ The logic is described in `rtl/README.md`.
 
 One 1 us transient of the readout at typical (core, trim DAC, calibration source and filter model, `make time-core`) took 42 s on this machine with ngspice 45 on one thread. Each device costs about the same to evaluate, so the run time follows the device count: a conversion through the logic, 16 us, takes 15 to 20 minutes, and the trim search adds seven 0.3 us runs to every command bench.
 
-The whole CI run of commit 64b4e27 (`.ci/run`) took 2,521 s (42 minutes) on 8 cores up to the end of `signoff run`, which took 2,506 s of it; that run stopped there, on the start-up row, and `make test` takes under a minute more. Its 51 simulation runs took about 240 minutes between them (from the file times in their run folders), so a machine with 2 cores would need about two hours, close to the time CI allows.
+The whole CI run of commit afb3194 (`.ci/run` in a fresh clone, from install to the tests) took 3,758 s (63 minutes) on 8 cores and ended green with SIGNOFF OPEN; `signoff run` took 3,690 s of it, the longest single runs being the conversions through the logic. The earlier run of commit 64b4e27 reached the end of `signoff run` in 2,521 s; its 51 simulation runs took about 240 minutes between them (from the file times in their run folders), so a machine with 2 cores would need two hours or more, close to the time CI allows.
 
 ## Layout of the repository
 
