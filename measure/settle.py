@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from .edges import rising_edges
 from .errors import MeasureError
 
 
@@ -62,8 +63,7 @@ def startup(clock_time, clock, bias_time, bias, supply, enable, final_window, fr
         raise MeasureError(f"supply {supply!r} or window {final_window!r} unusable")
     stop = min(clock_time[-1], bias_time[-1])
 
-    # ring frequency, cycle by cycle
-    from .edges import rising_edges
+    # ring frequency over runs of cycles
     rising = rising_edges(clock_time, clock, supply / 2)
     cycle_time, cycle = cycle_frequency(rising[rising > enable], cycles)
     late = cycle_time > stop - final_window
