@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIG := signoff/yamber_phase.toml
 PYTHON ?= python3
 
-.PHONY: all rtl cosim synth power test test-python test-rtl demo blocks time-core signoff pending clean
+.PHONY: all rtl cosim synth power test test-python test-rtl demo blocks time-core signoff cost pending clean
 
 all: rtl
 
@@ -58,9 +58,23 @@ time-core: build/blocks/.spiceinit
 signoff: rtl
 	signoff run $(CONFIG)
 
+# transistor-microseconds of the last sign-off run, by bench
+COST_DIR ?= build/signoff/yamber_phase
+
+cost:
+	$(PYTHON) -m measure.cost $(COST_DIR)
+
 pending:
 	@cat signoff/pending
 
 clean:
 	rm -rf build
 	$(MAKE) -C rtl clean
+
+# core layout from the kit's device generators, GDS in build/layout
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null
+	test -s build/layout/core.gds

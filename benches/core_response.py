@@ -3,24 +3,28 @@
 import readout
 from measure import edges, etf, phase
 
-SETTLE_PERIODS = 1
+# Read from the drive's first falling edge: at typical, half a period of settling moves
+# the residual by 0.003 deg from a whole period's, and a quarter period by 0.022 deg.
+SETTLE_PERIODS = 0.5
 PERIODS = 3
+TAIL = 50e-9
 
 
 def response(name, code, drive, cal, filter_phase, vdd):
     """Reading of the ring's clk_cco over three drive periods after settling.
 
-    The drive's rising edges fall on whole periods from 0, so the reading starts at one.
-    The record runs 200 ns past the last period, so a ring slowed near a stall still has
-    an edge after it.
+    The drive's rising edges fall on whole periods from 0; a reading that starts
+    SETTLE_PERIODS after one is told the drive's phase there.
+    The record runs 50 ns past the last period, so a ring slowed to 20 MHz still has an
+    edge after it.
     """
     reference = SETTLE_PERIODS * readout.PERIOD
-    stop = reference + PERIODS * readout.PERIOD + 200e-9
+    stop = reference + PERIODS * readout.PERIOD + TAIL
     body = readout.readout(code, drive, cal, filter_phase, 1.3e-3, vdd) + readout.kick() + ".save v(clk_cco)\n"
-    control = f"tran 100p {stop:.4e}\nwrdata clk.txt v(clk_cco)"
+    control = f"tran {readout.STEP:.3e} {stop:.4e}\nwrdata clk.txt v(clk_cco)"
     _, where = readout.run(name, readout.deck(name, body, control))
     found = edges.edge_times(where / "clk.txt", vdd)
-    reading = phase.demodulated_phase(found, readout.PERIOD, reference, PERIODS)
+    reading = phase.demodulated_phase(found, readout.PERIOD, reference, PERIODS, drive_phase=360 * SETTLE_PERIODS)
     print(f"{name}: reads {reading:.3f} deg", flush=True)
     return reading
 

@@ -1,16 +1,10 @@
 * input noise at 1.17 MHz
 
-* supplies and pins
+* supplies and pins; the trim code pins follow from the trim search
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcalp cal_p 0 0
 vcaln cal_n 0 0
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 {vdd}
 
 * readout
 xcore vdd 0 en tpp tpn itrim ibias_dac ibias_cal clk_cco core
@@ -22,12 +16,3 @@ xload clk_cco 0 cparasitic c=10f
 vsig emf tpcm dc 0 ac 1
 rtpp emf tpp 8k noisy=0
 rtpn tpcm tpn 8k noisy=0
-
-.control
-noise v(xcore.ccol) vsig lin 1 1.171875meg 1.171875meg 1
-setplot noise1
-let input_noise_nv = inoise_spectrum*1e9
-print input_noise_nv
-print all > contributions.txt
-.endc
-.end

@@ -5,8 +5,10 @@ import subprocess
 
 import readout
 
-START_PERIODS = 1
-STOP_PERIODS = 3
+# one whole drive period once the ring runs: from 0.15 us on, the average moves by
+# less than 0.01 % with the window's start
+START = 0.25e-6
+PERIODS = 1
 ESTIMATE = re.compile(r"^logic_power_mw = ([0-9.eE+-]+)$", re.M)
 
 
@@ -28,10 +30,10 @@ def bench():
     code = readout.trim_search(35, 1.3e-3, vdd).code
 
     # supply current over whole drive periods in normal mode
-    start = START_PERIODS * readout.PERIOD
-    stop = STOP_PERIODS * readout.PERIOD
+    stop = START + PERIODS * readout.PERIOD
     body = readout.readout(code, "normal", None, 35, 1.3e-3, vdd) + readout.kick() + ".save i(vdd)\n"
-    control = f"tran 100p {stop + 10e-9:.4e}\nmeas tran supply_current avg i(vdd) from={start:.4e} to={stop:.4e}"
+    control = (f"tran {readout.STEP:.3e} {stop + 5e-9:.4e}\n"
+               f"meas tran supply_current avg i(vdd) from={START:.4e} to={stop:.4e}")
     figures, _ = readout.run("power", readout.deck("power", body, control))
     if "supply_current" not in figures:
         raise readout.BenchError("supply current was not measured")

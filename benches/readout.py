@@ -1,5 +1,6 @@
 """Readout benches on transistors."""
 
+import ctypes
 import os
 import re
 import subprocess
@@ -17,11 +18,22 @@ DRIVE_HZ = CLOCK_HZ / 64
 PERIOD = 1 / DRIVE_HZ
 FAST_PERIOD = 2 / CLOCK_HZ
 TARGET_HZ = 250e6
-TRIM_STOP = 0.3e-6
-TRIM_WINDOW = (0.1e-6, 0.3e-6)
+STEP = 100e-12
+EDGE = 100e-12
+
+# trim steps in one run
+# After a code step of up to 26 codes the ring is within 1 % of its new frequency in
+# 50 to 60 ns at slow_cold and fast_hot, so each 0.15 us step reads its last 90 ns. A
+# slow tail of about 0.1 % a code of step, with a time constant near 100 ns, remains at
+# slow_cold. The first step holds the ring's start from its kick, 6 % high at 80 ns and
+# 1.3 % at 200 ns after it at slow_cold, and reads from 0.2 to 0.3 us.
+TRIM_STEP = 0.15e-6
+TRIM_SETTLE = 0.06e-6
+TRIM_FIRST = 0.3e-6
+TRIM_START = 0.2e-6
 
 # ngspice lines that void a run
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                      r"unable to open|no such command|undefined parameter|"
                      r"could not find a valid modelname", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?=\s|$)", re.M)
@@ -31,12 +43,12 @@ class BenchError(RuntimeError):
     pass
 
 
-def setting(name, default=None):
+def setting(name, default=None, prefix="SIGNOFF_"):
     """A SIGNOFF_ variable, or the default when the bench runs on its own."""
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    value = os.environ.get(f"{prefix}{name.upper()}")
     if value in (None, "", "none"):
         if default is None:
-            raise BenchError(f"SIGNOFF_{name.upper()} is not set")
+            raise BenchError(f"{prefix}{name.upper()} is not set")
         return default
     return value
 
@@ -61,15 +73,35 @@ def pulse(name, node, period, delay, high, vdd, edge=100e-12, impedance=200):
             f"{width:.6e} {period:.6e})\nr{name} {node}_source {node} {impedance}\n")
 
 
-def code_pins(code, vdd):
-    return "".join(f"vcode{bit} code{bit} 0 {vdd if (code >> bit) & 1 else 0}\n" for bit in range(6))
+def bit_level(code, bit, vdd):
+    return vdd if (code >> bit) & 1 else 0.0
 
 
-def readout(code, drive, cal, phase, amplitude, vdd, enable="dc"):
+def code_pins(code, vdd, impedance=200):
+    """Trim code pins, held, each through a source impedance.
+
+    Each is a pulse source whose one edge lies past any run, so that a trim search can
+    move its edge to the time of a code step with alter.
+    """
+    return "".join(f"vcode{bit} code{bit}_source 0 pulse({bit_level(code, bit, vdd)} {bit_level(code, bit, vdd)} "
+                   f"1 {EDGE:.3e} {EDGE:.3e} 1 2)\nrcode{bit} code{bit}_source code{bit} {impedance}\n"
+                   for bit in range(6))
+
+
+def code_step(old, new, vdd, time):
+    """alter commands that step the code pins from old to new with edges at time."""
+    return [f"alter @vcode{bit}[pulse] = [ {bit_level(old, bit, vdd)} {bit_level(new, bit, vdd)} "
+            f"{time:.6e} {EDGE:.3e} {EDGE:.3e} 1 2 ]"
+            for bit in range(6) if bit_level(old, bit, vdd) != bit_level(new, bit, vdd)]
+
+
+def readout(code, drive, cal, phase, amplitude, vdd, enable="dc", offset=None):
     """The readout around the three cells, the filter model and the logic pins.
 
     drive is "normal" (1.17 MHz) or "fast" (37.5 MHz, trim and calibration modes);
     cal is None (normal mode: current dumped) or the calibration phase in degrees.
+    offset, in volts, puts a source voffset in series with the filter's tpp end, a
+    stimulus that stands for the gm stage's input offset.
     """
     lines = [f'.include "{ROOT}/benches/etf_model.spice"',
              f'.include "{stdcells()}"',
@@ -96,8 +128,12 @@ def readout(code, drive, cal, phase, amplitude, vdd, enable="dc"):
     # blocks
     lines += ["xcore vdd 0 en tpp tpn itrim ibias_dac ibias_cal clk_cco core",
               "xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5 itrim trim_dac",
-              "xcal vdd 0 ibias_cal en cal_p cal_n tpp tpn tpcm cal_source",
-              f"xetf drive tpp tpn tpcm etf phase={phase} amplitude={amplitude}"]
+              "xcal vdd 0 ibias_cal en cal_p cal_n tpp tpn tpcm cal_source"]
+    if offset is None:
+        lines.append(f"xetf drive tpp tpn tpcm etf phase={phase} amplitude={amplitude}")
+    else:
+        lines += [f"xetf drive tpp_filter tpn tpcm etf phase={phase} amplitude={amplitude}",
+                  f"voffset tpp tpp_filter dc {offset:.6e}"]
 
     # counter clock load: one buffer and its wire, the buffer on the logic's own supply
     lines += [f"vload vload 0 {vdd}",
@@ -119,8 +155,11 @@ def kick():
 
 
 def deck(title, body, control):
-    return (f"* {title}\n.include \"{setting('header')}\"\n.include \"{setting('netlist')}\"\n"
-            f"{body}\n.control\n{control}\nquit\n.endc\n.end\n")
+    """A deck on the corner's header and cells; control None leaves out .control, for a session."""
+    text = f"* {title}\n.include \"{setting('header')}\"\n.include \"{setting('netlist')}\"\n{body}\n"
+    if control is not None:
+        text += f".control\n{control}\nquit\n.endc\n"
+    return text + ".end\n"
 
 
 def run(name, text, minutes=30):
@@ -143,23 +182,159 @@ def run(name, text, minutes=30):
     return {key: float(value) for key, value in VALUE.findall(log)}, where
 
 
-def ring_frequency(code, phase, amplitude, vdd, name=None):
-    """Free-running frequency at a trim code, in trim mode (fast drive, source off)."""
-    body = readout(code, "fast", None, phase, amplitude, vdd) + kick() + ".save v(clk_cco)\n"
-    control = f"tran 100p {TRIM_STOP:.3e}\nwrdata clk.txt v(clk_cco)"
-    _, where = run(name or f"trim_{code:02d}", deck(f"trim code {code}", body, control))
-    found = edges.edge_times(where / "clk.txt", vdd)
-    return edges.frequency(found, *TRIM_WINDOW)
+class Session:
+    """One circuit in the ngspice shared library, driven command by command.
+
+    A run can stop at a time, have its sources altered and resume, all in one transient.
+    Everything ngspice prints goes to run.log in the session's folder; a line that voids
+    a run, a command that fails or an exit of ngspice raises BenchError.
+    """
+
+    library = None
+    current = None
+
+    def __init__(self, name):
+        self.name = name
+        self.where = folder() / name
+        self.where.mkdir(parents=True, exist_ok=True)
+        self.log = (self.where / "run.log").open("w")
+        self.text = []
+        self.broken = None
+        Session.current = self
+        Session._load()
+
+    @classmethod
+    def _load(cls):
+        if cls.library is not None:
+            return
+        try:
+            library = ctypes.CDLL("libngspice.so.0")
+        except OSError as error:
+            raise BenchError(f"the ngspice shared library is missing: {error}") from error
+        printed = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leaving = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                                   ctypes.c_int, ctypes.c_void_p)
+        running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+        def output(text, ident, user):
+            line = text.decode(errors="replace")
+            line = re.sub(r"^(stdout|stderr) ?", "", line)
+            if cls.current is not None:
+                cls.current.text.append(line)
+                cls.current.log.write(line + "\n")
+            return 0
+
+        def status(text, ident, user):
+            return 0
+
+        def exit_(code, unload, leave, ident, user):
+            if cls.current is not None:
+                cls.current.broken = f"ngspice exited with status {code}"
+            return 0
+
+        def background(is_running, ident, user):
+            return 0
+
+        # keep the callbacks alive as long as the library
+        cls.callbacks = (printed(output), printed(status), leaving(exit_), running(background))
+        library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        if library.ngSpice_Init(cls.callbacks[0], cls.callbacks[1], cls.callbacks[2], None, None,
+                                cls.callbacks[3], None) != 0:
+            raise BenchError("the ngspice shared library did not start")
+        cls.library = library
+
+        # run the start-up file, which the shared library does not read
+        init = Path(setting("userinit_dir", prefix="SPICE_")) / ".spiceinit"
+        if not init.is_file():
+            raise BenchError(f"ngspice's start-up file is missing: {init}")
+        for line in init.read_text().splitlines():
+            if line.strip() and not line.lstrip().startswith("*"):
+                cls.current.command(line.strip())
+
+    def command(self, line):
+        """Run one control-language command; return what it printed."""
+        self.log.write(f"> {line}\n")
+        first = len(self.text)
+        failed = Session.library.ngSpice_Command(line.encode())
+        self.log.flush()
+        printed = "\n".join(self.text[first:])
+        failure = FAILURE.search(printed)
+        if failed or failure or self.broken:
+            found = self.broken or (failure.group(0) if failure else "command failed")
+            raise BenchError(f"{self.name}: ngspice failed at '{line}' ({found}); "
+                             f"see {self.where / 'run.log'}")
+        return printed
+
+    def load(self, text):
+        (self.where / "run.sp").write_text(text)
+        self.command(f"source {self.where / 'run.sp'}")
+
+    def values(self, line):
+        """Figures that a command prints as name = number."""
+        return {key: float(value) for key, value in VALUE.findall(self.command(line))}
+
+    def last_time(self):
+        self.command("let reached = time[length(time) - 1]")
+        found = self.values("print reached")
+        if "reached" not in found:
+            raise BenchError(f"{self.name}: no simulated time to read")
+        return found["reached"]
+
+    def close(self):
+        try:
+            Session.library.ngSpice_Command(b"remcirc")
+        finally:
+            self.log.close()
+            Session.current = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+        return False
 
 
-def trim_search(phase, amplitude, vdd):
-    """The 7-step trim search; prints each step."""
-    def measure(code):
-        frequency = ring_frequency(code, phase, amplitude, vdd)
-        print(f"trim step: code {code} reads {frequency / 1e6:.2f} MHz", flush=True)
-        return frequency
-    result = trim.search(measure, target_hz=TARGET_HZ)
-    print(f"trim result: code {result.code} at {result.frequency / 1e6:.2f} MHz", flush=True)
+def trim_search(phase, amplitude, vdd, offset=None, name="trim"):
+    """The 7-step trim search in one transient; prints each step.
+
+    The search starts at the MSB's code; each later step moves the code pins with real
+    edges at the time the last step ended, and reads the ring's frequency in trim mode
+    (fast drive, calibration current dumped) after TRIM_SETTLE. Steps stop the run
+    where measure.trim.search asks for the next code.
+    """
+    with Session(name) as spice:
+        state = {"code": None, "time": 0.0}
+
+        def measure(code):
+            if state["code"] is None:
+                body = readout(code, "fast", None, phase, amplitude, vdd, offset=offset) + kick()
+                spice.load(deck(f"trim search at {vdd} V", body + ".save v(clk_cco)\n", None))
+                start, stop = 0.0, TRIM_FIRST
+                spice.command(f"stop when time > {stop:.6e}")
+                # run past the last step, whose stop has gathered each step's overshoot
+                spice.command(f"tran {STEP:.3e} {TRIM_FIRST + 6 * TRIM_STEP + 10 * STEP:.6e}")
+            else:
+                start = state["time"]
+                stop = start + TRIM_STEP
+                for line in code_step(state["code"], code, vdd, start):
+                    spice.command(line)
+                spice.command("delete all")
+                spice.command(f"stop when time > {stop:.6e}")
+                spice.command("resume")
+            reached = spice.last_time()
+            if reached < stop - STEP:
+                raise BenchError(f"{name}: the run stopped at {reached:.4e} s, short of {stop:.4e} s")
+            spice.command(f"wrdata {spice.where / 'clk.txt'} v(clk_cco)")
+            found = edges.edge_times(spice.where / "clk.txt", vdd)
+            frequency = edges.frequency(found, start + (TRIM_SETTLE if start > 0 else TRIM_START), reached)
+            state["code"], state["time"] = code, reached
+            print(f"trim step: code {code} from {start * 1e6:.3f} us reads {frequency / 1e6:.2f} MHz", flush=True)
+            return frequency
+
+        result = trim.search(measure, target_hz=TARGET_HZ)
+    print(f"trim result: code {result.code} at {result.frequency / 1e6:.2f} MHz "
+          f"after {state['time'] * 1e6:.3f} us in one run", flush=True)
     return result
 
 

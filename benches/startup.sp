@@ -1,8 +1,8 @@
 * start-up after supply ramp and enable
 
-* supply ramps over 1 us, enable rises at 2 us
-vdd vdd 0 pwl(0 0 1u {vdd})
-ven en_source 0 pwl(0 0 2u 0 2.0001u {vdd})
+* supply ramps over 0.5 us, enable rises 0.5 us after it
+vdd vdd 0 pwl(0 0 0.5u {vdd})
+ven en_source 0 pwl(0 0 1u 0 1.0001u {vdd})
 ren en_source en 200
 vcalp cal_p 0 0
 vcaln cal_n 0 0
@@ -15,7 +15,7 @@ vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 0
 vcode4 code4 0 0
-vcode5 code5 0 pwl(0 0 1u {vdd})
+vcode5 code5 0 pwl(0 0 0.5u {vdd})
 
 * readout and filter model
 xcore vdd 0 en tpp tpn itrim ibias_dac ibias_cal clk_cco core
@@ -29,8 +29,8 @@ xwire clk_cco 0 cparasitic c=10f
 .control
 * no uic: the operating point at zero supply holds the filter model's heater average at its
 * mean duty, as after a long run; uic would start its 100 us self-heating from zero
-* 13 us leaves 5 us of record after settling up to 6 us after enable
-tran 100p 13u
+* 7 us leaves 2 us of record after settling 4 us after enable, the latest seen
+tran 100p 7u
 wrdata startup.txt v(clk_cco) v(xcore.xgm.pbias) v(en)
 .endc
 .end

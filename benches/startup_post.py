@@ -9,9 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import edges, settle  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
-ENABLE = 2e-6
-FINAL_WINDOW = 2e-6
-AFTER = 5e-6
+ENABLE = 1e-6
+FINAL_WINDOW = 1e-6
+AFTER = 1.5e-6
 FREQUENCY_TOLERANCE = 0.02
 BIAS_TOLERANCE = 2e-3
 
@@ -27,9 +27,9 @@ def main():
     print(f"ring settles at {ring * 1e6:.3f} us to {final / 1e6:.2f} MHz", flush=True)
     print(f"bias settles at {biased * 1e6:.3f} us", flush=True)
 
-    # the record must run 5 us past settling
+    # the record must run well past settling
     if clock_time[-1] - (ENABLE + settled) < AFTER:
-        raise MeasureError("the record ends less than 5 us after settling")
+        raise MeasureError(f"the record ends less than {AFTER * 1e6:g} us after settling")
     print(f"settle_us = {settled * 1e6:.4f}")
 
 

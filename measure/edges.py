@@ -152,3 +152,56 @@ def frequency(edges, start, stop):
     if inside.size == 1:
         return 1.0 / (stop - start)
     return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def frequency_range(edges, start, stop):
+    """Least and greatest cycle-by-cycle frequency in Hz inside [start, stop].
+
+    Each cycle is the span between two successive rising edges inside the window. The
+    open spans from start to the first edge and from the last edge to stop bound the
+    least frequency too, so a ring that stops inside the window reads at most
+    1 / (that span). A window with fewer than two edges holds no whole cycle: the ring
+    has stalled, its least frequency reads 0 and its greatest what frequency() reads.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise MeasureError(f"window {start!r} to {stop!r} is empty")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edges not a finite list")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges not in increasing order")
+
+    # cycles inside the window
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        return 0.0, frequency(edges, start, stop)
+    cycles = 1.0 / np.diff(inside)
+
+    # open spans at both ends
+    least = float(cycles.min())
+    for span in (inside[0] - start, stop - inside[-1]):
+        if span > 0:
+            least = min(least, 1.0 / span)
+    return least, float(cycles.max())
+
+
+def window_average(time, value, start, stop):
+    """Time average of a sampled signal over [start, stop], trapezoidal, with the bounds interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal records of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("record not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise MeasureError(f"window {start!r} to {stop!r} is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"record {time[0]:.6g} to {time[-1]:.6g} s does not cover {start:.6g} to {stop:.6g} s")
+
+    # samples inside, with both bounds
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))

@@ -113,17 +113,21 @@ def count_difference(edges, period, reference, periods, theta):
     return difference[0] if scalar else difference
 
 
-def demodulated_phase(edges, period, reference, periods):
+def demodulated_phase(edges, period, reference, periods, drive_phase=0.0):
     """Phase in degrees that the counter reads from clk_cco's rising edges.
 
     It is theta - 90, theta in [0, 360) being where count_difference falls through
-    zero. Fewer than two edges in a half period, a record that does not cover the
+    zero. drive_phase is the drive's own phase at reference (180 at its falling edge):
+    it is added back, so the reading stays against the drive's rising edge, within
+    [-90, 270). Fewer than two edges in a half period, a record that does not cover the
     periods, or a difference with no single falling zero raises MeasureError.
     """
     edges = _check_edges(edges)
     periods = _check_window(edges, period, reference, periods)
+    if not math.isfinite(drive_phase):
+        raise MeasureError(f"drive phase {drive_phase!r} unusable")
     theta = _falling_zero(lambda angles: count_difference(edges, period, reference, periods, angles))
-    return theta - 90.0
+    return math.fmod(math.fmod(theta + drive_phase, 360.0) + 360.0, 360.0) - 90.0
 
 
 def readout_delays(reading, true_phase, calibration_reading, calibration_phase=22.5):

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, crossings, edge_times, frequency, read_wrdata, rising_edges, trace
+from measure import MeasureError, crossings, edge_times, frequency, frequency_range, read_wrdata, rising_edges, trace, window_average
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -126,3 +126,75 @@ def test_signal_index_out_of_range_raises():
 def test_no_supply_and_no_threshold_raises():
     with pytest.raises(MeasureError):
         edge_times(CASES / "pulse_250mhz.txt", supply=None)
+
+
+def chirp(low, high, stop=1e-6, step=10e-12, supply=1.2):
+    """A clock swept linearly from low to high Hz over the record."""
+    time = np.arange(0.0, stop, step)
+    phase = low * time + (high - low) * time ** 2 / (2 * stop)
+    return time, supply * (np.mod(phase, 1.0) < 0.5)
+
+
+def test_range_of_a_swept_clock():
+    time, value = chirp(100e6, 400e6)
+    edges = rising_edges(time, value, 0.6)
+    least, greatest = frequency_range(edges, 0.0, 1e-6)
+    print(f"swept clock reads {least / 1e6:.1f} to {greatest / 1e6:.1f} MHz")
+    assert least == pytest.approx(100e6, rel=0.03)
+    assert greatest == pytest.approx(400e6, rel=0.03)
+
+
+def test_range_of_a_swept_clock_both_ways():
+    # the same sweep run downwards gives the same bounds
+    up = frequency_range(rising_edges(*chirp(100e6, 400e6), 0.6), 0.0, 1e-6)
+    time, value = chirp(400e6, 100e6)
+    down = frequency_range(rising_edges(time, value, 0.6), 0.0, 1e-6)
+    assert down[0] == pytest.approx(up[0], rel=0.03)
+    assert down[1] == pytest.approx(up[1], rel=0.03)
+
+
+def test_range_of_a_clock_that_stops():
+    # a 250 MHz clock that stops at 60 ns reads at most 1 / 40 ns by the end of a 100 ns window
+    edges = 2e-9 + 4e-9 * np.arange(15)
+    least, greatest = frequency_range(edges, 0.0, 100e-9)
+    assert greatest == pytest.approx(250e6)
+    assert least == pytest.approx(1 / (100e-9 - edges[-1]))
+
+
+def test_range_of_a_stalled_ring():
+    # no whole cycle in the window reads a least frequency of zero
+    assert frequency_range(np.array([]), 0.0, 10e-9) == (0.0, 0.0)
+    least, greatest = frequency_range(np.array([5e-9]), 0.0, 10e-9)
+    assert least == 0.0 and greatest == pytest.approx(1e8)
+
+
+def test_range_needs_a_usable_window():
+    with pytest.raises(MeasureError):
+        frequency_range(np.array([5e-9, 6e-9]), 10e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        frequency_range(np.array([6e-9, 5e-9]), 0.0, 10e-9)
+
+
+def test_average_over_whole_periods_of_a_sine():
+    time = np.linspace(0.0, 3e-6, 30001)
+    value = 0.3 + 0.1 * np.sin(2 * np.pi * 1e6 * time)
+    assert window_average(time, value, 0.25e-6, 2.25e-6) == pytest.approx(0.3, abs=1e-6)
+    # half a period above the mean reads high
+    assert window_average(time, value, 0.0, 0.5e-6) == pytest.approx(0.3 + 0.2 / np.pi, abs=1e-5)
+
+
+def test_average_interpolates_its_bounds():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 1.0, 0.0])
+    assert window_average(time, value, 0.5, 1.5) == pytest.approx(0.75)
+
+
+def test_average_outside_the_record_raises():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 1.0, 0.0])
+    with pytest.raises(MeasureError):
+        window_average(time, value, 0.5, 2.5)
+    with pytest.raises(MeasureError):
+        window_average(time, np.array([0.0, np.nan, 0.0]), 0.5, 1.5)
+    with pytest.raises(MeasureError):
+        window_average(time, value, 1.5, 0.5)

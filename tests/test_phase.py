@@ -93,6 +93,27 @@ def test_sine_ring_reads_its_phase(phase):
     assert abs(reading - phase) < 0.05
 
 
+@pytest.mark.parametrize("share", [0.25, 0.5])
+def test_reading_from_inside_the_period(share):
+    # a reference a share of a period late reads 360 * share low, unless told the drive's phase
+    edges = sine_ring(35.0, periods=3)
+    reference = REFERENCE + share * PERIOD
+    told = demodulated_phase(edges, PERIOD, reference, 2, drive_phase=360 * share)
+    untold = demodulated_phase(edges, PERIOD, reference, 2)
+    print(f"from {share} of a period: {told:.5f} deg told, {untold:.5f} deg untold")
+    assert abs(told - 35.0) < 0.05
+    assert abs(untold - ((35.0 - 360 * share + 90) % 360 - 90)) < 0.05
+
+
+def test_drive_phase_keeps_the_range():
+    # 150 deg read from the falling edge comes back as 150, not -210 or 510
+    edges = sine_ring(150.0, periods=3)
+    reading = demodulated_phase(edges, PERIOD, REFERENCE + PERIOD / 2, 2, drive_phase=180.0)
+    assert abs(reading - 150.0) < 0.05
+    with pytest.raises(MeasureError):
+        demodulated_phase(edges, PERIOD, REFERENCE, 2, drive_phase=float("nan"))
+
+
 def test_up_half_wrapping_past_the_period():
     reading = demodulated_phase(sine_ring(150.0), PERIOD, REFERENCE, 2)
     print(f"ring at 150 deg reads {reading:.5f} deg")
