@@ -78,3 +78,11 @@ layout:
 	rm -f build/layout/core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null
 	test -s build/layout/core.gds
+
+# the core's simulated netlist: Magic's extraction with its parallel fingers merged,
+# build/layout/core_extracted.spice, then matched against the schematic
+.PHONY: extract
+extract: layout
+	signoff extract signoff/yamber_phase_core.toml core -D core_extracted=
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/layout/core_extracted.spice
+	signoff extract signoff/yamber_phase_core.toml core

@@ -31,36 +31,45 @@ xmo2 ibias_cal nbias vss vss sg13_lv_nmos w=0.4u l=1u
 xmo3 ibias_ls nbias vss vss sg13_lv_nmos w=6u l=1u
 
 * input pair
-* 80/0.25 in 20 fingers: 20 um2 a device for flicker, weak inversion at 50 uA for thermal noise
-* tail 10x the bias branch, 100 uA
-xmtail tail pbias vdd vdd sg13_lv_pmos w=40u l=2u ng=5
-xm1 nd inp tail vdd sg13_lv_pmos w=80u l=0.25u ng=20
-xm2 itrim inn tail vdd sg13_lv_pmos w=80u l=0.25u ng=20
+* 96/0.25 in 24 fingers: 24 um2 a device for flicker, weak inversion at 55 uA for thermal noise;
+* a longer gate at the same area loses a quarter of gm
+* tail 11x the bias branch, 110 uA
+xmtail tail pbias vdd vdd sg13_lv_pmos w=44u l=2u ng=11
+xm1 nd inp tail vdd sg13_lv_pmos w=96u l=0.25u ng=24
+xm2 itrim inn tail vdd sg13_lv_pmos w=96u l=0.25u ng=24
 
 * mirror load with diode shunt
 * the first-stage output is the itrim pin, where the trim current enters
-* 88% mirrored, 12% diode at the output: A1 = gm1 (1.88) / (2 (gm_shunt + gds)), about 10,
-* a ratio of transconductances that holds over temperature
-xm3 nd nd vss vss sg13_lv_nmos w=8.8u l=1u ng=1
-xm3s nd nd vss vss sg13_lv_nmos w=1.2u l=1u ng=1
-xm4 itrim nd vss vss sg13_lv_nmos w=8.8u l=1u ng=1
-xm4s itrim itrim vss vss sg13_lv_nmos w=1.2u l=1u ng=1
-xc1 itrim vss cparasitic c=5f
-xc2 nd vss cparasitic c=5f
+* 88% mirrored, 12% diode at the output: a gain of about 10, a ratio of transconductances
+* 0.5 um gates, as the second stage's, so that its current follows the mirror's over corners
+xm3 nd nd vss vss sg13_lv_nmos w=36u l=0.5u ng=4
+xm3s nd nd vss vss sg13_lv_nmos w=4.8u l=0.5u ng=1
+xm4 itrim nd vss vss sg13_lv_nmos w=36u l=0.5u ng=4
+xm4s itrim itrim vss vss sg13_lv_nmos w=4.8u l=0.5u ng=1
 
 * second stage
-* 1.6x the mirror's width at its gate voltage: about 80 uA, cascoded to keep the ring's rail stiff
-xm5 n2 itrim vss vss sg13_lv_nmos w=16u l=1u ng=2
-xm6 ccol ncas n2 vss sg13_lv_nmos w=10u l=0.5u ng=2
-xc3 n2 vss cparasitic c=3f
+* 1.6x the mirror's width: about 95 uA at typical, four times the ring's current
+* the cascode runs in weak inversion, so it needs only about 4 U_T above saturation under ccol
+xm5 n2 itrim vss vss sg13_lv_nmos w=64u l=0.5u ng=8
+xm6 ccol ncas n2 vss sg13_lv_nmos w=80u l=0.25u ng=8
 
-* cascode bias: 10 uA into a long diode, which splits ccol's room between the second stage and its cascode
-xmc1 ncas pbias vdd vdd sg13_lv_pmos w=4u l=2u
-xmc2 ncas ncas vss vss sg13_lv_nmos w=0.8u l=4u
+* source into ccol from a replica of the second stage
+* an eighth of the second stage and its cascode, its gate on the mirror's diode, which sits
+* where itrim sits with no trim current and no offset; the PMOS mirror returns six times the
+* replica's current, so the ring's DC current is a quarter of the second stage's at every corner
+* and only mismatch and offset are left to the trim
+xm5r nrep nd vss vss sg13_lv_nmos w=8u l=0.5u ng=1
+xm6r prep ncas nrep vss sg13_lv_nmos w=10u l=0.25u ng=1
+xmpr prep prep vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+xmsrc ccol prep vdd vdd sg13_lv_pmos w=18u l=1u ng=6
 
-* excess-current source into ccol
-* 7x the bias, about 70 uA: the ring takes the rest of the second stage's current,
-* so the whole small-signal current of the second stage goes into the ring
-xmsrc ccol pbias vdd vdd sg13_lv_pmos w=28u l=2u ng=2
-xc4 ccol vss cparasitic c=5f
+* cascode gate from ccol's room
+* two equal PMOS diodes, each in its own well, halve ccol; a PMOS follower lifts the half by
+* about the cascode's gate-source voltage, so the second stage and its cascode split ccol's room
+* evenly over temperature, where a gate bias from vss rises with U_T and overruns the cascode's
+* share at 125 C; the diodes draw well under a microamp from ccol
+xmh1 half half ccol ccol sg13_lv_pmos w=1u l=2u
+xmh2 vss vss half half sg13_lv_pmos w=1u l=2u
+xmf vss half ncas ncas sg13_lv_pmos w=12u l=0.5u
+xmfs ncas pbias vdd vdd sg13_lv_pmos w=0.8u l=2u
 .ends gm_stage

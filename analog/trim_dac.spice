@@ -3,9 +3,10 @@
 .subckt trim_dac vdd vss ibias_dac code0 code1 code2 code3 code4 code5 itrim
 
 * source reference at the bias pin
-* 50 units of 1/8 um: the 5 uA bias gives an LSB of 0.1 uA, about 30 MHz of ring frequency
+* 17 units of 1/8 um: the 5 uA bias gives an LSB of 0.29 uA, about 0.2 mV at the input at
+* -40 C, so that 31 codes reach the +/-3 sigma input offset and the spread of the corners
 * every current device has 1 um fingers, so narrow-width effects cancel in the ratios
-xreference ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=50u l=8u ng=50
+xreference ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=17u l=8u ng=17
 xfilter ibias_dac vdd cap_cmim w=20u l=20u
 
 * binary-weighted sources, one device a bit
@@ -55,9 +56,11 @@ xcascode_diode cascode_gate cascode_gate vdd vdd sg13_lv_pmos w=0.6u l=10u
 xcascode_filter cascode_gate vdd cap_cmim w=10u l=10u
 
 * constant sink of 32 LSBs
-* fed by two source units into a two-unit diode, so the sink follows the source LSB
-xsink_feed sink_gate ibias_dac vdd vdd sg13_lv_pmos w=2u l=8u ng=2
-xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=2u l=8u ng=2
+* fed by eight source units into an eight-unit diode, so the sink follows the source LSB;
+* about 4 pF on its gate keeps the feed's noise, mirrored four times, out of the input at 1.17 MHz
+xsink_feed sink_gate ibias_dac vdd vdd sg13_lv_pmos w=8u l=8u ng=8
+xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=8u l=8u ng=8
+xsink_filter sink_gate vss cap_cmim w=50u l=50u
 xsink sink_drain sink_gate vss vss sg13_lv_nmos w=32u l=8u ng=32
 xsink_cascode itrim sink_cascode_gate sink_drain vss sg13_lv_nmos w=2u l=1u
 

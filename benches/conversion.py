@@ -4,41 +4,43 @@ import readout
 from measure import etf, logic
 
 LOGIC = readout.ROOT / "rtl/build/cosim/yamber_phase_cosim.so"
+CLOCK_HZ = 75e6
 RESET = 50e-9
 CAL_START = 200e-9
-CAL_END = 7.6e-6
-START = 7.8e-6
-STOP = 16.0e-6
+START_WIDTH = 2 / CLOCK_HZ
 LOG2_PERIODS = 2
-EDGE = 50e-12
 BITS = 16
+
+# A calibration started at CAL_START runs from the drive edge at 0.89 us and raises done at
+# 7.36 us, so the filter's conversion, started at CONVERSION_START, begins at the next drive
+# edge (7.72 us) and raises done at 15.04 us. The run stops once done rises again, and a run
+# that reaches its limit has failed.
+CONVERSION_START = 7.6e-6
+CONVERSION_LIMIT = 15.4e-6
+
+# With no signal the probes end the filter's conversion, started at CAL_START, at 3.63 us.
+FLAGGED_LIMIT = 4.5e-6
+
+# logic inputs, in the order of the wrapper's input vector
+INPUTS = ["d_clk", "d_rst_n", "d_start", "d_cal", "d_trim", "d_p3", "d_p2", "d_p1", "d_p0"]
+STATUS = ["d_busy", "d_done", "d_over", "d_no_signal", "d_bad_setting"]
+PHASE = [f"d_ph{bit}" for bit in range(BITS)]
 
 COSIM = """
 * logic through d_cosim
+* Only the pins that drive analog nodes are bridged to analog, and only clk_cco into the
+* logic; the bench's inputs come from a digital source and the status stays digital.
 .model control d_cosim simulation="{logic}"
 .model to_digital adc_bridge in_low={low} in_high={high} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={half} input_load=1f t_rise=100p t_fall=100p
+.model bench_inputs d_source input_file="{inputs}"
 
-* bench clock and control inputs on the logic supply
-vclk clk_source 0 pulse(0 {vddd} 0 {edge} {edge} 6.6167n 13.3333n)
-rclk clk_source clk 50
-vrst rst_n 0 pwl(0 0 {reset} 0 {reset_end} {vddd})
-vstart start 0 pwl(0 0 {cal_start} 0 {cal_start_end} {vddd} {cal_stop} {vddd} {cal_stop_end} 0
-+ {start} 0 {start_end} {vddd} {stop_start} {vddd} {stop_start_end} 0)
-vcal cal_mode 0 pwl(0 {vddd} {cal_end} {vddd} {cal_end_end} 0)
-vtrim trim_mode 0 0
-vp3 p3 0 {p3}
-vp2 p2 0 {p2}
-vp1 p1 0 {p1}
-vp0 p0 0 {p0}
-
-ain [clk clk_cco rst_n start cal_mode trim_mode p3 p2 p1 p0]
-+ [d_clk d_cco d_rst_n d_start d_cal d_trim d_p3 d_p2 d_p1 d_p0] to_digital
+ainputs [{inputs_nodes}] bench_inputs
+acco [clk_cco] [d_cco] to_digital
 alogic [d_clk d_cco d_rst_n d_start d_cal d_trim d_p3 d_p2 d_p1 d_p0]
-+ [d_drive d_cal_p d_cal_n d_busy d_done d_over d_no_signal d_bad_setting
-+ {phase_bits} d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0] control
-aout [d_drive d_cal_p d_cal_n d_busy d_done d_over d_no_signal {phase_bits}]
-+ [drive_logic cal_p_logic cal_n_logic busy done over no_signal {phase_nodes}] to_analog
++ [d_drive d_cal_p d_cal_n {status_nodes}
++ {phase_nodes} d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0] control
+aout [d_drive d_cal_p d_cal_n] [drive_logic cal_p_logic cal_n_logic] to_analog
 
 * logic pins into the readout through their wiring
 rdrive drive_logic drive 200
@@ -47,29 +49,62 @@ rcaln cal_n_logic cal_n 200
 """
 
 
-def logic_body(vdd):
+def input_vectors(calibrate, stop):
+    """d_source lines for the logic's inputs: the 75 MHz clock, reset, mode and start.
+
+    With calibrate, a calibration conversion starts at CAL_START and the filter's
+    conversion at CONVERSION_START; without, the filter's conversion starts at CAL_START.
+    """
+    changes = {}
+
+    # move every input a quarter clock past a rising edge, so none races the clock
+    def level(time, column, value):
+        if column > 0:
+            time = (int(time * CLOCK_HZ) + 0.25) / CLOCK_HZ
+        changes.setdefault(round(time * 1e15), {})[column] = value
+
+    half = 0.5 / CLOCK_HZ
+    edge = 0
+    while edge * half <= stop:
+        level(edge * half, 0, 1 - edge % 2)
+        edge += 1
+    level(0, 1, 0)
+    level(RESET, 1, 1)
+    for column in range(2, len(INPUTS)):
+        level(0, column, 0)
+    starts = [CAL_START, CONVERSION_START] if calibrate else [CAL_START]
+    for time in starts:
+        level(time, 2, 1)
+        level(time + START_WIDTH, 2, 0)
+    if calibrate:
+        level(0, 3, 1)
+        level(CONVERSION_START - 2 / CLOCK_HZ, 3, 0)
+    for bit in range(4):
+        level(0, 5 + bit, LOG2_PERIODS >> (3 - bit) & 1)
+
+    state = [0] * len(INPUTS)
+    lines = []
+    for key in sorted(changes):
+        for column, value in changes[key].items():
+            state[column] = value
+        lines.append(f"{key * 1e-15:.9e} " + " ".join(f"{value}s" for value in state))
+    return "\n".join(lines) + "\n"
+
+
+def logic_body(vdd, inputs):
     vddd = float(readout.setting("vddd", str(vdd)))
-    bits = [f"d_ph{bit}" for bit in reversed(range(BITS))]
-    nodes = [f"ph{bit}" for bit in reversed(range(BITS))]
-    width = 26e-9
     return COSIM.format(
-        logic=LOGIC, vddd=vddd, half=vddd / 2, low=0.4 * vddd, high=0.6 * vddd, edge=EDGE,
-        reset=RESET, reset_end=RESET + EDGE,
-        cal_start=CAL_START, cal_start_end=CAL_START + EDGE, cal_stop=CAL_START + width,
-        cal_stop_end=CAL_START + width + EDGE, cal_end=CAL_END, cal_end_end=CAL_END + EDGE,
-        start=START, start_end=START + EDGE, stop_start=START + width, stop_start_end=START + width + EDGE,
-        p3=vddd * (LOG2_PERIODS >> 3 & 1), p2=vddd * (LOG2_PERIODS >> 2 & 1),
-        p1=vddd * (LOG2_PERIODS >> 1 & 1), p0=vddd * (LOG2_PERIODS & 1),
-        phase_bits=" ".join(bits), phase_nodes=" ".join(nodes)), vddd
+        logic=LOGIC, vddd=vddd, half=vddd / 2, low=0.4 * vddd, high=0.6 * vddd, inputs=inputs,
+        inputs_nodes=" ".join(INPUTS), status_nodes=" ".join(STATUS),
+        phase_nodes=" ".join(reversed(PHASE)))
 
 
-def readout_with_logic(code, phase, amplitude, vdd):
+def readout_with_logic(code, phase, amplitude, vdd, inputs):
     """The readout with its logic pins taken from the logic, not from sources."""
     body = readout.readout(code, "normal", None, phase, amplitude, vdd)
     kept = [line for line in body.splitlines()
             if not line.startswith(("vdrive", "rdrive", "vcalp", "rcalp", "vcaln", "rcaln"))]
-    logic, vddd = logic_body(vdd)
-    return "\n".join(kept) + "\n" + logic, vddd
+    return "\n".join(kept) + "\n" + logic_body(vdd, inputs)
 
 
 def bench():
@@ -80,35 +115,54 @@ def bench():
     amplitude = float(readout.setting("amplitude", "1.3e-3"))
     code = readout.trim_search(filter_phase, amplitude, vdd).code
 
-    # calibration conversion, then the filter's conversion
-    body, vddd = readout_with_logic(code, filter_phase, amplitude, vdd)
-    body += readout.kick()
-    probes = " ".join(f"ph{bit}" for bit in range(BITS))
-    body += f".save clk_cco drive cal_p cal_n busy done over no_signal {probes}\n"
-    control = [f"tran 100p {STOP:.4e}"]
-    for name, at in (("cal", CAL_END - 50e-9), ("end", STOP - 10e-9)):
-        for node in ("busy", "done", "over", "no_signal"):
-            control.append(f"meas tran {name}_{node} find v({node}) at={at:.4e}")
-    for bit in range(BITS):
-        control.append(f"meas tran bit{bit} find v(ph{bit}) at={STOP - 10e-9:.4e}")
-    figures, _ = readout.run("conversion", readout.deck("conversion", body, "\n".join(control)), minutes=55)
+    # a calibration conversion, then the filter's; with no signal the filter's alone
+    calibrate = amplitude > 0
+    start = CONVERSION_START if calibrate else CAL_START
+    limit = CONVERSION_LIMIT if calibrate else FLAGGED_LIMIT
+    where = readout.folder() / "conversion"
+    where.mkdir(parents=True, exist_ok=True)
+    inputs = where / "inputs.txt"
+    inputs.write_text(input_vectors(calibrate, limit))
 
-    # read the logic's outputs
-    def high(name):
-        if name not in figures:
-            raise readout.BenchError(f"{name} was not measured")
-        return logic.bit(figures[name], vddd) == 1
+    body = readout_with_logic(code, filter_phase, amplitude, vdd, inputs) + readout.kick()
+    body += ".save clk_cco drive cal_p cal_n\n"
+    control = [f"stop when time > {start + 50e-9:.4e} when d_done > 0.5",
+               f"tran 100p {limit:.4e}",
+               "let reached = time[length(time) - 1]",
+               "print reached",
+               "eprint " + " ".join(STATUS + PHASE)]
+    figures, where = readout.run("conversion", readout.deck("conversion", body, "\n".join(control)),
+                                 minutes=70)
 
-    reading = logic.phase_degrees([figures.get(f"bit{index}") for index in range(BITS)], vddd)
-    print(f"calibration: done {int(high('cal_done'))}, busy {int(high('cal_busy'))}, "
-          f"no_signal {int(high('cal_no_signal'))}, over {int(high('cal_over'))}", flush=True)
-    print(f"conversion: done {int(high('end_done'))}, busy {int(high('end_busy'))}, "
-          f"phase {reading:.3f} deg against the model's {filter_phase} deg", flush=True)
-    if not high("cal_done") or not high("end_done") or high("end_busy"):
-        raise readout.BenchError("a conversion did not finish")
-    print(f"no_signal = {int(high('end_no_signal'))}")
-    print(f"over = {int(high('end_over'))}")
-    if amplitude > 0:
+    # read the logic's outputs at each done
+    if "reached" not in figures:
+        raise readout.BenchError("the run printed no end time")
+    table = logic.event_table((where / "run.log").read_text())
+    finished = [time for time in logic.rises(table, "d_done") if time > CAL_START]
+    expected = 2 if calibrate else 1
+    if len(finished) != expected:
+        raise readout.BenchError(f"{len(finished)} conversions finished, not {expected}, "
+                                 f"by {figures.get('reached', 0) * 1e6:.3f} us")
+    if calibrate and finished[0] > start:
+        raise readout.BenchError(f"the calibration ended at {finished[0] * 1e6:.3f} us, "
+                                 f"after the conversion's start")
+    results = []
+    for time in finished:
+        states = logic.states_at(table, time)
+        if any(states[name] not in (0, 1) for name in STATUS):
+            raise readout.BenchError(f"a status output is unknown at {time * 1e6:.3f} us: {states}")
+        reading = logic.phase_degrees([states[name] for name in PHASE])
+        results.append((time, states, reading))
+        print(f"done at {time * 1e6:.3f} us: phase {reading:.4f} deg, busy {states['d_busy']}, "
+              f"over {states['d_over']}, no_signal {states['d_no_signal']}, "
+              f"bad_setting {states['d_bad_setting']}", flush=True)
+    print(f"run stopped at {figures['reached'] * 1e6:.3f} us", flush=True)
+
+    time, states, reading = results[-1]
+    print(f"no_signal = {states['d_no_signal']}")
+    print(f"over = {states['d_over']}")
+    if calibrate:
+        print(f"calibration_deg = {results[0][2]:.4f}")
         print(f"reading_deg = {reading:.4f}")
         print(f"error_deg = {abs(reading - filter_phase):.4f}")
 

@@ -19,13 +19,17 @@ set floorplan {
         resistor_cap {xgm/xrb xgm/xcb}
     }
     bias {
-        bias_n {xgm/xmb1 xgm/xmb2 xgm/xmo1 xgm/xmo2 xgm/xmo3 xgm/xms2 xgm/xms3 xgm/xmen2 xgm/xmen3 xgm/xinv1 xgm/xmc2}
-        bias_p {xgm/xmb3 xgm/xmb4 xgm/xms1 xgm/xmen1 xgm/xinv2 xgm/xmc1 xgm/xmsrc xgm/xmtail}
+        bias_n {xgm/xmb1 xgm/xmb2 xgm/xmo1 xgm/xmo2 xgm/xmo3 xgm/xms2 xgm/xms3 xgm/xmen2 xgm/xmen3 xgm/xinv1}
+        bias_p {xgm/xmb3 xgm/xmb4 xgm/xms1 xgm/xmen1 xgm/xinv2 xgm/xmfs xgm/xmpr xgm/xmsrc xgm/xmtail}
+        half_top {xgm/xmh1}
+        half_bottom {xgm/xmh2}
+        follower {xgm/xmf}
     }
     first_stage {
         pair_low {dummy xgm/xm1 xgm/xm2 dummy}
         pair_high {dummy xgm/xm2 xgm/xm1 dummy}
-        mirror {dummy xgm/xm3s xgm/xm3 xgm/xm4 xgm/xm4s dummy xgm/xm5 xgm/xm6}
+        mirror {dummy xgm/xm3s xgm/xm3 xgm/xm4 xgm/xm4 xgm/xm3 xgm/xm4s dummy}
+        second_stage {dummy xgm/xm5 xgm/xm5r xgm/xm5 dummy xgm/xm6 xgm/xm6r xgm/xm6 dummy}
     }
     ring {
         ring_n {xls/xa1 xls/xd2 xls/xd3 dummy xcco/xn1 xcco/xn2 xcco/xn3 dummy xls/xrn xls/xa2 - xls/xi1n xls/xi2n xls/xi3n}
@@ -35,6 +39,9 @@ set floorplan {
 
 # rows drawn upside down, so that their gates and drains face the row below
 set flipped_rows {ring_p}
+
+# PMOS rows whose well is tied to a net other than vdd
+set well_nets {half_top ccol half_bottom xgm/half follower xgm/ncas}
 
 # wide nets: track and trunk width in um
 set wide_nets {vdd 0.8 vss 0.8 ccol 0.6}
@@ -325,9 +332,16 @@ proc rsil_chain {name first last segments} {
     return $pins
 }
 
-# bodies are drawn on the substrate (vss) or in wells tied to vdd
-proc check_body {path model nets} {
-    set bodies {sg13_lv_nmos {3 vss} sg13_lv_pmos {3 vdd} rsil {2 vss}}
+# well net of a PMOS row
+proc well_net {row} {
+    global well_nets
+    if {[dict exists $well_nets $row]} {return [dict get $well_nets $row]}
+    return vdd
+}
+
+# bodies are drawn on the substrate (vss) or in the row's well
+proc check_body {path model nets well} {
+    set bodies [list sg13_lv_nmos {3 vss} sg13_lv_pmos [list 3 $well] rsil {2 vss}]
     if {![dict exists $bodies $model]} return
     lassign [dict get $bodies $model] pin body
     if {[lindex $nets $pin] ne $body} {error "$path: body on [lindex $nets $pin], but drawn on $body"}
@@ -405,7 +419,7 @@ dict for {region rows} $floorplan {
                 continue
             }
             lassign [dict get $devices $path] model nets params
-            check_body $path $model $nets
+            check_body $path $model $nets [well_net $row]
             dict incr unit_count $path
             set unit [dict get $unit_count $path]
             set name [cell_name $path $unit]
@@ -676,7 +690,7 @@ for {set i 0} {$i < $count} {incr i} {
     }
 
     # taps under an upright row, over a flipped one
-    set tie [expr {$is_pmos ? "vdd" : "vss"}]
+    set tie [expr {$is_pmos ? [well_net $row] : "vss"}]
     if {$is_mos && !$flip} {lappend below [list $tie 0.7]}
     if {$is_mos && $flip} {lappend above [list $tie 0.7]}
     dict set info low $low

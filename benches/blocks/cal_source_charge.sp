@@ -3,17 +3,29 @@ calibration source steering charge and square wave
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../../analog/gm_stage.spice
+.include ../../analog/cco.spice
+.include ../../analog/level_shifter.spice
+.include ../../analog/core.spice
+.include ../../analog/trim_dac.spice
 .include ../../analog/cal_source.spice
 .param vdd=1.2
 .temp 25
 .param period=853.3333n edge=100p
 .option method=gear reltol=1e-4
 
-* supply and bias
-* ideal sinks for the core's constant-gm bias, 2 uA and 80 uA at 25 C, proportional to absolute temperature
+* supply, and the core as the bias and the load on tpp and tpn, trim code 32, ring running
 vsupply vdd 0 {vdd}
-bbias ibias_cal 0 i={2u*(temper+273.15)/298.15}
-btail_bias tail_gate 0 i={80u*(temper+273.15)/298.15}
+xcore vdd 0 en tpp_node tpn_node itrim ibias_dac ibias_cal clk_cco core
+xwire clk_cco 0 cparasitic c=10f
+.ic v(xcore.ring1)=0.9 v(xcore.ring2)=0.7
+xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5 itrim trim_dac
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 {vdd}
 
 * calibration mode: complementary 1.17 MHz drive with 100 ps edges through 500 Ohm
 ven en 0 {vdd}
@@ -29,19 +41,6 @@ vsense_p tpp tpp_node 0
 vsense_n tpn tpn_node 0
 rthermopile_p tpp_node tpcm 8k
 rthermopile_n tpn_node tpcm 8k
-
-* gm stage first stage as the load on tpp and tpn
-xtail_diode tail_gate tail_gate vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xtail tail tail_gate vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xpair_p drain_p tpp_node tail vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xpair_n drain_n tpn_node tail vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xmirror_diode drain_p drain_p 0 0 sg13_lv_nmos w=8u l=1u ng=2
-xmirror_out drain_n drain_p 0 0 sg13_lv_nmos w=8u l=1u ng=2
-
-* second stage stand-in
-* an ideal follower holds the mirror output at the diode's level, as the closed loop does at balance
-eloop drain_n_hold 0 drain_p 0 1
-rloop drain_n_hold drain_n 1
 
 .control
 set num_threads=1

@@ -1,0 +1,7 @@
+* missing include
+.include ../../../../cell.spice
+xbuffer in out vdd 0 buffer
+.control
+tran 100p 1u
+.endc
+.end
