@@ -4,17 +4,20 @@ import os
 from pathlib import Path
 
 import readout
-from measure import edges, offset
+from measure import edges, netlist, offset
 
 SIGMAS = 3
 AMPLITUDE = 1.3e-3
 PHASE = 35
 
-# pair, diode side of the mirror, output side, in the core
-PAIR = ("xgm.xm1", "xgm.xm2")
-DIODE = ("xgm.xm3", "xgm.xm3s")
-OUTPUT = ("xgm.xm4", "xgm.xm4s")
-MIRROR_OUTPUT = "xgm.xm4"
+# pair, diode side of the mirror, output side: model, drain, gate and source in the
+# core; the diode side is the mirror's input and its shunt, told apart by size
+PAIR = [("xm1", "sg13_lv_pmos", "xgm/nd", "inp", "xgm/tail"),
+        ("xm2", "sg13_lv_pmos", "itrim", "inn", "xgm/tail")]
+DIODE = (("xm3", "xm3s"), "sg13_lv_nmos", "xgm/nd", "xgm/nd", "vss")
+OUTPUT = [("xm4", "sg13_lv_nmos", "itrim", "xgm/nd", "vss"),
+          ("xm4s", "sg13_lv_nmos", "itrim", "itrim", "vss")]
+MIRROR_OUTPUT = "xm4"
 
 # clk_cco over one drive period, once the filter model is periodic
 CLOCK_START = 0.25e-6
@@ -27,35 +30,48 @@ def coefficients():
     return offset.read_coefficients(path.read_text())
 
 
+def mos_devices():
+    """{schematic name: instances} of the pair and mirror, on the schematic or extraction."""
+    found = {name: readout.core_device(*nets) for name, *nets in PAIR + OUTPUT}
+    names, *nets = DIODE
+    diode = readout.core_devices(*nets)
+    if len(diode) != len(names):
+        raise readout.BenchError(f"{len(diode)} sizes on the mirror's diode side, not {len(names)}")
+    found.update(zip(names, diode))
+    return found
+
+
 def input_sigma(vdd):
     """Sigma of the input offset from drawn sizes, the kit's coefficients and an operating point."""
-    netlist = Path(readout.setting("netlist")).read_text()
     kit = coefficients()
-    devices = {path: offset.read_device(netlist, path, "core") for path in PAIR + DIODE + OUTPUT}
+    matches = mos_devices()
 
     # gm and current of each device at code 32
     with readout.Session("operating_point") as spice:
         spice.load(readout.deck("operating point", readout.readout(32, "fast", None, PHASE, AMPLITUDE, vdd), None))
         spice.command("op")
         parts = {}
-        for path, device in devices.items():
-            instance = f"@n.xcore.{path}.n{device.model}"
-            spice.command(f"let gm = {instance}[gm]")
-            spice.command(f"let ids = {instance}[ids]")
+        for name, match in matches.items():
+            # parallel instances add their gm and current
+            for quantity in ("gm", "ids"):
+                spice.command(f"let {quantity} = 0")
+                for path in match.instances:
+                    spice.command(f"let {quantity} = {quantity} + {netlist.operating(path, match.model, quantity)}")
             found = spice.values("print gm ids")
             gm, current = found.get("gm"), found.get("ids")
             if gm is None or current is None:
-                raise readout.BenchError(f"{path}: gm or ids not printed")
-            if device.model not in kit:
-                raise readout.BenchError(f"{path}: no mismatch coefficients for {device.model}")
-            parts[path] = offset.part(device, kit[device.model], gm, current)
-            print(f"{path}: w {device.w * 1e6:.3g} um, l {device.l * 1e6:.3g} um, ng {device.ng:g}, "
-                  f"sigma_vt {parts[path].vt * 1e3:.3f} mV, gm {gm * 1e6:.1f} uS, id {abs(current) * 1e6:.2f} uA",
-                  flush=True)
+                raise readout.BenchError(f"{name}: gm or ids not printed")
+            if match.model not in kit:
+                raise readout.BenchError(f"{name}: no mismatch coefficients for {match.model}")
+            device = offset.Device(name, match.model, match.width, match.length, match.fingers, 1)
+            parts[name] = offset.part(device, kit[match.model], gm, current)
+            print(f"{name}: {len(match.instances)} instances, w {device.w * 1e6:.3g} um, l {device.l * 1e6:.3g} um, "
+                  f"ng {device.ng:g}, sigma_vt {parts[name].vt * 1e3:.3f} mV, gm {gm * 1e6:.1f} uS, "
+                  f"id {abs(current) * 1e6:.2f} uA", flush=True)
 
-    ratio = parts[MIRROR_OUTPUT].gm / sum(parts[path].gm for path in DIODE)
-    return offset.input_offset([parts[path] for path in PAIR], [parts[path] for path in DIODE],
-                               [parts[path] for path in OUTPUT], ratio)
+    ratio = parts[MIRROR_OUTPUT].gm / sum(parts[name].gm for name in DIODE[0])
+    return offset.input_offset([parts[name] for name, *_ in PAIR], [parts[name] for name in DIODE[0]],
+                               [parts[name] for name, *_ in OUTPUT], ratio)
 
 
 def clock_range(name, code, shift, vdd):

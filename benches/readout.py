@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, trim  # noqa: E402
+from measure import edges, netlist, trim  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 CLOCK_HZ = 75e6
@@ -149,9 +149,31 @@ def stdcells():
     return path
 
 
+def cells_text():
+    path = Path(setting("netlist"))
+    if not path.is_file():
+        raise BenchError(f"the cells' netlist is missing: {path}")
+    return path.read_text()
+
+
+def core_net(path):
+    """Probe name of a net inside the core (xgm/n2), on its schematic or extraction."""
+    return netlist.net(cells_text(), "core", "xcore", path)
+
+
+def core_device(model, drain, gate, source):
+    """Instances of one core device, found by model and schematic nets."""
+    return netlist.device(cells_text(), "core", "xcore", model, drain, gate, source)
+
+
+def core_devices(model, drain, gate, source):
+    """Core devices of one model and nets, one for each finger size, largest first."""
+    return netlist.devices(cells_text(), "core", "xcore", model, drain, gate, source)
+
+
 def kick():
     """Start the ring from an unbalanced state, as noise would."""
-    return ".ic v(xcore.ring1)=0.9 v(xcore.ring2)=0.7\n"
+    return f".ic v({core_net('ring1')})=0.9 v({core_net('ring2')})=0.7\n"
 
 
 def deck(title, body, control):
