@@ -32,7 +32,7 @@ test-rtl:
 	$(MAKE) -C rtl sim reset
 
 # whole readout at typical, filter model at 35 degrees
-demo: cosim
+demo: cosim extract
 	signoff sim $(CONFIG) conversion --corner typical --samples 0 --at phase=35
 
 # block benches at typical, each in build/blocks
@@ -55,7 +55,8 @@ time-core: build/blocks/.spiceinit
 	cd build/blocks && time PDK=ihp-sg13g2 ngspice -b ../../benches/blocks/core_transient.sp
 
 # sign-off, then the open items
-signoff: rtl
+signoff: rtl extract
+	signoff run signoff/yamber_phase_core.toml
 	signoff run $(CONFIG)
 
 # transistor-microseconds of the last sign-off run, by bench

@@ -4,12 +4,14 @@
 
 * constant-gm bias
 * beta multiplier: 10 uA a branch, K = 8, rsil sets gm = 1/R; long devices for matching
+* the PMOS side is twice as wide as it needs to be, so that the tail keeps 0.1 V above
+* saturation at slow_hot, where tpcm sits near 0.28 V
 * rsil of 21 segments of 52 um, about 15 kOhm
 xmb1 nbias nbias vss vss sg13_lv_nmos w=2u l=1u
 xmb2 pbias nbias nsrc vss sg13_lv_nmos w=16u l=1u ng=2
 xrb nsrc vss vss rsil w=0.5u l=52u b=20
-xmb3 nbias pbias vdd vdd sg13_lv_pmos w=4u l=2u
-xmb4 pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u
+xmb3 nbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmb4 pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 * start-up: pulls pbias low until nbias rises
 * the 0.15/10 pull-up is weak, so xms2 takes nst low once the loop carries current
 xms1 nst vss vdd vdd sg13_lv_pmos w=0.15u l=10u
@@ -34,18 +36,19 @@ xmo3 ibias_ls nbias vss vss sg13_lv_nmos w=6u l=1u
 * 96/0.25 in 24 fingers: 24 um2 a device for flicker, weak inversion at 55 uA for thermal noise;
 * a longer gate at the same area loses a quarter of gm
 * tail 11x the bias branch, 110 uA
-xmtail tail pbias vdd vdd sg13_lv_pmos w=44u l=2u ng=11
+xmtail tail pbias vdd vdd sg13_lv_pmos w=88u l=2u ng=22
 xm1 nd inp tail vdd sg13_lv_pmos w=96u l=0.25u ng=24
 xm2 itrim inn tail vdd sg13_lv_pmos w=96u l=0.25u ng=24
 
 * mirror load with diode shunt
 * the first-stage output is the itrim pin, where the trim current enters
-* 88% mirrored, 12% diode at the output: a gain of about 10, a ratio of transconductances
+* 84% mirrored, 16% diode at the output: a gain of about 8, a ratio of transconductances that
+* holds over temperature; a gain of 10 put 4 degrees of delay at fast_hot
 * 0.5 um gates, as the second stage's, so that its current follows the mirror's over corners
-xm3 nd nd vss vss sg13_lv_nmos w=36u l=0.5u ng=4
-xm3s nd nd vss vss sg13_lv_nmos w=4.8u l=0.5u ng=1
-xm4 itrim nd vss vss sg13_lv_nmos w=36u l=0.5u ng=4
-xm4s itrim itrim vss vss sg13_lv_nmos w=4.8u l=0.5u ng=1
+xm3 nd nd vss vss sg13_lv_nmos w=34.4u l=0.5u ng=4
+xm3s nd nd vss vss sg13_lv_nmos w=6.4u l=0.5u ng=1
+xm4 itrim nd vss vss sg13_lv_nmos w=34.4u l=0.5u ng=4
+xm4s itrim itrim vss vss sg13_lv_nmos w=6.4u l=0.5u ng=1
 
 * second stage
 * 1.6x the mirror's width: about 95 uA at typical, four times the ring's current
@@ -71,5 +74,5 @@ xmsrc ccol prep vdd vdd sg13_lv_pmos w=18u l=1u ng=6
 xmh1 half half ccol ccol sg13_lv_pmos w=1u l=2u
 xmh2 vss vss half half sg13_lv_pmos w=1u l=2u
 xmf vss half ncas ncas sg13_lv_pmos w=12u l=0.5u
-xmfs ncas pbias vdd vdd sg13_lv_pmos w=0.8u l=2u
+xmfs ncas pbias vdd vdd sg13_lv_pmos w=1.6u l=2u
 .ends gm_stage

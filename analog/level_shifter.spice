@@ -10,12 +10,13 @@ xrp vref vref vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * differential amplifier
 * tail of 30 uA from the bias (ibias_ls), which keeps clk_cco toggling up to about 800 MHz at slow_cold;
-* 1/0.13 inputs load the ring with a few fF and set a gate-source drop large enough for amp to
-* swing low on the small ring swing at fast_hot
+* 1/0.13 inputs load the ring with a few fF; smaller inputs swing amp lower at fast_hot but
+* leave them on at the ring's low level at slow_cold, which stalls clk_cco
+* the load's 0.26 um length gives the gain that amp needs to cross the first inverter's threshold
 xa1 amp ring1 ibias_ls vss sg13_lv_nmos w=1u l=0.13u
 xa2 ampd vref ibias_ls vss sg13_lv_nmos w=1u l=0.13u
-xa3 ampd ampd vdd vdd sg13_lv_pmos w=2u l=0.13u
-xa4 amp ampd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xa3 ampd ampd vdd vdd sg13_lv_pmos w=2u l=0.26u
+xa4 amp ampd vdd vdd sg13_lv_pmos w=2u l=0.26u
 
 * dummy gates load the other two ring nodes alike
 xd2 ibias_ls ring2 ibias_ls vss sg13_lv_nmos w=1u l=0.13u

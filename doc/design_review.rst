@@ -2,7 +2,9 @@ Design review
 =============
 
 The architecture was reviewed before design work by reviewers who had no part in it, working
-concrete cases through it by hand. A second review of the architecture added cases 14 and 15.
+concrete cases through it by hand. A second review of the architecture added cases 14 and 15,
+and a review of the first landing, with block simulations at the slow and fast corners, added
+cases 16 to 23.
 Each row gives the failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. The last column says whether that test or run is built now.
 
@@ -164,3 +166,130 @@ test or run that covers it. The last column says whether that test or run is bui
      - Logic bench case at 1 GHz; freq_count at 1.2 GHz on the timed netlist (to come
        with the flow; listed in signoff/pending).
      - bench yes; timed netlist no
+   * - 16
+     - serious
+     - The ring's current was the difference of the second stage's sink (63 to 72 µA) and a
+       PMOS source biased from the reference (59 µA) at slow_cold: code 32 gave 102 MHz there,
+       centring took codes 28 to 43, and a ±3σ input offset (about 1.2 mV σ from the kit's
+       Pelgrom coefficients) stalled the ring or drove it past 470 MHz at the end of the range.
+     - The PMOS source mirrors a replica of the second stage (an eighth of it, gate on the
+       mirror's diode node), so the ring's DC current is a quarter of the second stage's at
+       every corner. The ratio is 4, not the 7 of the plan, to keep the readout under
+       0.8 mW; the first-stage gain is about 8. The trim LSB is 0.29 µA, about 0.2 mV at the
+       input at -40 C (the plan's 0.14 mV left too few codes for the spread of the corners).
+       The level shifter keeps clk_cco toggling at the highest ring frequency a search reaches,
+       because a stopped clk_cco reads as a slow ring.
+     - Offset bench (project rows offset_trimmed_low and _high, offset_clock_least and
+       _greatest, with σ computed from the drawn sizes); trim rows.
+     - yes
+   * - 17
+     - serious
+     - The second stage and its cascode needed 0.50 V under ccol at slow_cold, which had
+       0.41 V; the long-diode cascode bias rose 119 mV from -40 to 125 C; the headroom bench
+       read an operating point with the ring metastable and averaged 150 ns.
+     - A wider ring (12/0.13 and 8/0.13 µm) leaves 0.45 to 0.55 V at the slow corners; the
+       cascode runs in weak inversion; two PMOS diodes halve ccol and a follower lifts the half
+       to the cascode's gate, so the split follows the room. A bias from vss rises with U_T
+       and cannot serve both ends (failure note "Cascode bias that rises with U_T").
+     - Headroom bench at the trimmed code over a whole drive period of a running ring
+       (project rows headroom_*).
+     - yes
+   * - 18
+     - moderate
+     - The noise bench left code5 floating, so the row ran near code 0.
+     - Connected; the bench trims first and runs .noise at the code found.
+     - Noise bench at every corner (locked row input_noise).
+     - yes
+   * - 19
+     - minor
+     - The tpcm follower's drain sat 0.05 to 0.10 V above tpcm at 125 C, out of saturation.
+     - A 1/8 µm shunt keeps 0.26 to 0.35 V; a loop-gain bench breaks the loop at the
+       follower with the core and the 8 kΩ thermopiles as load.
+     - Stability bench (locked row tpcm_stability).
+     - yes
+   * - 20
+     - serious
+     - The calibration current spanned 62 to 97 nA, outside 80 nA ± 15%, because its
+       degeneration was tuned against an ideal bias that rose with temperature, while the
+       real bias moves 2.3 times with process.
+     - The source runs past the peak of I·exp(-IR/nU_T), so a stronger bias gives less
+       current; 76.5 to 82.7 nA over the corners with the core's own bias (block bench
+       cal_source_dc).
+     - Block bench cal_source_dc; residual rows.
+     - block bench yes; not a sign-off row
+   * - 21
+     - moderate
+     - clk_cco's duty cycle was 0.28 to 0.31 at fast_hot.
+     - The replica inverter has the ring stage's N:P ratio and the first inverter's threshold
+       is raised. The duty cycle is 0.38 at fast_hot and 0.64 at slow_cold at the trimmed
+       code on the extracted core, still outside 40 to 60%; raising the threshold further
+       stops clk_cco above 700 MHz. The high pulse at fast_hot stays above 0.8 ns at 450 MHz.
+     - The counter's minimum pulse width at the flow's fast corner (to come with the flow;
+       listed in signoff/pending).
+     - no
+   * - 22
+     - moderate
+     - Extraction adds capacitance at the input, itrim, ccol and the ring (about 13 fF on each
+       ring node, 41 fF on itrim and ccol).
+     - Margins of 3.5° and 14 nV/√Hz before drawing. The drawn core reads up to 3.6° at
+       fast_hot and 14.9 nV/√Hz at the slow corners, inside the limits but not the margins.
+     - Phase delay and noise rows on the extracted core.
+     - yes (margins listed as missed in signoff/pending)
+   * - 23
+     - serious
+     - The sign-off cost about 68,000 transistor-microseconds and 54 minutes on 8 cores, too
+       much for a 2-core machine and 120 minutes of CI.
+     - The trim search runs in one ngspice run; only drive, cal_p, cal_n and clk_cco cross
+       between the logic and the transistors, and a conversion stops when done rises (a
+       d_cosim run costs 1.76 times a plain one); records are as long as their measurement;
+       the extracted core's parallel fingers are merged (156 devices to 60). The count is
+       printed by `make cost`; it is still over the budget (signoff/pending).
+     - measure/cost.py over the sign-off's run folders, and the README's CI wall time.
+     - yes (budget not met)
+
+Review of the changed core
+--------------------------
+
+One reviewer who had no part in the change read the circuits of analog/ against the
+specification and worked cases on the schematic (transients of 250 ns, operating points and
+.ac runs at the slow and fast corners). The review was given the circuits, not a written plan.
+What it found, and what became of it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 34 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Answer
+     - Test or run
+   * - R1
+     - moderate
+     - At fast_hot code 63 drives clk_cco to 1.34 GHz (0.745 ns), past the 1.2 GHz that
+       freq_count reads and the 0.8 ns at which the ÷4 is to be timed; with +3.9 mV of offset
+       a search starting at code 32 reads 859 MHz.
+     - Open. A search reads freq_count, which saturates at 255, so a ring past 1.2 GHz still
+       counts as fast, but only if the ÷4 toggles correctly there.
+     - freq_count at 1.4 GHz on the timed netlist, with the flow (listed in
+       signoff/pending).
+   * - R2
+     - moderate
+     - The impedance at tpcm rises from 2.5 kΩ at 10 kHz to 25 kΩ near 14 MHz at slow_cold,
+       which could mean a poorly damped loop.
+     - The rise sits where the follower's loop gain falls through one (crossover 7.7 to
+       16.7 MHz); the loop-gain bench with the loop broken at the follower reads a phase
+       margin of 72.7 to 81.7° over the corners, and the residual rows, which see every
+       calibration edge, are met.
+     - Stability bench (locked row tpcm_stability); core_response residual.
+   * - R3
+     - minor
+     - The trim DAC's sink cascode has 46 mV across it at slow_cold, in triode.
+     - Open; itrim's impedance is set by the mirror's shunt diode, so the loss is small.
+     - Listed in signoff/pending.
+
+Found sound in that review: the trim range against ±3.9 mV of offset at every corner on the
+schematic, the trim resolution inside ±30 MHz, the level shifter following the ring up to
+1.34 GHz at fast_hot, the headroom of tail, pair, second stage and cascode at slow_cold and
+fast_hot, the phase delay on the schematic (1.95° at slow_cold, 2.81° at fast_hot), the bias
+start-up, and 0.38 mW for the analog blocks at typical.

@@ -13,7 +13,11 @@ yamber-phase is the phase readout of a thermal-diffusivity temperature sensor, I
                     cal_source ┴─ 80 nA into tpp or tpn, sets tpcm    └────────────────────────────────────────┘
 ```
 
-The gm stage turns the thermopile voltage into the ring oscillator's current. Its first stage is a PMOS pair whose load mirrors 88 % of the current and shunts the rest through a diode, so its gain of about 10 is a ratio of transconductances. The second stage sinks about 80 µA through a cascode from the ring's lower rail (ccol), and a PMOS source returns about 70 µA of it, so the whole small-signal current of the second stage reaches the ring. The three-stage ring runs near 250 MHz between vdd and ccol, and a differential amplifier referenced to a replica inverter, followed by tapered inverters, gives clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs.
+The gm stage turns the thermopile voltage into the ring oscillator's current. Its first stage is a PMOS pair at 55 µA a side whose NMOS mirror load shunts 16 % of the current through a diode at the output, so its gain of about 8 is a ratio of transconductances. The second stage, an NMOS common-source device with an NMOS cascode, sinks about 95 µA from the ring's lower rail (ccol). A PMOS source mirrors a replica of the second stage, an eighth of its size whose gate sits on the mirror's diode node, and returns three quarters of that current into ccol, so the ring's DC current is a quarter of the second stage's at every corner and only mismatch and offset are left to the trim. Two equal PMOS diodes halve ccol and a PMOS follower lifts the half to the cascode's gate, so the second stage and its cascode split ccol's room evenly over temperature. The three-stage ring (12/0.13 and 8/0.13 µm) runs near 250 MHz between vdd and ccol, and a differential amplifier referenced to a replica inverter, followed by tapered inverters, gives clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs.
+
+The core (gm stage, ring and level shifter) is drawn by layout/core.tcl from the kit's Magic device generators, and every row that lists the core simulates its extracted netlist. The trim DAC and the calibration source stay schematic.
+
+![Core layout](doc/core_layout.png)
 
 ## Results
 
@@ -52,7 +56,7 @@ Rows not yet met and parts not yet built are listed, with their reasons, in `sig
 
 ## Getting started
 
-You need the tools of the machine this IP is developed on: ngspice 45 with the SG13G2 models under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys, OpenSTA (`sta`), Python 3 with NumPy and pytest, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pending list.
+You need the tools of the machine this IP is developed on: ngspice 45 with the SG13G2 models under `$PDK_ROOT`, Magic, Netgen and KLayout, Icarus Verilog, Verilator, Yosys, OpenSTA (`sta`), Python 3 with NumPy and pytest, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
 Run the whole readout at the typical corner on the filter model at 35 degrees (trim search, then a calibration conversion and a 4-period conversion through the logic) and print what it reads:
 
@@ -62,7 +66,11 @@ Run the tests of the project's own code (measurement code, logic bench and reset
 
     make test
 
-`make demo` also runs the same conversion with the filter's amplitude at 0, which must set no_signal. `make signoff` runs the whole check, as CI does (`.ci/run`).
+Draw the core and extract it before any simulation that uses the core (`make extract`: Magic writes build/layout/core.gds, and layout/merge_fingers.py merges the extraction's parallel fingers into build/layout/core_extracted.spice, which the benches simulate):
+
+    make extract
+
+`make demo` also runs the same conversion with the filter's amplitude at 0, which must set no_signal. `make signoff` runs the whole check, as CI does (`.ci/run`), and `make cost` then counts its transistor-microseconds.
 
 ## Operation
 
@@ -95,9 +103,10 @@ The whole CI run of commit afb3194 (`.ci/run` in a fresh clone, from install to 
 | Folder | Contents |
 |---|---|
 | analog/ | SPICE subcircuits: gm_stage, cco, level_shifter, core, trim_dac, cal_source |
+| layout/ | Magic Tcl script of the core, the finger-merging generator of its simulated netlist, and the layout plot |
 | rtl/, tb/, syn/ | conversion control logic, its bench and reset test, synthesis and power estimate |
 | benches/ | ngspice decks and command benches of the sign-off configuration; benches/blocks/ has block benches |
 | measure/ | measurement code: edge times, demodulated phase, trim search, settling |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs written here |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | configurations of the readout and of the drawn core, the locked limits and the pending list |
 | doc/ | design review table and failure notes |
