@@ -178,10 +178,13 @@ test or run that covers it. The last column says whether that test or run is bui
        0.8 mW; the first-stage gain is about 8. The trim LSB is 0.29 µA, about 0.2 mV at the
        input at -40 C (the plan's 0.14 mV left too few codes for the spread of the corners).
        The level shifter keeps clk_cco toggling at the highest ring frequency a search reaches,
-       because a stopped clk_cco reads as a slow ring.
+       because a stopped clk_cco reads as a slow ring. The offset rows are met at four corners;
+       at slow_cold a -3σ offset runs out of codes (signoff/pending). Kvco at the slow corners
+       fell to about 40 MHz/mV, and the 4-period conversion at slow_hot misses its limit
+       (failure note "Kvco at the slow corners too low for the 4-period conversion").
      - Offset bench (project rows offset_trimmed_low and _high, offset_clock_least and
-       _greatest, with σ computed from the drawn sizes); trim rows.
-     - yes
+       _greatest, with σ computed from the drawn sizes); trim rows; conversion rows.
+     - yes (conversion_35 missed at slow_hot)
    * - 17
      - serious
      - The second stage and its cascode needed 0.50 V under ccol at slow_cold, which had
@@ -231,8 +234,9 @@ test or run that covers it. The last column says whether that test or run is bui
      - moderate
      - Extraction adds capacitance at the input, itrim, ccol and the ring (about 13 fF on each
        ring node, 41 fF on itrim and ccol).
-     - Margins of 3.5° and 14 nV/√Hz before drawing. The drawn core reads up to 3.6° at
-       fast_hot and 14.9 nV/√Hz at the slow corners, inside the limits but not the margins.
+     - Margins of 3.5° and 14 nV/√Hz before drawing. The drawn core reads up to 3.70° at
+       fast_hot and 14.76 nV/√Hz at slow_cold (signoff run of commit b481082), inside the
+       limits but not the margins.
      - Phase delay and noise rows on the extracted core.
      - yes (margins listed as missed in signoff/pending)
    * - 23

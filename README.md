@@ -13,7 +13,7 @@ yamber-phase is the phase readout of a thermal-diffusivity temperature sensor, I
                     cal_source ┴─ 80 nA into tpp or tpn, sets tpcm    └────────────────────────────────────────┘
 ```
 
-The gm stage turns the thermopile voltage into the ring oscillator's current. Its first stage is a PMOS pair at 55 µA a side whose NMOS mirror load shunts 16 % of the current through a diode at the output, so its gain of about 8 is a ratio of transconductances. The second stage, an NMOS common-source device with an NMOS cascode, sinks about 95 µA from the ring's lower rail (ccol). A PMOS source mirrors a replica of the second stage, an eighth of its size whose gate sits on the mirror's diode node, and returns three quarters of that current into ccol, so the ring's DC current is a quarter of the second stage's at every corner and only mismatch and offset are left to the trim. Two equal PMOS diodes halve ccol and a PMOS follower lifts the half to the cascode's gate, so the second stage and its cascode split ccol's room evenly over temperature. The three-stage ring (12/0.13 and 8/0.13 µm) runs near 250 MHz between vdd and ccol, and a differential amplifier referenced to a replica inverter, followed by tapered inverters, gives clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs.
+The gm stage turns the thermopile voltage into the ring oscillator's current. Its first stage is a PMOS pair at 55 µA a side whose NMOS mirror load shunts 16 % of the current through a diode at the output, so its gain of about 8 is a ratio of transconductances. The second stage, an NMOS common-source device with an NMOS cascode, sinks about 95 µA from the ring's lower rail (ccol). A PMOS source mirrors a replica of the second stage, an eighth of its size whose gate sits on the mirror's diode node, and returns three quarters of the second stage's current into ccol, so the ring's DC current is a quarter of the second stage's at every corner and only mismatch and offset are left to the trim. Two equal PMOS diodes halve ccol and a PMOS follower lifts the half to the cascode's gate, so the second stage and its cascode split ccol's room evenly over temperature. The three-stage ring (12/0.13 and 8/0.13 µm) runs near 250 MHz between vdd and ccol, and a differential amplifier referenced to a replica inverter, followed by tapered inverters, gives clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs.
 
 The core (gm stage, ring and level shifter) is drawn by layout/core.tcl from the kit's Magic device generators, and every row that lists the core simulates its extracted netlist. The trim DAC and the calibration source stay schematic.
 
@@ -21,36 +21,41 @@ The core (gm stage, ring and level shifter) is drawn by layout/core.tcl from the
 
 ## Results
 
-The table is the one that `signoff run signoff/yamber_phase.toml` wrote in `.ci/run` on commit 64b4e27, run on 2026-12-19 in a fresh clone (8 cores). Every figure is on the schematic (transistors with estimated wire loads) at the corner named, and the worst of all corners and samples is shown; no block is drawn yet. The power row adds the logic's 0.40 mW, a Liberty estimate from OpenSTA on the synthesised netlist, to 0.33 mW simulated on the transistors.
+The table is the one that `signoff run signoff/yamber_phase.toml` wrote in `.ci/run` on commit b481082, run on 2026-12-20 in a fresh clone (8 cores). Every row that lists the core simulates its extracted netlist (Magic's extraction of layout/core.tcl, parallel fingers merged); the trim DAC and the calibration source are schematic, and the table's status column says "schematic" for that reason. The worst of all corners and samples is shown. The power row adds the logic's 0.40 mW, a Liberty estimate from OpenSTA on the synthesised netlist, to 0.40 mW simulated on the transistors.
+
+That run ended SIGNOFF FAIL. The 4-period conversion at 35 degrees read 4.06 degrees off at slow_hot, over its limit of 3 degrees, because Kvco at the slow corners is about 40 MHz/mV (failure note "Kvco at the slow corners too low for the 4-period conversion"); this row was met by the earlier design and is not on the pending list. The planted pair-width fault did not apply in that run, because its patch had been written before the last change of gm_stage.spice; the patch was renewed afterwards. The drawn core's own configuration, `signoff run signoff/yamber_phase_core.toml`, ended SIGNOFF PASS in the same run (DRC clean, LVS matched, core input noise at most 14.06 nV/rtHz at 125 C on the extracted core, planted layout fault caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Readout phase delay at 1.17 MHz, before calibration | at most 4 | 3.7001 | deg | slow_hot phase=60 | 2.6429 | 3.7001 | met on the schematic |
-| Residual phase error after calibration, filter model against calibration source | at most 0.3 | 0.143 | deg | fast_hot phase=60 | 0.0018 | 0.143 | met on the schematic |
-| Residual phase error after calibration over mismatch samples, filter model at 35 degrees | at most 0.3 | 0.1489 | deg | typical phase=35 sample 2 | 0.006 | 0.1489 | met on the schematic |
-| Input noise at 1.17 MHz, thermopile excluded, 125 C (a .noise estimate) | at most 15 | 14.238 | nV/rtHz | slow_cold temp=125 | 12.961 | 14.238 | met on the schematic |
-| Trimmed oscillator frequency | at least 220, at most 280 | 254.59 | MHz | typical | 246.12 | 254.59 | met on the schematic |
-| Trimmed oscillator frequency over mismatch samples | at least 220, at most 280 | 241.84 | MHz | typical sample 6 | 241.84 | 256.05 | met on the schematic |
-| 4-period conversion less 4-period calibration conversion, error against the filter model's 35 degrees | at most 3 | 1.25 | deg | typical phase=35 | 0.1875 | 1.25 | met on the schematic |
-| 4-period conversion less 4-period calibration conversion, error against the filter model's 60 degrees | at most 3 | 1.0586 | deg | typical phase=60 | 1.0586 | 1.0586 | met on the schematic |
+| Readout phase delay at 1.17 MHz, before calibration | at most 4 | 3.7036 | deg | fast_hot phase=35 | 2.438 | 3.7036 | met on the schematic |
+| Residual phase error after calibration, filter model against calibration source | at most 0.3 | 0.1053 | deg | slow_cold phase=60 | 0.0001 | 0.1053 | met on the schematic |
+| Residual phase error after calibration over mismatch samples, filter model at 35 degrees | at most 0.3 | 0.0753 | deg | typical phase=35 sample 2 | 0.0091 | 0.0753 | met on the schematic |
+| Input noise at 1.17 MHz, thermopile excluded, 125 C (a .noise estimate) | at most 15 | 14.76 | nV/rtHz | slow_cold temp=125 | 12.721 | 14.76 | met on the schematic |
+| Trimmed oscillator frequency | at least 220, at most 280 | 239.53 | MHz | fast_hot | 239.53 | 253.28 | met on the schematic |
+| Trimmed oscillator frequency over mismatch samples | at least 220, at most 280 | 258.19 | MHz | typical sample 5 | 245.03 | 258.19 | met on the schematic |
+| 4-period conversion less 4-period calibration conversion, error against the filter model's 35 degrees | at most 3 | 4.0625 | deg | slow_hot phase=35 | 1 | 4.0625 | missed on the schematic |
+| 4-period conversion less 4-period calibration conversion, error against the filter model's 60 degrees | at most 3 | 1.875 | deg | typical phase=60 | 1.875 | 1.875 | met on the schematic |
 | Resolution at 1 kSa/s, thermopile noise included (model) | at most 0.6 |  | C rms |  |  |  | not measured |
 | Resolution at 1 kSa/s, stretch goal (model) | at most 0.5 |  | C rms |  |  |  | not measured (stretch) |
 | Model against transistor readout phase delay | at most 0.15 |  | deg |  |  |  | not measured |
 | Readout phase error drift from -40 to 125 C after one calibration at 25 C | at most 0.5 |  | deg |  |  |  | not measured (stretch) |
-| Readout power, heater excluded | at most 0.8 | 0.729 | mW | typical | 0.729 | 0.729 | met on the schematic |
-| Bias and oscillator settle after supply ramp and enable | at most 20 |  | us |  |  |  | not measured |
+| Readout power, heater excluded | at most 0.8 | 0.7997 | mW | typical | 0.7997 | 0.7997 | met on the schematic |
+| Bias and oscillator settle after supply ramp and enable | at most 20 | 2.5158 | us | slow_hot | 1.0428 | 2.5158 | met on the schematic |
+| Phase margin of the loop that holds the thermopile common mode, least over the modes | at least 45 | 72.873 | deg | slow_cold | 72.873 | 81.868 | met on the schematic |
 | Self-checking logic bench around the model: failed checks | at most 0 | 1 |  | typical | 1 | 1 | missed |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Setup slack after routing, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack after routing, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic | at most 0 |  |  |  |  |  | not measured |
-| Input pair drain-source voltage above saturation | at least 0.1 | 0.17311 | V | slow_hot | 0.17311 | 0.20403 | met on the schematic |
-| Tail source drain-source voltage above saturation | at least 0.1 | 0.049949 | V | slow_hot | 0.049949 | 0.32571 | missed on the schematic |
-| Second-stage device drain-source voltage above saturation | at least 0.1 | 0.066676 | V | slow_cold | 0.066676 | 0.18888 | missed on the schematic |
-| Second-stage cascode drain-source voltage above saturation | at least 0.1 | -0.1164 | V | slow_hot | -0.1164 | 0.26672 | missed on the schematic |
+| Input pair drain-source voltage above saturation | at least 0.1 | 0.23505 | V | slow_cold | 0.23505 | 0.35566 | met on the schematic |
+| Tail source drain-source voltage above saturation | at least 0.1 | 0.11048 | V | slow_hot | 0.11048 | 0.40167 | met on the schematic |
+| Second-stage device drain-source voltage above saturation | at least 0.1 | 0.11281 | V | slow_hot | 0.11281 | 0.29675 | met on the schematic |
+| Second-stage cascode drain-source voltage above saturation | at least 0.1 | 0.11018 | V | slow_hot | 0.11018 | 0.28246 | met on the schematic |
+| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the lower | at least 220, at most 280 | 0 | MHz | slow_cold | 0 | 247.74 | missed on the schematic |
+| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the higher | at least 220, at most 280 | 235.94 | MHz | slow_cold | 235.94 | 259.33 | met on the schematic |
+| Least clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset | at least 55 | 0 | MHz | slow_cold | 0 | 226.25 | missed on the schematic |
+| Greatest clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset (counter timed at 1.8 ns) | at most 555 | 309.36 | MHz | fast_cold | 254.95 | 309.36 | met on the schematic |
 | Conversion with the filter's amplitude at 0 sets no_signal | at least 1 | 1 |  | typical amplitude=0 phase=35 | 1 | 1 | met on the schematic |
-
-The start-up row was not measured in that run: its 10 us record ended less than 5 us after the ring settled at three corners, so the bench refused it (failure note "Start-up bench never settled"). With the 13 us record and the ring's frequency taken over runs of 16 cycles, `signoff sim signoff/yamber_phase.toml startup` gave 3.91 us at slow_hot and 2.64 us at fast_hot (the worst corners; at most 20 us), and the 10 us records of that run, read the same way, give 2.80 us at typical, 3.29 us at slow_cold and 2.04 us at fast_cold.
 
 Rows not yet met and parts not yet built are listed, with their reasons, in `signoff/pending`, which CI prints after every run.
 
@@ -94,9 +99,9 @@ The logic is described in `rtl/README.md`.
 
 ## Simulation time
 
-One 1 us transient of the readout at typical (core, trim DAC, calibration source and filter model, `make time-core`) took 42 s on this machine with ngspice 45 on one thread. Each device costs about the same to evaluate, so the run time follows the device count: a conversion through the logic, 16 us, takes 15 to 20 minutes, and the trim search adds seven 0.3 us runs to every command bench.
+The budget is counted in transistor-microseconds: every transient's simulated time times the MOS devices in its netlist, summed over the sign-off, with a run through d_cosim counted 1.76 times (its CPU time per simulated microsecond against a plain transient of the same netlist, both at typical and side by side). `make cost` prints the count from the run folders of the last `signoff run`. For the run of commit b481082 it printed 50,723: conversion 24,332, core_response 14,062, startup 4,795, offset 3,043, trim 1,925, headroom 1,522, noise 740, power 304. That is over the budget of 30,000 (signoff/pending); a readout netlist holds 141 MOS devices, 60 of them in the extracted core.
 
-The whole CI run of commit afb3194 (`.ci/run` in a fresh clone, from install to the tests) took 3,758 s (63 minutes) on 8 cores and ended green with SIGNOFF OPEN; `signoff run` took 3,690 s of it, the longest single runs being the conversions through the logic. The earlier run of commit 64b4e27 reached the end of `signoff run` in 2,521 s; its 51 simulation runs took about 240 minutes between them (from the file times in their run folders), so a machine with 2 cores would need two hours or more, close to the time CI allows.
+That CI run (`.ci/run` in a fresh clone, from install to the end of the readout's sign-off) took 3,340 s on 8 cores with every core busy; it stopped there because the sign-off failed, so the tests did not run in it. The longest single runs are the conversions through the logic, about 25 minutes each under that load. A machine with 2 cores would need about three times as long, past the 120 minutes that CI allows.
 
 ## Layout of the repository
 
