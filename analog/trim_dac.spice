@@ -51,23 +51,16 @@ xoff5 vss code5 drain5 vdd sg13_lv_pmos w=1u l=0.13u
 xcascode itrim cascode_gate steer vdd sg13_lv_pmos w=4u l=1u
 * the gate's bias runs at 4 LSBs: at one LSB its diode's noise reached the input at 3 nV/rtHz
 * at 125 C, and a filter capacitor large enough to stop it slewed for 2 us at start-up
-xcascode_feed cascode_gate sink_gate vss vss sg13_lv_nmos w=4u l=8u ng=4
+xcascode_feed cascode_gate feed_gate vss vss sg13_lv_nmos w=4u l=8u ng=4
 xcascode_diode cascode_gate cascode_gate vdd vdd sg13_lv_pmos w=0.6u l=10u
 xcascode_filter cascode_gate vdd cap_cmim w=10u l=10u
 
-* constant sink of 32 LSBs
-* fed by eight source units into an eight-unit diode, so the sink follows the source LSB;
-* about 4 pF on its gate keeps the feed's noise, mirrored four times, out of the input at 1.17 MHz
-xsink_feed sink_gate ibias_dac vdd vdd sg13_lv_pmos w=8u l=8u ng=8
-xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=8u l=8u ng=8
-xsink_filter sink_gate vss cap_cmim w=50u l=50u
-xsink sink_drain sink_gate vss vss sg13_lv_nmos w=32u l=8u ng=32
-xsink_cascode itrim sink_cascode_gate sink_drain vss sg13_lv_nmos w=2u l=1u
-
-* sink cascode gate: one LSB into two stacked long diodes, about 0.2 V across the sink
-xsink_cascode_feed sink_cascode_gate ibias_dac vdd vdd sg13_lv_pmos w=1u l=8u
-xsink_cascode_diode sink_cascode_gate sink_cascode_gate sink_cascode_mid vss sg13_lv_nmos w=0.15u l=10u
-xsink_cascode_lower sink_cascode_mid sink_cascode_mid vss vss sg13_lv_nmos w=2u l=4u
+* NMOS gate for the cascode's feed: eight source units into an eight-unit diode, so the feed
+* follows the source LSB
+* The DAC only sources; code 32 balances the core's mirror, whose output side sinks 32 LSBs
+* more than the pair delivers. A constant sink here had too little room below itrim at fast_hot.
+xfeed_source feed_gate ibias_dac vdd vdd sg13_lv_pmos w=8u l=8u ng=8
+xfeed_diode feed_gate feed_gate vss vss sg13_lv_nmos w=8u l=8u ng=8
 
 * wire loads
 xwire_itrim itrim vss cparasitic c=2f

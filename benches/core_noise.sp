@@ -4,14 +4,19 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-* bias outputs held at their 125 C levels below vdd
-* the trim DAC's reference sits 0.37 to 0.45 V down and the calibration source's 0.25 to 0.33 V
-vdac ibias_dac 0 {vdd-0.41}
+* bias outputs: the trim DAC's 17-unit reference diode at ibias_dac, so that the core's bias
+* sets it, and the calibration source's held at its 125 C level below vdd, 0.25 to 0.33 V down
+xdac_reference ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=17u l=8u ng=17
 vcal ibias_cal 0 {vdd-0.3}
 
-* trim DAC at code 32: equal source and sink, so no net current,
-* and the drains of its two cascodes with their wire on itrim
-xdac_load itrim 0 cparasitic c=8f
+* trim DAC at code 32: its sources balance the core's mirror, whose output side sinks 32 LSBs
+* more than the pair delivers; here a noiseless source into itrim, set after an operating point
+* to the current of a copy of 32 of the DAC's units at the same gate, and the drain of the DAC's
+* cascode with its wire on itrim
+xunits_copy units_copy ibias_dac vdd vdd sg13_lv_pmos w=32u l=8u ng=32
+vunits_copy units_copy 0 0.3
+idac vdd itrim dc 0
+xdac_load itrim 0 cparasitic c=5f
 
 * core and the counter's clock input
 xcore vdd 0 en tpp tpn itrim ibias_dac ibias_cal clk_cco core
@@ -25,6 +30,9 @@ rtpn tpcm tpn 8k noisy=0
 
 .control
 set num_threads=1
+op
+let units = vunits_copy#branch
+alter idac dc = units
 noise v(xcore.ccol) vsig lin 1 1.171875meg 1.171875meg 1
 setplot noise1
 let input_noise_nv = inoise_spectrum*1e9

@@ -173,15 +173,22 @@ test or run that covers it. The last column says whether that test or run is bui
        centring took codes 28 to 43, and a ±3σ input offset (about 1.2 mV σ from the kit's
        Pelgrom coefficients) stalled the ring or drove it past 470 MHz at the end of the range.
      - The PMOS source mirrors a replica of the second stage (an eighth of it, gate on the
-       mirror's diode node), so the ring's DC current is a quarter of the second stage's at
-       every corner. The ratio is 4, not the 7 of the plan, to keep the readout under
-       0.8 mW; the first-stage gain is about 8. The trim LSB is 0.29 µA, about 0.2 mV at the
-       input at -40 C (the plan's 0.14 mV left too few codes for the spread of the corners).
-       The level shifter keeps clk_cco toggling at the highest ring frequency a search reaches,
-       because a stopped clk_cco reads as a slow ring. The offset rows are met at four corners;
-       at slow_cold a -3σ offset runs out of codes (signoff/pending). Kvco at the slow corners
-       fell to about 40 MHz/mV, and the 4-period conversion at slow_hot misses its limit
-       (failure note "Kvco at the slow corners too low for the 4-period conversion").
+       mirror's diode node), so the ring's DC current tracks the second stage's at every
+       corner. At a ratio of 4 and a first-stage gain that the drains' output conductance
+       held near 4, Kvco at the slow corners was about 40 MHz/mV and the 4-period conversion
+       missed its limit at slow_hot (failure note "Kvco at the slow corners too low for the
+       4-period conversion"). Now the mirror's shunt is 6% of its width, for a gain of about
+       8, and the trim centre is the mirror's ratio (seven fingers to six) in place of the trim
+       DAC's sink at itrim, whose slow load had taken a degree of delay at fast_hot (failure
+       note "Trim DAC's constant sink slowed itrim"); the ring is 10/0.13 and 6.8/0.13 µm at a
+       quarter. Single runs on the extracted core: 67.4 MHz/mV at slow_hot and 109.7 at
+       slow_cold (trim search, then ±0.3 mV at the trimmed code). A ring at a sixth lost its
+       gain to its wiring once drawn (failure note "The smaller ring lost its Kvco to its
+       wiring"). The trim LSB is 0.29 µA, about 0.2 mV at the input at -40 C. The level
+       shifter keeps clk_cco toggling at the highest ring frequency a search normally reaches,
+       because a stopped clk_cco reads as a slow ring; at slow_cold the search's step to code
+       48 reads 492 MHz, near the level shifter's limit there (it follows 400 MHz and stops
+       near 510 MHz), and a ±3σ offset is still not met (signoff/pending).
      - Offset bench (project rows offset_trimmed_low and _high, offset_clock_least and
        _greatest, with σ computed from the drawn sizes); trim rows; conversion rows.
      - yes (conversion_35 missed at slow_hot)
@@ -289,11 +296,82 @@ What it found, and what became of it:
    * - R3
      - minor
      - The trim DAC's sink cascode has 46 mV across it at slow_cold, in triode.
-     - Open; itrim's impedance is set by the mirror's shunt diode, so the loss is small.
-     - Listed in signoff/pending.
+     - Closed: the sink is gone. The trim centre is the mirror's ratio, because the same
+       sink, in triode at fast_hot, slowed itrim (failure note "Trim DAC's constant sink
+       slowed itrim").
+     - core_response phase delay at fast_hot on the extracted core.
 
 Found sound in that review: the trim range against ±3.9 mV of offset at every corner on the
 schematic, the trim resolution inside ±30 MHz, the level shifter following the ring up to
 1.34 GHz at fast_hot, the headroom of tail, pair, second stage and cascode at slow_cold and
 fast_hot, the phase delay on the schematic (1.95° at slow_cold, 2.81° at fast_hot), the bias
 start-up, and 0.38 mW for the analog blocks at typical.
+
+Review of the trim centre and the ring's share
+----------------------------------------------
+
+One reviewer who had no part in the change was given the specification, the circuits and a
+written account of the change as it then stood: the trim DAC's sink replaced by a long PMOS
+source into the mirror's diode, and the ring at a sixth of the second stage's current
+(8/0.13 and 5.4/0.13 µm). It worked cases on the schematic at the slow and fast corners
+(operating points, trim-mode transients of 0.3 to 0.4 µs, the project's core_response and
+headroom benches on a copy of the cells, .noise). The core changed again after the review:
+the centre moved into the mirror's ratio, because the source raised the power past its
+limit, and the ring went to 10/0.13 and 6.8/0.13 µm at a quarter, because the smaller ring
+lost its Kvco to its wiring once drawn. What it found, and what became of it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 34 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Answer
+     - Test or run
+   * - R4
+     - serious
+     - The figures given with the change (Kvco 85 MHz/mV at slow_hot, 2.91° at fast_hot)
+       came from a schematic variant, not the committed cells (replica 1/10, ring NMOS
+       5.4 µm); on the committed cells Kvco read 71 MHz/mV at slow_hot.
+     - Held. Every figure now quoted for the core comes from the committed cells' extracted
+       netlist, single runs named with their bench, or the sign-off run.
+     - Sign-off rows on the extracted core.
+   * - R5
+     - moderate
+     - The core's noise bench held ibias_dac at vdd - 0.41 V, where the readout has it 0.52 to
+       0.60 V down, so the centre source ran at a quarter of its current.
+     - Held. The bench now has the trim DAC's 17-unit reference diode at ibias_dac, and a
+       noiseless source into itrim set to 32 copied DAC units at that gate; the centre has
+       no device of its own any more. The DAC's own noise stays in the readout's noise row.
+     - core_noise (yamber_phase_core) and input_noise.
+   * - R6
+     - minor
+     - The source's 8 µm fingers against the DAC's 1 µm made the centre 27 to 28 LSBs.
+     - Moot: the centre is the mirror's ratio with equal fingers.
+     - Trim rows.
+   * - R7
+     - minor
+     - Code 32 runs far above the 450 MHz counter timing at the fast corners (763 MHz at
+       fast_hot), and the level shifter's duty cycle degrades with frequency at slow_cold
+       (77% at 713 MHz).
+     - In TRIM the search reads freq_count through the ÷4, timed at 0.8 ns and saturating at
+       1.2 GHz, not the 450 MHz counter (design review cases 15 and R1, listed with the
+       flow). The level shifter's limit at slow_cold is the binding one (row 16).
+     - freq_count on the timed netlist, with the flow (signoff/pending).
+   * - R8
+     - minor
+     - After enable at slow_cold the ring slowed to 20 MHz from 0.4 to 0.6 µs, because the
+       centre's gate came up before the DAC's cascode gate.
+     - Open in kind: with the centre in the mirror's ratio, the mirror sinks it as soon as
+       the pair runs, before the DAC's cascode gate is up. The start-up row times settling
+       after enable on the whole readout.
+     - Start-up row (locked row startup).
+
+Found sound in that review, on the cells it was given: the trim range at ±3σ at code 0 and
+63 at the fast and slow corners, a trim step under ±30 MHz, the peak clk_cco through the
+signal at fast_cold (374 MHz, static estimate), the phase delay at fast_hot (2.72°), the
+headroom at slow_cold, the noise of the full readout (14.48 nV/√Hz at slow_hot), the replica
+mirror's mismatch (0.39 mV at the input, against 1.55 mV of offset σ), and the level
+shifter's duty cycle at the trimmed codes (42.5 to 51.3%). Not checked there: the typical
+corner, the 4-period conversion, the extracted netlist, power and the layout.

@@ -28,7 +28,7 @@ set floorplan {
     first_stage {
         pair_low {dummy xgm/xm1 xgm/xm2 dummy}
         pair_high {dummy xgm/xm2 xgm/xm1 dummy}
-        mirror {dummy xgm/xm3s xgm/xm3 xgm/xm4 xgm/xm4 xgm/xm3 xgm/xm4s dummy}
+        mirror {dummy xgm/xm3s xgm/xm3 xgm/xm4 xgm/xm3 xgm/xm4s dummy}
         second_stage {dummy xgm/xm5 xgm/xm5r xgm/xm5 dummy xgm/xm6 xgm/xm6r xgm/xm6 dummy}
     }
     ring {

@@ -57,9 +57,9 @@ if compliance_high > compliance_low
 end
 let lsb_ua = lsb * 1e6
 let full_source_ua = current[63] * 1e6
-let full_sink_ua = current[0] * 1e6
+let code0_ua = current[0] * 1e6
 let supply_code32_ua = -vsupply#branch[32] * 1e6
-print lsb_ua code32_lsb dnl_max_lsb smallest_step_lsb monotonic compliance_low compliance_high compliance_lsb full_source_ua full_sink_ua supply_code32_ua
+print lsb_ua code32_lsb dnl_max_lsb smallest_step_lsb monotonic compliance_low compliance_high compliance_lsb full_source_ua code0_ua supply_code32_ua
 .endc
 
 .end

@@ -12,4 +12,4 @@ Kvco is about the first-stage gain times the second stage's gm/I times the ratio
 
 ## Fix
 
-Not fixed. A smaller ring at the same second-stage current (ratio 6 to 8) raises Kvco in proportion but raises the impedance at ccol and with it the phase delay at fast_hot (3.70 degrees, limit 4); a gain of 10 took fast_hot to 4.03 degrees. The levers left are the logic's power (0.40 mW of the 0.8 mW), which would pay for a ratio near 7, and a level shifter that adds less delay at fast_hot, which would pay for the gain.
+The gain of 8 was the shunt's ratio; with the drains' output conductance the first stage's gain was about 4 at every corner (operating points on the schematic), and the trim DAC's constant sink slowed itrim and took a degree of the delay at fast_hot (failure note "Trim DAC's constant sink slowed itrim"). With the sink gone and the trim centre in the mirror's ratio, the delay pays for a narrower shunt: 6% of the mirror's width, for a gain of about 8 (operating points at slow_hot and fast_hot). The ring is 10/0.13 and 6.8/0.13 um at a quarter of the second stage's current, the tail 105 uA. Single runs on the extracted core, each a trim search and then +/-0.3 mV of input offset at the trimmed code: Kvco 67.4 MHz/mV at slow_hot and 109.7 at slow_cold; phase delay 3.62 degrees at fast_hot (core_response); readout power 0.7991 mW at typical; headroom 0.101 V for the second stage at slow_hot. A ring at a sixth of the second stage's current raised Kvco on the schematic but not once drawn (failure note "The smaller ring lost its Kvco to its wiring").
