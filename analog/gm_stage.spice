@@ -35,8 +35,8 @@ xmo3 ibias_ls nbias vss vss sg13_lv_nmos w=6u l=1u
 * input pair
 * 96/0.25 in 24 fingers: 24 um2 a device for flicker, weak inversion at 55 uA for thermal noise;
 * a longer gate at the same area loses a quarter of gm
-* tail 10.5x the bias branch, 105 uA
-xmtail tail pbias vdd vdd sg13_lv_pmos w=84u l=2u ng=21
+* tail 10x the bias branch, 100 uA
+xmtail tail pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=20
 xm1 nd inp tail vdd sg13_lv_pmos w=96u l=0.25u ng=24
 xm2 itrim inn tail vdd sg13_lv_pmos w=96u l=0.25u ng=24
 
@@ -47,36 +47,37 @@ xm2 itrim inn tail vdd sg13_lv_pmos w=96u l=0.25u ng=24
 * fast_hot), where a 16% shunt gave about 4; the narrow shunt carries less than its width's
 * share, and the gain's time constant at itrim fits the delay at fast_hot now that the trim
 * DAC no longer loads itrim with a slow sink
-* trim centre: the output side has seven fingers to the diode side's six, so it sinks a sixth
-* more than the pair delivers, about 32 LSBs, and code 32 leaves itrim at the diode's level;
+* trim centre: the output side has nine fingers to the diode side's eight, so it sinks an eighth
+* more than the pair delivers, about 33 LSBs, and code 32 leaves itrim near the diode's level;
 * the tail and the LSB both come from the constant-gm bias, so the centre follows the LSB, and
 * its current comes out of the pair's, not the supply. Equal fingers, because a wider finger
 * carries more current a micron. A sink in the DAC had too little room below itrim at fast_hot,
 * and a source into the diode raised the second stage's current and the power
 * 0.5 um gates, as the second stage's, so that its current follows the mirror's over corners
-xm3 nd nd vss vss sg13_lv_nmos w=38.4u l=0.5u ng=6
+xm3 nd nd vss vss sg13_lv_nmos w=38.4u l=0.5u ng=8
 xm3s nd nd vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1
-xm4 itrim nd vss vss sg13_lv_nmos w=44.8u l=0.5u ng=7
+xm4 itrim nd vss vss sg13_lv_nmos w=43.2u l=0.5u ng=9
 xm4s itrim itrim vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1
 
 * second stage
-* 1.6x the mirror's width: about 90 uA at typical, four times the ring's current at code 32
+* 1.6x the mirror's width: about 85 uA at typical, 3.3 times the ring's current at code 32
 * the cascode runs in weak inversion, so it needs only about 4 U_T above saturation under ccol
 xm5 n2 itrim vss vss sg13_lv_nmos w=64u l=0.5u ng=8
 xm6 ccol ncas n2 vss sg13_lv_nmos w=80u l=0.25u ng=8
 
 * source into ccol from a replica of the second stage
 * an eighth of the second stage and its cascode, its gate on the mirror's diode, which sits
-* where itrim sits at the trim centre with no offset; the PMOS mirror returns six times the
-* replica's current, so the ring's DC current is a quarter of the second stage's at every
-* corner and only mismatch and offset are left to the trim
+* where itrim sits at the trim centre with no offset; the PMOS mirror returns 5.6 times the
+* replica's current, so the ring's DC current is three tenths of the second stage's at every
+* corner and only mismatch and offset are left to the trim; 3 um fingers in the diode against
+* 2.8 um in the source
 * Kvco is the first-stage gain times the second stage's gm times the ring's frequency over the
 * current it needs; a smaller ring needs less, but its wiring, about 17 fF a node once drawn,
 * does not shrink with it, and a smaller ring needs more voltage under the room of ccol
 xm5r nrep nd vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xm6r prep ncas nrep vss sg13_lv_nmos w=10u l=0.25u ng=1
 xmpr prep prep vdd vdd sg13_lv_pmos w=3u l=1u ng=1
-xmsrc ccol prep vdd vdd sg13_lv_pmos w=18u l=1u ng=6
+xmsrc ccol prep vdd vdd sg13_lv_pmos w=16.8u l=1u ng=6
 
 * cascode gate from ccol's room
 * two equal PMOS diodes, each in its own well, halve ccol; a PMOS follower lifts the half by

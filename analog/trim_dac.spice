@@ -3,10 +3,11 @@
 .subckt trim_dac vdd vss ibias_dac code0 code1 code2 code3 code4 code5 itrim
 
 * source reference at the bias pin
-* 17 units of 1/8 um: the 5 uA bias gives an LSB of 0.29 uA, about 0.2 mV at the input at
-* -40 C, so that 31 codes reach the +/-3 sigma input offset and the spread of the corners
+* 25 units of 1/8 um: the 5 uA bias gives an LSB of 0.2 uA, about 0.14 mV at the input; with
+* Kvco near 110 MHz/mV at slow_cold an LSB of 0.29 uA made the search's step from code 32 to 48
+* overshoot past what the level shifter follows there, and a stopped clk_cco reads as a slow ring
 * every current device has 1 um fingers, so narrow-width effects cancel in the ratios
-xreference ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=17u l=8u ng=17
+xreference ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=25u l=8u ng=25
 xfilter ibias_dac vdd cap_cmim w=20u l=20u
 
 * binary-weighted sources, one device a bit

@@ -4,9 +4,9 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-* bias outputs: the trim DAC's 17-unit reference diode at ibias_dac, so that the core's bias
+* bias outputs: the trim DAC's 25-unit reference diode at ibias_dac, so that the core's bias
 * sets it, and the calibration source's held at its 125 C level below vdd, 0.25 to 0.33 V down
-xdac_reference ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=17u l=8u ng=17
+xdac_reference ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=25u l=8u ng=25
 vcal ibias_cal 0 {vdd-0.3}
 
 * trim DAC at code 32: its sources balance the core's mirror, whose output side sinks 32 LSBs

@@ -178,17 +178,20 @@ test or run that covers it. The last column says whether that test or run is bui
        held near 4, Kvco at the slow corners was about 40 MHz/mV and the 4-period conversion
        missed its limit at slow_hot (failure note "Kvco at the slow corners too low for the
        4-period conversion"). Now the mirror's shunt is 6% of its width, for a gain of about
-       8, and the trim centre is the mirror's ratio (seven fingers to six) in place of the trim
+       8, and the trim centre is the mirror's ratio (nine fingers to eight) in place of the trim
        DAC's sink at itrim, whose slow load had taken a degree of delay at fast_hot (failure
-       note "Trim DAC's constant sink slowed itrim"); the ring is 10/0.13 and 6.8/0.13 µm at a
-       quarter. Single runs on the extracted core: 67.4 MHz/mV at slow_hot and 109.7 at
-       slow_cold (trim search, then ±0.3 mV at the trimmed code). A ring at a sixth lost its
+       note "Trim DAC's constant sink slowed itrim"); the ring is 10/0.13 and 6.8/0.13 µm at
+       three tenths of the second stage's current. Single runs on the extracted core:
+       65.7 MHz/mV at slow_hot, 108 at slow_cold and typical, 102 at fast_hot and 170 at
+       fast_cold (trim search, then ±0.3 mV at the trimmed code). A ring at a sixth lost its
        gain to its wiring once drawn (failure note "The smaller ring lost its Kvco to its
-       wiring"). The trim LSB is 0.29 µA, about 0.2 mV at the input at -40 C. The level
+       wiring"). The trim LSB is 0.2 µA, about 0.14 mV at the input, because at 0.29 µA the
+       search's step from code 32 to 48 at slow_cold overshot past what the level shifter
+       follows (failure note "Trim search past the level shifter at slow_cold"). The level
        shifter keeps clk_cco toggling at the highest ring frequency a search normally reaches,
        because a stopped clk_cco reads as a slow ring; at slow_cold the search's step to code
-       48 reads 492 MHz, near the level shifter's limit there (it follows 400 MHz and stops
-       near 510 MHz), and a ±3σ offset is still not met (signoff/pending).
+       48 now reads about 375 MHz, inside the level shifter's limit there (it follows 400 MHz and
+       stops near 510 MHz), and a ±3σ offset is still not met (signoff/pending).
      - Offset bench (project rows offset_trimmed_low and _high, offset_clock_least and
        _greatest, with σ computed from the drawn sizes); trim rows; conversion rows.
      - yes (conversion_35 missed at slow_hot)
@@ -341,7 +344,7 @@ lost its Kvco to its wiring once drawn. What it found, and what became of it:
      - moderate
      - The core's noise bench held ibias_dac at vdd - 0.41 V, where the readout has it 0.52 to
        0.60 V down, so the centre source ran at a quarter of its current.
-     - Held. The bench now has the trim DAC's 17-unit reference diode at ibias_dac, and a
+     - Held. The bench now has the trim DAC's reference diode at ibias_dac, and a
        noiseless source into itrim set to 32 copied DAC units at that gate; the centre has
        no device of its own any more. The DAC's own noise stays in the readout's noise row.
      - core_noise (yamber_phase_core) and input_noise.

@@ -12,4 +12,4 @@ The pole at itrim (the first stage's output resistance, about gain over gm1, aga
 
 The mirror now shunts 16% of its current through the output diode, for a gain of about 8. That gave 3.67 degrees at fast_hot. The cost is about 15% of Kvco.
 
-Later operating points showed that the gain was about 4, not 8: the drains' output conductance at itrim was half the shunt's gm. The trim DAC's constant sink had added its own slow load at itrim (failure note "Trim DAC's constant sink slowed itrim"); without it, a shunt of 6% gives a gain of about 8, and the extracted core read 3.62 degrees at fast_hot and 3.92 at slow_hot, now the worst corner (signoff sim of core_response).
+Later operating points showed that the gain was about 4, not 8: the drains' output conductance at itrim was half the shunt's gm. The trim DAC's constant sink had added its own slow load at itrim (failure note "Trim DAC's constant sink slowed itrim"); without it, a shunt of 6% gives a gain of about 8, and the extracted core read 3.62 degrees at fast_hot and 3.92 at slow_hot, now the worst corner (CI run of commit aa27e05); with the tail at 100 uA, 3.96 at slow_hot (signoff sim of core_response).

@@ -12,4 +12,4 @@ Kvco is about the first-stage gain times the second stage's gm/I times the ratio
 
 ## Fix
 
-The gain of 8 was the shunt's ratio; with the drains' output conductance the first stage's gain was about 4 at every corner (operating points on the schematic), and the trim DAC's constant sink slowed itrim and took a degree of the delay at fast_hot (failure note "Trim DAC's constant sink slowed itrim"). With the sink gone and the trim centre in the mirror's ratio, the delay pays for a narrower shunt: 6% of the mirror's width, for a gain of about 8 (operating points at slow_hot and fast_hot). The ring is 10/0.13 and 6.8/0.13 um at a quarter of the second stage's current, the tail 105 uA. Single runs on the extracted core, each a trim search and then +/-0.3 mV of input offset at the trimmed code: Kvco 67.4 MHz/mV at slow_hot and 109.7 at slow_cold; phase delay 3.62 degrees at fast_hot (core_response); readout power 0.7991 mW at typical; headroom 0.101 V for the second stage at slow_hot. A ring at a sixth of the second stage's current raised Kvco on the schematic but not once drawn (failure note "The smaller ring lost its Kvco to its wiring").
+The gain of 8 was the shunt's ratio; with the drains' output conductance the first stage's gain was about 4 at every corner (operating points on the schematic), and the trim DAC's constant sink slowed itrim and took a degree of the delay at fast_hot (failure note "Trim DAC's constant sink slowed itrim"). With the sink gone and the trim centre in the mirror's ratio, the delay pays for a narrower shunt: 6% of the mirror's width, for a gain of about 8 (operating points at slow_hot and fast_hot). The ring is 10/0.13 and 6.8/0.13 um at three tenths of the second stage's current, the tail 100 uA, the trim LSB 0.2 uA (failure note "Trim search past the level shifter at slow_cold"). Single runs on the extracted core, each a trim search and then +/-0.3 mV of input offset at the trimmed code: Kvco 65.7 MHz/mV at slow_hot, 108 at slow_cold and typical, 102 at fast_hot and 170 at fast_cold; signoff sim on the same netlist: phase delay 3.96 degrees at slow_hot, now the worst corner, and 3.65 at slow_cold; readout power 0.7857 mW at typical; headroom 0.1005 V for the second stage at slow_hot. A ring at a sixth of the second stage's current raised Kvco on the schematic but not once drawn (failure note "The smaller ring lost its Kvco to its wiring").

@@ -10,4 +10,4 @@ Each ring node carries about 16 to 18 fF of extracted wiring, a third of it coup
 
 ## Fix
 
-The first stage's gain carries the difference: the mirror's shunt went from 16% to 6% of its width, for a gain of about 8, which the delay room left by the trim centre's move (failure note "Trim DAC's constant sink slowed itrim") pays for. The ring went back towards the wide one, 10/0.13 and 6.8/0.13 um at a quarter, because every narrower ring left the second stage or its cascode under 0.1 V above saturation at slow_hot (8/0.13 at a sixth: 94 mV; 6/0.13 at a quarter: 85 mV) and ran its trim search at slow_cold past what the level shifter follows (code 48 above about 500 MHz, read as a stopped ring). Extracted: 67.4 MHz/mV at slow_hot, 3.62 degrees at fast_hot. Runs of 12/0.13 and 8/0.13 um with the same gain read 73.3 MHz/mV, but the trim search at slow_cold failed the same way.
+The first stage's gain carries the difference: the mirror's shunt went from 16% to 6% of its width, for a gain of about 8, which the delay room left by the trim centre's move (failure note "Trim DAC's constant sink slowed itrim") pays for. The ring went back towards the wide one, 10/0.13 and 6.8/0.13 um at a quarter (three tenths in the end, for power), because every narrower ring left the second stage or its cascode under 0.1 V above saturation at slow_hot (8/0.13 at a sixth: 94 mV; 6/0.13 at a quarter: 85 mV) and ran its trim search at slow_cold past what the level shifter follows (code 48 above about 500 MHz, read as a stopped ring). Extracted, at a quarter: 67.4 MHz/mV at slow_hot, 3.62 degrees at fast_hot. Runs of 12/0.13 and 8/0.13 um with the same gain read 73.3 MHz/mV, but the trim search at slow_cold failed the same way.

@@ -10,4 +10,4 @@ The DAC sourced 0 to 63 LSBs into itrim and a constant 32-LSB NMOS sink with its
 
 ## Fix
 
-The DAC only sources. The trim centre, about 32 LSBs, is in the first stage's mirror: its output side has seven fingers to the diode side's six, so it sinks a sixth more than the pair delivers, and code 32 leaves itrim near the diode's level. The tail and the LSB both come from the constant-gm bias, so the centre follows the LSB over the corners (single trim searches on the extracted core landed on codes 22 to 36 at fast_hot, typical, slow_hot and slow_cold). The sink, its cascode and their bias and filter are gone. On the schematic the phase delay at fast_hot fell from 3.48 to 2.49 degrees with nothing else changed (the centre then a PMOS source into the mirror's diode); with that source and the ring at a sixth of the second stage's current the extracted core read 2.73 degrees at fast_hot (signoff sim of core_response), but the source's current passed through the diode, raised the second stage's current with it and took the readout to 0.8204 mW at typical (signoff sim of power), so the centre moved into the mirror's ratio. The same change ends the sink cascode's triode at slow_cold found in the review of the changed core (R3). The fingers are equal because the wider ones carry more current a micron: seven 6.4 um fingers against six centre the searches as above, where 44.4 um in four fingers against 37.6 um in four (17% wider, with 11.1 against 9.4 um fingers) sank about 39 LSBs at typical.
+The DAC only sources. The trim centre, about 32 LSBs, is in the first stage's mirror: its output side has nine fingers to the diode side's eight, so it sinks an eighth more than the pair delivers (with the LSB later cut to 0.2 uA), and code 32 leaves itrim near the diode's level. The tail and the LSB both come from the constant-gm bias, so the centre follows the LSB over the corners (single trim searches on the extracted core landed on codes 22 to 36 at fast_hot, typical, slow_hot and slow_cold). The sink, its cascode and their bias and filter are gone. On the schematic the phase delay at fast_hot fell from 3.48 to 2.49 degrees with nothing else changed (the centre then a PMOS source into the mirror's diode); with that source and the ring at a sixth of the second stage's current the extracted core read 2.73 degrees at fast_hot (signoff sim of core_response), but the source's current passed through the diode, raised the second stage's current with it and took the readout to 0.8204 mW at typical (signoff sim of power), so the centre moved into the mirror's ratio. The same change ends the sink cascode's triode at slow_cold found in the review of the changed core (R3). The fingers are equal because the wider ones carry more current a micron: seven 6.4 um fingers against six centred the searches as above at an LSB of 0.29 uA, where 44.4 um in four fingers against 37.6 um in four (17% wider, with 11.1 against 9.4 um fingers) sank about 39 LSBs at typical.
