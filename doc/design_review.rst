@@ -194,7 +194,8 @@ test or run that covers it. The last column says whether that test or run is bui
        stops near 510 MHz), and a ±3σ offset is still not met (signoff/pending).
      - Offset bench (project rows offset_trimmed_low and _high, offset_clock_least and
        _greatest, with σ computed from the drawn sizes); trim rows; conversion rows.
-     - yes (conversion_35 missed at slow_hot)
+     - yes (conversion rows met at every corner in the CI run of aa27e05; offset rows at
+       slow_cold and fast_cold missed)
    * - 17
      - serious
      - The second stage and its cascode needed 0.50 V under ccol at slow_cold, which had
@@ -244,9 +245,9 @@ test or run that covers it. The last column says whether that test or run is bui
      - moderate
      - Extraction adds capacitance at the input, itrim, ccol and the ring (about 13 fF on each
        ring node, 41 fF on itrim and ccol).
-     - Margins of 3.5° and 14 nV/√Hz before drawing. The drawn core reads up to 3.70° at
-       fast_hot and 14.76 nV/√Hz at slow_cold (signoff run of commit b481082), inside the
-       limits but not the margins.
+     - Margins of 3.5° and 14 nV/√Hz before drawing. The drawn core reads up to 3.92° at
+       slow_hot and 14.24 nV/√Hz (signoff run of commit aa27e05), 3.96° after the tail went
+       to 100 µA (signoff sim), inside the limits but not the margins.
      - Phase delay and noise rows on the extracted core.
      - yes (margins listed as missed in signoff/pending)
    * - 23
@@ -257,7 +258,8 @@ test or run that covers it. The last column says whether that test or run is bui
        between the logic and the transistors, and a conversion stops when done rises (a
        d_cosim run costs 1.76 times a plain one); records are as long as their measurement;
        the extracted core's parallel fingers are merged (156 devices to 60). The count is
-       printed by `make cost`; it is still over the budget (signoff/pending).
+       printed by `make cost`: 49,220 for the run of commit aa27e05, still over the budget
+       (signoff/pending).
      - measure/cost.py over the sign-off's run folders, and the README's CI wall time.
      - yes (budget not met)
 

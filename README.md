@@ -21,40 +21,42 @@ The core (gm stage, ring and level shifter) is drawn by layout/core.tcl from the
 
 ## Results
 
-The table is the one that `signoff run signoff/yamber_phase.toml` wrote in `.ci/run` on commit b481082, run on 2026-12-20 in a fresh clone (8 cores). Every row that lists the core simulates its extracted netlist (Magic's extraction of layout/core.tcl, parallel fingers merged); the trim DAC and the calibration source are schematic, and the table's status column says "schematic" for that reason. The worst of all corners and samples is shown. The power row adds the logic's 0.40 mW, a Liberty estimate from OpenSTA on the synthesised netlist, to 0.40 mW simulated on the transistors.
+The table is the one that `signoff run signoff/yamber_phase.toml` wrote in `.ci/run` on commit aa27e05, run on 2026-12-20 in a fresh clone (8 cores). Every row that lists the core simulates its extracted netlist (Magic's extraction of layout/core.tcl, parallel fingers merged); the trim DAC and the calibration source are schematic, and the table's status column says "schematic" for that reason. The worst of all corners and samples is shown. The power row adds the logic's 0.40 mW, a Liberty estimate from OpenSTA on the synthesised netlist, to the power simulated on the transistors. The drawn core's own configuration, `signoff run signoff/yamber_phase_core.toml`, ended SIGNOFF PASS in the same run (DRC clean, LVS matched, the planted layout fault caught).
 
-That run ended SIGNOFF FAIL. The 4-period conversion at 35 degrees read 4.06 degrees off at slow_hot, over its limit of 3 degrees, because Kvco at the slow corners is about 40 MHz/mV (failure note "Kvco at the slow corners too low for the 4-period conversion"); this row was met by the earlier design and is not on the pending list. The planted pair-width fault did not apply in that run, because its patch had been written before the last change of gm_stage.spice; the patch was renewed afterwards. The drawn core's own configuration, `signoff run signoff/yamber_phase_core.toml`, ended SIGNOFF PASS in the same run (DRC clean, LVS matched, core input noise at most 14.06 nV/rtHz at 125 C on the extracted core, planted layout fault caught).
+That run ended SIGNOFF FAIL, with no value for the phase delay and residual rows: at slow_cold and 60 degrees the trim search of core_response stepped from code 32 to 48, where the ring ran near the level shifter's limit and clk_cco read 244 MHz, then to 56, where clk_cco stopped (failure note "Trim search past the level shifter at slow_cold"). Every other run of those rows met its limit (phase delay 3.48 to 3.92 degrees, worst at slow_hot; residual at most 0.10 degrees). The 4-period conversion rows, which the run before missed at slow_hot, were met at every corner (worst 1.81 degrees at slow_hot). The planted pair-width fault was caught.
+
+Commit ea65f80 came after that run: the trim LSB went from 0.29 to 0.2 µA, the mirror's centre from seven fingers against six to nine against eight, the ring's share of the second stage's current from a quarter to three tenths and the tail from 105 to 100 µA. The whole sign-off has not been run on it. Single runs of `signoff sim` on its extracted core: trim search at slow_cold steps to code 48 at 416 MHz and trims to code 36; phase delay 3.96 degrees at slow_hot (limit 4) and 3.65 at slow_cold; headroom of the second stage 0.1005 V and of its cascode 0.1035 V at slow_hot; readout power 0.7857 mW at typical; trimmed frequency 241.3 to 255.8 MHz over the 8 mismatch samples at typical (codes 15 to 50); core input noise 13.9 nV/rtHz at most (yamber_phase_core, all passed).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Readout phase delay at 1.17 MHz, before calibration | at most 4 | 3.7036 | deg | fast_hot phase=35 | 2.438 | 3.7036 | met on the schematic |
-| Residual phase error after calibration, filter model against calibration source | at most 0.3 | 0.1053 | deg | slow_cold phase=60 | 0.0001 | 0.1053 | met on the schematic |
-| Residual phase error after calibration over mismatch samples, filter model at 35 degrees | at most 0.3 | 0.0753 | deg | typical phase=35 sample 2 | 0.0091 | 0.0753 | met on the schematic |
-| Input noise at 1.17 MHz, thermopile excluded, 125 C (a .noise estimate) | at most 15 | 14.76 | nV/rtHz | slow_cold temp=125 | 12.721 | 14.76 | met on the schematic |
-| Trimmed oscillator frequency | at least 220, at most 280 | 239.53 | MHz | fast_hot | 239.53 | 253.28 | met on the schematic |
-| Trimmed oscillator frequency over mismatch samples | at least 220, at most 280 | 258.19 | MHz | typical sample 5 | 245.03 | 258.19 | met on the schematic |
-| 4-period conversion less 4-period calibration conversion, error against the filter model's 35 degrees | at most 3 | 4.0625 | deg | slow_hot phase=35 | 1 | 4.0625 | missed on the schematic |
-| 4-period conversion less 4-period calibration conversion, error against the filter model's 60 degrees | at most 3 | 1.875 | deg | typical phase=60 | 1.875 | 1.875 | met on the schematic |
+| Readout phase delay at 1.17 MHz, before calibration | at most 4 |  | deg |  |  |  | not measured |
+| Residual phase error after calibration, filter model against calibration source | at most 0.3 |  | deg |  |  |  | not measured |
+| Residual phase error after calibration over mismatch samples, filter model at 35 degrees | at most 0.3 | 0.0695 | deg | typical phase=35 sample 1 | 0.0018 | 0.0695 | met on the schematic |
+| Input noise at 1.17 MHz, thermopile excluded, 125 C (a .noise estimate) | at most 15 | 14.239 | nV/rtHz | slow_cold temp=125 | 12.447 | 14.239 | met on the schematic |
+| Trimmed oscillator frequency | at least 220, at most 280 | 260.52 | MHz | fast_hot | 239.95 | 260.52 | met on the schematic |
+| Trimmed oscillator frequency over mismatch samples | at least 220, at most 280 | 261.35 | MHz | typical sample 4 | 246.75 | 261.35 | met on the schematic |
+| 4-period conversion less 4-period calibration conversion, error against the filter model's 35 degrees | at most 3 | 1.8125 | deg | slow_hot phase=35 | 0.2383 | 1.8125 | met on the schematic |
+| 4-period conversion less 4-period calibration conversion, error against the filter model's 60 degrees | at most 3 | 0.1484 | deg | typical phase=60 | 0.1484 | 0.1484 | met on the schematic |
 | Resolution at 1 kSa/s, thermopile noise included (model) | at most 0.6 |  | C rms |  |  |  | not measured |
 | Resolution at 1 kSa/s, stretch goal (model) | at most 0.5 |  | C rms |  |  |  | not measured (stretch) |
 | Model against transistor readout phase delay | at most 0.15 |  | deg |  |  |  | not measured |
 | Readout phase error drift from -40 to 125 C after one calibration at 25 C | at most 0.5 |  | deg |  |  |  | not measured (stretch) |
-| Readout power, heater excluded | at most 0.8 | 0.7997 | mW | typical | 0.7997 | 0.7997 | met on the schematic |
-| Bias and oscillator settle after supply ramp and enable | at most 20 | 2.5158 | us | slow_hot | 1.0428 | 2.5158 | met on the schematic |
-| Phase margin of the loop that holds the thermopile common mode, least over the modes | at least 45 | 72.873 | deg | slow_cold | 72.873 | 81.868 | met on the schematic |
+| Readout power, heater excluded | at most 0.8 | 0.7991 | mW | typical | 0.7991 | 0.7991 | met on the schematic |
+| Bias and oscillator settle after supply ramp and enable | at most 20 | 1.6619 | us | slow_cold | 0.6183 | 1.6619 | met on the schematic |
+| Phase margin of the loop that holds the thermopile common mode, least over the modes | at least 45 | 72.786 | deg | slow_cold | 72.786 | 81.839 | met on the schematic |
 | Self-checking logic bench around the model: failed checks | at most 0 | 1 |  | typical | 1 | 1 | missed |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Setup slack after routing, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack after routing, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic | at most 0 |  |  |  |  |  | not measured |
-| Input pair drain-source voltage above saturation | at least 0.1 | 0.23505 | V | slow_cold | 0.23505 | 0.35566 | met on the schematic |
-| Tail source drain-source voltage above saturation | at least 0.1 | 0.11048 | V | slow_hot | 0.11048 | 0.40167 | met on the schematic |
-| Second-stage device drain-source voltage above saturation | at least 0.1 | 0.11281 | V | slow_hot | 0.11281 | 0.29675 | met on the schematic |
-| Second-stage cascode drain-source voltage above saturation | at least 0.1 | 0.11018 | V | slow_hot | 0.11018 | 0.28246 | met on the schematic |
-| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the lower | at least 220, at most 280 | 0 | MHz | slow_cold | 0 | 247.74 | missed on the schematic |
-| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the higher | at least 220, at most 280 | 235.94 | MHz | slow_cold | 235.94 | 259.33 | met on the schematic |
-| Least clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset | at least 55 | 0 | MHz | slow_cold | 0 | 226.25 | missed on the schematic |
-| Greatest clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset (counter timed at 1.8 ns) | at most 555 | 309.36 | MHz | fast_cold | 254.95 | 309.36 | met on the schematic |
+| Input pair drain-source voltage above saturation | at least 0.1 | 0.22984 | V | slow_cold | 0.22984 | 0.35085 | met on the schematic |
+| Tail source drain-source voltage above saturation | at least 0.1 | 0.11262 | V | slow_hot | 0.11262 | 0.4034 | met on the schematic |
+| Second-stage device drain-source voltage above saturation | at least 0.1 | 0.10109 | V | slow_hot | 0.10109 | 0.29038 | met on the schematic |
+| Second-stage cascode drain-source voltage above saturation | at least 0.1 | 0.10457 | V | slow_hot | 0.10457 | 0.27912 | met on the schematic |
+| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the lower | at least 220, at most 280 | 0 | MHz | slow_cold | 0 | 257.96 | missed on the schematic |
+| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the higher | at least 220, at most 280 | 232.23 | MHz | fast_cold | 232.23 | 261.74 | met on the schematic |
+| Least clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset | at least 55 | 0 | MHz | slow_cold | 0 | 220.61 | missed on the schematic |
+| Greatest clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset (counter timed at 1.8 ns) | at most 555 | 324.56 | MHz | fast_cold | 293.23 | 324.56 | met on the schematic |
 | Conversion with the filter's amplitude at 0 sets no_signal | at least 1 | 1 |  | typical amplitude=0 phase=35 | 1 | 1 | met on the schematic |
 
 Rows not yet met and parts not yet built are listed, with their reasons, in `signoff/pending`, which CI prints after every run.
@@ -99,9 +101,9 @@ The logic is described in `rtl/README.md`.
 
 ## Simulation time
 
-The budget is counted in transistor-microseconds: every transient's simulated time times the MOS devices in its netlist, summed over the sign-off, with a run through d_cosim counted 1.76 times (its CPU time per simulated microsecond against a plain transient of the same netlist, both at typical and side by side). `make cost` prints the count from the run folders of the last `signoff run`. For the run of commit b481082 it printed 50,723: conversion 24,332, core_response 14,062, startup 4,795, offset 3,043, trim 1,925, headroom 1,522, noise 740, power 304. That is over the budget of 30,000 (signoff/pending); a readout netlist holds 141 MOS devices, 60 of them in the extracted core.
+The budget is counted in transistor-microseconds: every transient's simulated time times the MOS devices in its netlist, summed over the sign-off, with a run through d_cosim counted 1.76 times (its CPU time per simulated microsecond against a plain transient of the same netlist, both at typical and side by side). `make cost` prints the count from the run folders of the last `signoff run`. For the run of commit aa27e05 it printed 49,220: conversion 23,469, core_response 13,150, startup 4,620, offset 2,935, trim 1,856, headroom 1,468, noise 1,428 (the planted fault's runs included), power 294. That is over the budget of 30,000 (signoff/pending); a readout netlist holds 136 MOS devices, 61 of them in the extracted core. (The count was taken after the run, with the path of the run's temporary copy of the project pointed at the clone, because `.ci/run` stops at a failed sign-off before `make cost`.)
 
-That CI run (`.ci/run` in a fresh clone, from install to the end of the readout's sign-off) took 3,340 s on 8 cores with every core busy; it stopped there because the sign-off failed, so the tests did not run in it. The longest single runs are the conversions through the logic, about 25 minutes each under that load. A machine with 2 cores would need about three times as long, past the 120 minutes that CI allows.
+That CI run (`.ci/run` in a fresh clone, from install to the end of the readout's sign-off) took 3,826 s on 8 cores; it stopped there because the sign-off failed, so the tests did not run in it (`make test` was run on its own: 148 tests passed). The longest single runs are the conversions through the logic, about 25 minutes each under that load. A machine with 2 cores would need about three times as long, past the 120 minutes that CI allows.
 
 ## Layout of the repository
 
