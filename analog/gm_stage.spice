@@ -33,7 +33,7 @@ xmo2 ibias_cal nbias vss vss sg13_lv_nmos w=0.4u l=1u
 xmo3 ibias_ls nbias vss vss sg13_lv_nmos w=6u l=1u
 
 * input pair
-* 96/0.25 in 24 fingers: 24 um2 a device for flicker, weak inversion at 55 uA for thermal noise;
+* 96/0.25 in 24 fingers: 24 um2 a device for flicker, weak inversion at 50 uA for thermal noise;
 * a longer gate at the same area loses a quarter of gm
 * tail 10x the bias branch, 100 uA
 xmtail tail pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=20
