@@ -103,7 +103,7 @@ The logic is described in `rtl/README.md`.
 
 The budget is counted in transistor-microseconds: every transient's simulated time times the MOS devices in its netlist, summed over the sign-off, with a run through d_cosim counted 1.76 times (its CPU time per simulated microsecond against a plain transient of the same netlist, both at typical and side by side). `make cost` prints the count from the run folders of the last `signoff run`. For the run of commit aa27e05 it printed 49,220: conversion 23,469, core_response 13,150, startup 4,620, offset 2,935, trim 1,856, headroom 1,468, noise 1,428 (the planted fault's runs included), power 294. That is over the budget of 30,000 (signoff/pending); a readout netlist holds 136 MOS devices, 61 of them in the extracted core. (The count was taken after the run, with the path of the run's temporary copy of the project pointed at the clone, because `.ci/run` stops at a failed sign-off before `make cost`.)
 
-That CI run (`.ci/run` in a fresh clone, from install to the end of the readout's sign-off) took 3,826 s on 8 cores; it stopped there because the sign-off failed, so the tests did not run in it (`make test` was run on its own: 148 tests passed). The longest single runs are the conversions through the logic, about 25 minutes each under that load. A machine with 2 cores would need about three times as long, past the 120 minutes that CI allows.
+That CI run (`.ci/run` in a fresh clone, from install to the end of the readout's sign-off) took 3,826 s on 8 cores; it stopped there because the sign-off failed, so the tests did not run in it (`make test-python` was run on its own: 148 tests passed; `make test-rtl` was not rerun, and the RTL did not change). The longest single runs are the conversions through the logic, about 25 minutes each under that load. A machine with 2 cores would need about three times as long, past the 120 minutes that CI allows.
 
 ## Layout of the repository
 
