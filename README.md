@@ -25,7 +25,7 @@ The table is the one that `signoff run signoff/yamber_phase.toml` wrote in `.ci/
 
 That run ended SIGNOFF FAIL, with no value for the phase delay and residual rows: at slow_cold and 60 degrees the trim search of core_response stepped from code 32 to 48, where the ring ran near the level shifter's limit and clk_cco read 244 MHz, then to 56, where clk_cco stopped (failure note "Trim search past the level shifter at slow_cold"). Every other run of those rows met its limit (phase delay 3.48 to 3.92 degrees, worst at slow_hot; residual at most 0.10 degrees). The 4-period conversion rows, which the run before missed at slow_hot, were met at every corner (worst 1.81 degrees at slow_hot). The planted pair-width fault was caught.
 
-Commit ea65f80 came after that run: the trim LSB went from 0.29 to 0.2 µA, the mirror's centre from seven fingers against six to nine against eight, the ring's share of the second stage's current from a quarter to three tenths and the tail from 105 to 100 µA. The whole sign-off has not been run on it. Single runs of `signoff sim` on its extracted core: the 4-period conversion at 35 degrees reads 1.56 degrees off at slow_hot; trim search at slow_cold steps to code 48 at 416 MHz and trims to code 36; phase delay 3.96 degrees at slow_hot (limit 4) and 3.65 at slow_cold; headroom of the second stage 0.1005 V and of its cascode 0.1035 V at slow_hot; readout power 0.7857 mW at typical; trimmed frequency 241.3 to 255.8 MHz over the 8 mismatch samples at typical (codes 15 to 50); core input noise 13.9 nV/rtHz at most (yamber_phase_core, all passed).
+Commit ea65f80 came after that run: the trim LSB went from 0.29 to 0.2 µA, the mirror's centre from seven fingers against six to nine against eight, the ring's share of the second stage's current from a quarter to three tenths and the tail from 105 to 100 µA. The whole sign-off has not been run on it. Single runs of `signoff sim` on its extracted core: the 4-period conversion at 35 degrees reads 1.56 degrees off at slow_hot; trim search at slow_cold steps to code 48 at 416 MHz and trims to code 36; phase delay 3.96 degrees at slow_hot (limit 4), and at slow_cold, the corner that failed in the CI run, 3.65 and 3.68 degrees at 35 and 60 degrees with residuals of 0.083 and 0.062 (trim code 36 for both); headroom of the second stage 0.1005 V and of its cascode 0.1035 V at slow_hot; readout power 0.7857 mW at typical; trimmed frequency 241.3 to 255.8 MHz over the 8 mismatch samples at typical (codes 15 to 50); core input noise 13.9 nV/rtHz at most (yamber_phase_core, all passed).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
