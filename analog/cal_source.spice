@@ -1,26 +1,12 @@
 * calibration source
 
-* logic cells
+* one inverter for the enable
 .subckt cal_source_inv vdd vss a y
 xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
-.subckt cal_source_nand2 vdd vss a b y
-xpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xna y a mid vss sg13_lv_nmos w=0.3u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends
-
-.subckt cal_source_nor2 vdd vss a b y
-xpa mid a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpb y b mid vdd sg13_lv_pmos w=0.6u l=0.13u
-xna y a vss vss sg13_lv_nmos w=0.15u l=0.13u
-xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u
-.ends
-
-.subckt cal_source vdd vss ibias_cal en cal_p cal_n tpp tpn tpcm
+.subckt cal_source vdd vss ibias_cal en cal_p cal_n cal_dump tpp tpn tpcm
 
 * reference at the bias pin
 * 32/2 um carries the core's constant-gm bias, about 1.4 to 3.3 uA over the corners
@@ -45,30 +31,16 @@ xenable_inv vdd vss en en_bar cal_source_inv
 xsource_enable source_top en_bar vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsource steer degenerate source_top vdd sg13_lv_pmos w=7.1u l=2u ng=2
 
-* steering control
-xp_nand vdd vss cal_p en p_bar cal_source_nand2
-xn_nand vdd vss cal_n en n_bar cal_source_nand2
-xp_inv vdd vss p_bar p_on cal_source_inv
-xn_inv vdd vss n_bar n_on cal_source_inv
-
-* dump control from its own inverters
-* the NOR's two inputs load unequally; on p_on and n_on that skewed each switch against its dummy
-* its pull-up is long and slow, so it cannot glitch the dump switch on while p and n cross
-xp_copy vdd vss p_bar p_copy cal_source_inv
-xn_copy vdd vss n_bar n_copy cal_source_inv
-xdump_pull_p dump_mid p_copy vdd vdd sg13_lv_pmos w=0.15u l=2u
-xdump_pull_n dump_on n_copy dump_mid vdd sg13_lv_pmos w=0.15u l=2u
-xdump_down_p dump_on p_copy vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdump_down_n dump_on n_copy vss vss sg13_lv_nmos w=0.3u l=0.13u
-
 * steering switches
+* the logic drives the three gates from flops on one clock edge: cal_p or cal_n in CAL_MODE,
+* cal_dump otherwise, so the dump switch cannot glitch on while p and n cross
 * two minimum fingers each, so that a half-width dummy is one minimum finger
 * the dummies on tpp and tpn, driven in antiphase, take back each switch's channel and overlap charge
-xswitch_p tpp p_on steer vss sg13_lv_nmos w=0.3u l=0.13u
-xswitch_n tpn n_on steer vss sg13_lv_nmos w=0.3u l=0.13u
-xswitch_dump tpcm dump_on steer vss sg13_lv_nmos w=0.3u l=0.13u
-xdummy_p tpp n_on tpp vss sg13_lv_nmos w=0.15u l=0.13u
-xdummy_n tpn p_on tpn vss sg13_lv_nmos w=0.15u l=0.13u
+xswitch_p tpp cal_p steer vss sg13_lv_nmos w=0.3u l=0.13u
+xswitch_n tpn cal_n steer vss sg13_lv_nmos w=0.3u l=0.13u
+xswitch_dump tpcm cal_dump steer vss sg13_lv_nmos w=0.3u l=0.13u
+xdummy_p tpp cal_n tpp vss sg13_lv_nmos w=0.15u l=0.13u
+xdummy_n tpn cal_p tpn vss sg13_lv_nmos w=0.15u l=0.13u
 
 * tpcm device
 * a flipped voltage follower: tpcm sits a follower's weak-inversion gate-source drop below a long

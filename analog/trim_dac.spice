@@ -1,6 +1,7 @@
 * trim DAC
 
-.subckt trim_dac vdd vss ibias_dac code0 code1 code2 code3 code4 code5 itrim
+.subckt trim_dac vdd vss ibias_dac code0 code1 code2 code3 code4 code5
++ code0_n code1_n code2_n code3_n code4_n code5_n itrim
 
 * source reference at the bias pin
 * 25 units of 1/8 um: the 5 uA bias gives an LSB of 0.2 uA, about 0.14 mV at the input; with
@@ -19,32 +20,19 @@ xsource3 drain3 ibias_dac vdd vdd sg13_lv_pmos w=8u l=8u ng=8
 xsource4 drain4 ibias_dac vdd vdd sg13_lv_pmos w=16u l=8u ng=16
 xsource5 drain5 ibias_dac vdd vdd sg13_lv_pmos w=32u l=8u ng=32
 
-* code inverters
-xinvn0 code0_bar code0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xinvp0 code0_bar code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinvn1 code1_bar code1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xinvp1 code1_bar code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinvn2 code2_bar code2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xinvp2 code2_bar code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinvn3 code3_bar code3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xinvp3 code3_bar code3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinvn4 code4_bar code4 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xinvp4 code4_bar code4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinvn5 code5_bar code5 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xinvp5 code5_bar code5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-
 * steering: a set bit into the cascode, a clear bit dumped to vss
-xon0 steer code0_bar drain0 vdd sg13_lv_pmos w=0.3u l=0.13u
+* the logic drives each pair of gates with the bit (dump) and its complement (into the cascode)
+xon0 steer code0_n drain0 vdd sg13_lv_pmos w=0.3u l=0.13u
 xoff0 vss code0 drain0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xon1 steer code1_bar drain1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xon1 steer code1_n drain1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xoff1 vss code1 drain1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xon2 steer code2_bar drain2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xon2 steer code2_n drain2 vdd sg13_lv_pmos w=0.3u l=0.13u
 xoff2 vss code2 drain2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xon3 steer code3_bar drain3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xon3 steer code3_n drain3 vdd sg13_lv_pmos w=0.3u l=0.13u
 xoff3 vss code3 drain3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xon4 steer code4_bar drain4 vdd sg13_lv_pmos w=0.6u l=0.13u
+xon4 steer code4_n drain4 vdd sg13_lv_pmos w=0.6u l=0.13u
 xoff4 vss code4 drain4 vdd sg13_lv_pmos w=0.6u l=0.13u
-xon5 steer code5_bar drain5 vdd sg13_lv_pmos w=1u l=0.13u
+xon5 steer code5_n drain5 vdd sg13_lv_pmos w=1u l=0.13u
 xoff5 vss code5 drain5 vdd sg13_lv_pmos w=1u l=0.13u
 
 * common source cascode

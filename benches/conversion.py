@@ -38,14 +38,15 @@ COSIM = """
 ainputs [{inputs_nodes}] bench_inputs
 acco [clk_cco] [d_cco] to_digital
 alogic [d_clk d_cco d_rst_n d_start d_cal d_trim d_p3 d_p2 d_p1 d_p0]
-+ [d_drive d_cal_p d_cal_n {status_nodes}
++ [d_drive d_cal_p d_cal_n d_cal_dump {status_nodes}
 + {phase_nodes} d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0] control
-aout [d_drive d_cal_p d_cal_n] [drive_logic cal_p_logic cal_n_logic] to_analog
+aout [d_drive d_cal_p d_cal_n d_cal_dump] [drive_logic cal_p_logic cal_n_logic cal_dump_logic] to_analog
 
 * logic pins into the readout through their wiring
 rdrive drive_logic drive 200
 rcalp cal_p_logic cal_p 200
 rcaln cal_n_logic cal_n 200
+rcaldump cal_dump_logic cal_dump 200
 """
 
 
@@ -103,7 +104,7 @@ def readout_with_logic(code, phase, amplitude, vdd, inputs):
     """The readout with its logic pins taken from the logic, not from sources."""
     body = readout.readout(code, "normal", None, phase, amplitude, vdd)
     kept = [line for line in body.splitlines()
-            if not line.startswith(("vdrive", "rdrive", "vcalp", "rcalp", "vcaln", "rcaln"))]
+            if not line.startswith(("vdrive", "rdrive", "vcalp", "rcalp", "vcaln", "rcaln", "vcaldump", "rcaldump"))]
     return "\n".join(kept) + "\n" + logic_body(vdd, inputs)
 
 
@@ -125,7 +126,7 @@ def bench():
     inputs.write_text(input_vectors(calibrate, limit))
 
     body = readout_with_logic(code, filter_phase, amplitude, vdd, inputs) + readout.kick()
-    body += ".save clk_cco drive cal_p cal_n\n"
+    body += ".save clk_cco drive cal_p cal_n cal_dump\n"
     control = [f"stop when time > {start + 50e-9:.4e} when d_done > 0.5",
                f"tran 100p {limit:.4e}",
                "let reached = time[length(time) - 1]",

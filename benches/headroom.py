@@ -1,12 +1,11 @@
-"""Headroom of the gm stage at the trimmed code."""
+"""Headroom of the gm stage: the devices, their probes and margins above saturation.
+
+The core response bench records them in its filter run, at the trimmed code with the ring
+running, and averages them over the same whole drive periods that it reads the phase from.
+"""
 
 import readout
 from measure import edges, netlist
-
-# Read whole drive periods once the ring runs and the filter model is periodic; its
-# sections settle within 0.25 us of the drive's first edge.
-START = 0.25e-6
-PERIODS = 1
 
 # margin, schematic name, model, drain, gate and source in the core; a PMOS's
 # drop is source to drain
@@ -42,33 +41,23 @@ def probes():
     return found
 
 
-def bench():
-    vdd = readout.supply()
-    devices = probes()
-    code = readout.trim_search(35, 1.3e-3, vdd).code
-
-    # readout at the trimmed code, ring running
-    stop = START + PERIODS * readout.PERIOD
-    nodes = sorted({name for _, _, high, low, _ in devices for name in (high, low) if name != "0"})
-    vectors = nodes + [vdss for *_, vdss in devices]
-    body = (readout.readout(code, "normal", None, 35, 1.3e-3, vdd) + readout.kick()
-            + "".join(f".save {vector}\n" for vector in vectors))
-    control = f"tran {readout.STEP:.3e} {stop + 5e-9:.4e}\nwrdata headroom.txt {' '.join(vectors)}"
-    _, where = readout.run("headroom", readout.deck("headroom", body, control))
-
-    # averages over whole drive periods
-    data = edges.read_wrdata(where / "headroom.txt")
-    averages = {vector: edges.window_average(*edges.trace(data, index), START, stop)
+def margins(path, devices, start, stop):
+    """Least margin above saturation of each group, from vectors averaged over start to stop."""
+    data = edges.read_wrdata(path)
+    vectors = saved(devices)
+    averages = {vector: edges.window_average(*edges.trace(data, index), start, stop)
                 for index, vector in enumerate(vectors)}
     averages["0"] = 0.0
-    margins = {}
+    found = {}
     for margin, name, high, low, saturation in devices:
         across = averages[high] - averages[low]
         vdss = abs(averages[saturation])
         print(f"{name}: {across:.4f} V across, saturation at {vdss:.4f} V", flush=True)
-        margins[margin] = min(margins.get(margin, across - vdss), across - vdss)
-    for margin, value in margins.items():
-        print(f"{margin}_margin = {value:.5f}")
+        found[margin] = min(found.get(margin, across - vdss), across - vdss)
+    return found
 
 
-readout.main(bench)
+def saved(devices):
+    """The vectors that margins() reads, in the order of its record's columns."""
+    nodes = sorted({name for _, _, high, low, _ in devices for name in (high, low) if name != "0"})
+    return nodes + [vdss for *_, vdss in devices]

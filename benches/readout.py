@@ -23,14 +23,16 @@ EDGE = 100e-12
 
 # trim steps in one run
 # After a code step of up to 26 codes the ring is within 1 % of its new frequency in
-# 50 to 60 ns at slow_cold and fast_hot, so each 0.15 us step reads its last 90 ns. A
-# slow tail of about 0.1 % a code of step, with a time constant near 100 ns, remains at
-# slow_cold. The first step holds the ring's start from its kick, 6 % high at 80 ns and
-# 1.3 % at 200 ns after it at slow_cold, and reads from 0.2 to 0.3 us.
-TRIM_STEP = 0.15e-6
+# 50 to 60 ns at slow_cold and fast_hot, so each 0.1 us step reads its last 40 ns, ten
+# cycles at 250 MHz. A slow tail of about 0.1 % a code of step, with a time constant near
+# 100 ns, remains at slow_cold: under 1 % after the 16-code step, a fifth of a code.
+# The first step holds the ring's start from its kick, 6 % high at 80 ns and 1.3 % at
+# 200 ns after it at slow_cold, and reads from 0.15 to 0.2 us, about 2 % high: a first
+# reading that close to the target can move the result by one code.
+TRIM_STEP = 0.1e-6
 TRIM_SETTLE = 0.06e-6
-TRIM_FIRST = 0.3e-6
-TRIM_START = 0.2e-6
+TRIM_FIRST = 0.2e-6
+TRIM_START = 0.15e-6
 
 # ngspice lines that void a run
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -64,12 +66,17 @@ def supply():
 
 
 def pulse(name, node, period, delay, high, vdd, edge=100e-12, impedance=200):
-    """A logic pin: a square wave with real edges through a source impedance."""
+    """A logic pin: a square wave with real edges through a source impedance.
+
+    With a period, high says the pin is low before delay and rises there; otherwise it is
+    high before delay and falls there, the complement of the same wave.
+    """
     if period is None:
         level = vdd if high else 0
         return f"v{name} {node}_source 0 {level}\nr{name} {node}_source {node} {impedance}\n"
     width = period / 2 - edge
-    return (f"v{name} {node}_source 0 pulse(0 {vdd} {delay:.6e} {edge:.3e} {edge:.3e} "
+    first, second = (0, vdd) if high else (vdd, 0)
+    return (f"v{name} {node}_source 0 pulse({first} {second} {delay:.6e} {edge:.3e} {edge:.3e} "
             f"{width:.6e} {period:.6e})\nr{name} {node}_source {node} {impedance}\n")
 
 
@@ -78,33 +85,40 @@ def bit_level(code, bit, vdd):
 
 
 def code_pins(code, vdd, impedance=200):
-    """Trim code pins, held, each through a source impedance.
+    """Trim code pins and their complements from the logic, held, each through a source impedance.
 
     Each is a pulse source whose one edge lies past any run, so that a trim search can
     move its edge to the time of a code step with alter.
     """
-    return "".join(f"vcode{bit} code{bit}_source 0 pulse({bit_level(code, bit, vdd)} {bit_level(code, bit, vdd)} "
-                   f"1 {EDGE:.3e} {EDGE:.3e} 1 2)\nrcode{bit} code{bit}_source code{bit} {impedance}\n"
-                   for bit in range(6))
+    lines = []
+    for bit in range(6):
+        for name, level in ((f"code{bit}", bit_level(code, bit, vdd)), (f"code{bit}_n", vdd - bit_level(code, bit, vdd))):
+            lines.append(f"v{name} {name}_source 0 pulse({level} {level} 1 {EDGE:.3e} {EDGE:.3e} 1 2)\n"
+                         f"r{name} {name}_source {name} {impedance}\n")
+    return "".join(lines)
 
 
 def code_step(old, new, vdd, time):
-    """alter commands that step the code pins from old to new with edges at time."""
-    return [f"alter @vcode{bit}[pulse] = [ {bit_level(old, bit, vdd)} {bit_level(new, bit, vdd)} "
-            f"{time:.6e} {EDGE:.3e} {EDGE:.3e} 1 2 ]"
-            for bit in range(6) if bit_level(old, bit, vdd) != bit_level(new, bit, vdd)]
+    """alter commands that step the code pins and their complements from old to new with edges at time."""
+    lines = []
+    for bit in range(6):
+        before, after = bit_level(old, bit, vdd), bit_level(new, bit, vdd)
+        if before != after:
+            lines.append(f"alter @vcode{bit}[pulse] = [ {before} {after} {time:.6e} {EDGE:.3e} {EDGE:.3e} 1 2 ]")
+            lines.append(f"alter @vcode{bit}_n[pulse] = [ {vdd - before} {vdd - after} {time:.6e} {EDGE:.3e} {EDGE:.3e} 1 2 ]")
+    return lines
 
 
 def readout(code, drive, cal, phase, amplitude, vdd, enable="dc", offset=None):
     """The readout around the three cells, the filter model and the logic pins.
 
     drive is "normal" (1.17 MHz) or "fast" (37.5 MHz, trim and calibration modes);
-    cal is None (normal mode: current dumped) or the calibration phase in degrees.
+    cal is None (normal mode: current dumped, cal_dump high) or the calibration phase in
+    degrees (cal_p and cal_n switched, cal_dump low).
     offset, in volts, puts a source voffset in series with the filter's tpp end, a
     stimulus that stands for the gm stage's input offset.
     """
     lines = [f'.include "{ROOT}/benches/etf_model.spice"',
-             f'.include "{stdcells()}"',
              f"vdd vdd 0 {vdd}"]
     if enable == "dc":
         lines.append(f"ven en 0 {vdd}")
@@ -119,34 +133,30 @@ def readout(code, drive, cal, phase, amplitude, vdd, enable="dc", offset=None):
     if cal is None:
         lines.append(pulse("calp", "cal_p", None, 0, False, vdd))
         lines.append(pulse("caln", "cal_n", None, 0, False, vdd))
+        lines.append(pulse("caldump", "cal_dump", None, 0, True, vdd))
     else:
         delay = cal / 360 * PERIOD
         lines.append(pulse("calp", "cal_p", PERIOD, delay, True, vdd))
-        lines.append(pulse("caln", "cal_n", PERIOD, delay + PERIOD / 2, True, vdd))
+        lines.append(pulse("caln", "cal_n", PERIOD, delay, False, vdd))
+        lines.append(pulse("caldump", "cal_dump", None, 0, False, vdd))
     lines.append(code_pins(code, vdd))
 
     # blocks
     lines += ["xcore vdd 0 en tpp tpn itrim ibias_dac ibias_cal clk_cco core",
-              "xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5 itrim trim_dac",
-              "xcal vdd 0 ibias_cal en cal_p cal_n tpp tpn tpcm cal_source"]
+              "xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5",
+              "+ code0_n code1_n code2_n code3_n code4_n code5_n itrim trim_dac",
+              "xcal vdd 0 ibias_cal en cal_p cal_n cal_dump tpp tpn tpcm cal_source"]
     if offset is None:
         lines.append(f"xetf drive tpp tpn tpcm etf phase={phase} amplitude={amplitude}")
     else:
         lines += [f"xetf drive tpp_filter tpn tpcm etf phase={phase} amplitude={amplitude}",
                   f"voffset tpp tpp_filter dc {offset:.6e}"]
 
-    # counter clock load: one buffer and its wire, the buffer on the logic's own supply
-    lines += [f"vload vload 0 {vdd}",
-              "xload clk_cco clk_load vload 0 sg13g2_buf_1",
+    # counter clock load: one buffer's input, 2.3 fF in the kit's typical Liberty
+    # (sg13g2_buf_1, pin A), and its wire
+    lines += ["xload clk_cco 0 cparasitic c=2.3f",
               "xwire clk_cco 0 cparasitic c=10f"]
     return "\n".join(lines) + "\n"
-
-
-def stdcells():
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    if not path.is_file():
-        raise BenchError(f"standard cells not found: {path}")
-    return path
 
 
 def cells_text():
@@ -335,7 +345,7 @@ def trim_search(phase, amplitude, vdd, offset=None, name="trim"):
                 start, stop = 0.0, TRIM_FIRST
                 spice.command(f"stop when time > {stop:.6e}")
                 # run past the last step, whose stop has gathered each step's overshoot
-                spice.command(f"tran {STEP:.3e} {TRIM_FIRST + 6 * TRIM_STEP + 10 * STEP:.6e}")
+                spice.command(f"tran {STEP:.3e} {TRIM_FIRST + (trim.MOST_STEPS - 1) * TRIM_STEP + 10 * STEP:.6e}")
             else:
                 start = state["time"]
                 stop = start + TRIM_STEP

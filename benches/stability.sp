@@ -8,6 +8,8 @@ vcalp cal_p_source 0 {vdd*select_p}
 rcalp cal_p_source cal_p 200
 vcaln cal_n_source 0 0
 rcaln cal_n_source cal_n 200
+vcaldump cal_dump_source 0 {vdd*(1-select_p)}
+rcaldump cal_dump_source cal_dump 200
 vdrive drive_source 0 0
 rdrive drive_source drive 200
 vcode0 code0 0 0
@@ -16,11 +18,18 @@ vcode2 code2 0 0
 vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 {vdd}
+vcode0_n code0_n 0 {vdd}
+vcode1_n code1_n 0 {vdd}
+vcode2_n code2_n 0 {vdd}
+vcode3_n code3_n 0 {vdd}
+vcode4_n code4_n 0 {vdd}
+vcode5_n code5_n 0 0
 
 * readout, with the filter model's 8 kOhm thermopiles and the core's input pair on tpcm
 xcore vdd 0 en tpp tpn itrim ibias_dac ibias_cal clk_cco core
-xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5 itrim trim_dac
-xcal vdd 0 ibias_cal en cal_p cal_n tpp tpn tpcm cal_source
+xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5
++ code0_n code1_n code2_n code3_n code4_n code5_n itrim trim_dac
+xcal vdd 0 ibias_cal en cal_p cal_n cal_dump tpp tpn tpcm cal_source
 xetf drive tpp tpn tpcm etf phase=35
 .include "$ROOT/benches/etf_model.spice"
 xwire clk_cco 0 cparasitic c=10f

@@ -380,3 +380,71 @@ headroom at slow_cold, the noise of the full readout (14.48 nV/√Hz at slow_hot
 mirror's mismatch (0.39 mV at the input, against 1.55 mV of offset σ), and the level
 shifter's duty cycle at the trimmed codes (42.5 to 51.3%). Not checked there: the typical
 corner, the 4-period conversion, the extracted netlist, power and the layout.
+
+Review of the logic moved out of the analog blocks
+--------------------------------------------------
+
+The sign-off was over its simulation budget, and 32 of the 136 MOS devices in every readout
+netlist were static gates: the trim DAC's six code inverters and the calibration source's
+NAND, inverter and NOR gates. The logic block now drives the DAC's steering pairs with the
+code and its complement (code, code_n), and the calibration source's three switch gates
+directly from flops on one clock edge (cal_p, cal_n and a new cal_dump, high outside
+CAL_MODE). The trim search also learned to tell a ring faster than the level shifter follows
+from a stopped one (both read 0), and the bench's trim steps went from 0.15 to 0.1 µs.
+One reviewer who had no part in the change was given the specification, a written account
+of the change and the changed cells, and worked cases with transient runs of a few hundred
+ns at ss, 1.08 V and ff, 1.32 V, at -40 and 125 C (thermopiles as 8 kΩ resistors, logic pins
+as PWL sources with 100 ps edges through 200 Ω). What it found, and what became of it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 34 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Answer
+     - Test or run
+   * - R9
+     - moderate
+     - With no offset, code 16 stops the ring at three of four corners, and the search
+       then measured code 0 as well. At ss, -40 C the readings after the stop came out high
+       against settled runs (code 31: 241.6 against 229.9 MHz): the cascode gate's half node
+       is left 58 mV high and recovers about 1.3 mV a 100 ns. With +30 µV of offset the
+       search picked code 31 at a reported 247.35 MHz where code 32 (258.14 MHz) was
+       nearer; the settled frequency was 235.3 MHz.
+     - Partly held. A 0 below a code that ran is now taken as a stopped ring without
+       measuring code 0 (tests/test_trim.py, stopped ring below a running code). The slow
+       recovery of the half node after a stop is open: the product's search reads one
+       drive period a step and sees the same tail. The result stays inside ±30 MHz.
+     - Trim rows; listed in signoff/pending (trim_after_stall).
+   * - R10
+     - moderate
+     - The bench drives cal_p and cal_n exactly complementary. With skew between the two
+       flops' edges at the switches, both switches conduct for a moment and charge moves
+       between tpp and tpn: 0.055 to 0.126° of calibration phase at ±40 ps, 0.27° at +80 ps
+       (ss, -40 C) and 0.33° at -80 ps (ff, 125 C), against the 0.03° that the residual
+       budget gives switch timing. A gap with both off moved at most the equivalent of
+       0.09 ns. The gates that the block had before showed the same error at 40 ps.
+     - Open: the skew between cal_p and cal_n at the block's pins is a constraint for the
+       logic's flow (under about 10 ps), or a break-before-make pair of edges.
+     - With the flow (signoff/pending, cal_switch_skew).
+   * - R11
+     - low
+     - The counter's clock-load buffer in the readout benches was wired backwards
+       (sg13g2_buf_1's pins are X A VDD VSS): its output drove clk_cco and its input
+       floated, 69 to 207 µA from its supply; the frequency did not change.
+     - Held. The load is now the buffer's input capacitance, 2.3 fF from the kit's
+       typical Liberty, beside the 10 fF wire; four MOS devices fewer in every readout
+       netlist.
+     - benches/readout.py; all readout rows.
+
+Found sound in that review: the direct flop drive against a NOR-driven dump (entering and
+leaving CAL_MODE moved at most 5 aC differentially; 75.1 to 79.8 nA of source current), the
+trim DAC with a bit and its complement skewed by 60 ps (at most 0.05 MHz), the trim-search
+rule (a wrong code needs fewer than 32 running codes with 0 at both ends, not seen at the
+corners; at most 7 measurements), and the 40 ns reading window where no stop preceded it
+(within 1.4 MHz of settled). Not checked there: the start-up bench's shorter record, the
+budget, mismatch runs. It also measured an LSB of about 50 MHz at ff, -40 C near 250 MHz
+(codes 20 to 22: 189.5, 240.5 and 290.6 MHz), so a reading error of 5 MHz there is a tenth
+of the step.

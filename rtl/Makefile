@@ -76,6 +76,7 @@ reset: $(BUILD)/reset_tb.vvp
 # d_cosim model for ngspice, built with ngspice's vlnggen and Verilator, then the smoke deck
 # vlnggen names the library after its first .v argument, hence the link.
 COSIM_DIR := $(BUILD)/cosim
+COSIM_OUTPUTS := $(COSIM_DIR)/yamber_phase_cosim_obj_dir/outputs.h
 
 $(COSIM_DIR)/yamber_phase_cosim.so: $(RTL) $(RTL_DIR)/yamber_phase_cosim.sv
 	@$(call require_tool,$(NGSPICE))
@@ -87,6 +88,11 @@ $(COSIM_DIR)/yamber_phase_cosim.so: $(RTL) $(RTL_DIR)/yamber_phase_cosim.sv
 	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module yamber_phase_cosim $(RTL) yamber_phase_cosim.v \
 	  > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
 	@$(call require_file,$@)
+	@# d_cosim takes the output ports in this generated order: drive's own port, then bits 31 to 0
+	@$(call require_file,$(COSIM_OUTPUTS))
+	sed -n 's/^VL_DATA([0-9]*,\([A-Za-z_0-9]*\),\([0-9]*\),\([0-9]*\))$$/\1 \2 \3/p' $(COSIM_OUTPUTS) \
+	  | diff <(printf 'digital_out_msb 0 0\ndigital_out 31 0\n') - \
+	  || { echo "unexpected d_cosim output ports in $(COSIM_OUTPUTS)"; rm -f $@; exit 1; }
 
 cosim: $(COSIM_DIR)/yamber_phase_cosim.so
 	@echo "running the d_cosim smoke deck"

@@ -10,16 +10,20 @@ module yamber_phase_ctrl (
   input  logic        cal_mode,
   input  logic        trim_mode,
   input  logic [3:0]  log2_periods,
+  input  logic [5:0]  trim,
   output logic        drive,
   output logic        cal_p,
   output logic        cal_n,
+  output logic        cal_dump,
   output logic        busy,
   output logic        done,
   output logic        over,
   output logic        no_signal,
   output logic        bad_setting,
   output logic [15:0] phase,
-  output logic [7:0]  freq_count
+  output logic [7:0]  freq_count,
+  output logic [5:0]  code,
+  output logic [5:0]  code_n
 );
 
   // clocks within the drive period
@@ -57,7 +61,7 @@ module yamber_phase_ctrl (
   logic [5:0]  tick_next;
   logic        reference;
   logic        demodulate;
-  logic [2:0]  code;
+  logic [2:0]  phase_code;
   logic [5:0]  demod_rise;
   logic [6:0]  demod_fall;
   logic        demod_window;
@@ -119,11 +123,13 @@ module yamber_phase_ctrl (
   // phase DAC and pin timing
   assign fast_drive   = cal_mode | trim_mode;
   assign calibrating  = cal_mode & ~trim_mode;
-  assign demod_rise   = DEMOD_FIRST + {2'b00, code, 1'b0};
+  assign demod_rise   = DEMOD_FIRST + {2'b00, phase_code, 1'b0};
   assign demod_fall   = {1'b0, demod_rise} + 7'd32;
   assign demod_window = (tick_next >= demod_rise) && ({1'b0, tick_next} < demod_fall);
   assign cal_window   = (tick_next >= CAL_DELAY) && (tick_next < CAL_DELAY + 6'd32);
 
+  // calibration source switches: exactly one of cal_p, cal_n and cal_dump is high,
+  // and all three change on the same edge; the source is dumped unless calibrating
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       reference  <= 1'b0;
@@ -131,13 +137,19 @@ module yamber_phase_ctrl (
       drive      <= 1'b0;
       cal_p      <= 1'b0;
       cal_n      <= 1'b0;
+      cal_dump   <= 1'b1;
     end else begin
       reference  <= !tick_next[5];
       demodulate <= demod_window;
       drive      <= fast_drive ? !drive : !tick_next[5];
       cal_p      <= calibrating & cal_window;
       cal_n      <= calibrating & !cal_window;
+      cal_dump   <= !calibrating;
     end
+
+  // trim DAC steering: each bit of the static trim code and its complement
+  assign code   = trim;
+  assign code_n = ~trim;
 
   // oscillator-domain blocks, clock-gated and held in reset while unused
   // The enables are not synchronized to clk_cco: each gated domain is held in
@@ -427,7 +439,7 @@ module yamber_phase_ctrl (
     else if (accept)
       weighted_sum <= 26'sd0;
     else if (at_sample && period >= 11'd4)
-      weighted_sum <= weighted_sum + $signed({11'd0, CODE_STEP * code});
+      weighted_sum <= weighted_sum + $signed({11'd0, CODE_STEP * phase_code});
     else if (state == ACCUMULATE)
       weighted_sum <= weighted_sum + {{4{residue_term[21]}}, residue_term};
 
@@ -440,14 +452,14 @@ module yamber_phase_ctrl (
   // phase DAC code, changed only while F_DEM is low
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)
-      code <= 3'd0;
+      phase_code <= 3'd0;
     else if (at_code) begin
       if (period <= 11'd1)
-        code <= first_probe;
+        phase_code <= first_probe;
       else if (period == 11'd2)
-        code <= first_probe + 3'd2;
+        phase_code <= first_probe + 3'd2;
       else
-        code <= running[7:5];
+        phase_code <= running[7:5];
     end
 
   // status

@@ -30,6 +30,9 @@ hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 setundef -zero
 opt_clean -purge
 
+# the trim code passes straight to the DAC's switch gates: a buffer, not a port-to-port wire
+insbuf -buf sg13g2_buf_1 A X w:code
+
 check -assert
 
 tee -o $::env(STAT) stat -liberty $liberty

@@ -27,24 +27,26 @@ vp0 p0 0 0
 ain [clk cco rst_n start cal trim p3 p2 p1 p0]
 + [d_clk d_cco d_rst_n d_start d_cal d_trim d_p3 d_p2 d_p1 d_p0] to_digital
 
-* output vector, most significant first: drive cal_p cal_n busy done over no_signal bad_setting
-* phase[15:0] freq_count[7:0]
+* output vector, most significant first: drive cal_p cal_n cal_dump busy done over no_signal
+* bad_setting phase[15:0] freq_count[7:0]
 alogic [d_clk d_cco d_rst_n d_start d_cal d_trim d_p3 d_p2 d_p1 d_p0]
-+ [d_drive d_cal_p d_cal_n d_busy d_done d_over d_no_signal d_bad_setting
++ [d_drive d_cal_p d_cal_n d_cal_dump d_busy d_done d_over d_no_signal d_bad_setting
 + d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0
 + d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0] control
 
-aout [d_drive d_cal_p d_cal_n d_busy d_done d_no_signal d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0]
-+ [drive cal_p cal_n busy done no_signal fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0] to_analog
+aout [d_drive d_cal_p d_cal_n d_cal_dump d_busy d_done d_no_signal
++ d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0]
++ [drive cal_p cal_n cal_dump busy done no_signal fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0] to_analog
 
 * the pins' loads
 cdrive drive 0 10f
 ccalp cal_p 0 10f
 ccaln cal_n 0 10f
+ccaldump cal_dump 0 10f
 
 .control
 set num_threads=1
-save drive cal_p cal_n busy done no_signal fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
+save drive cal_p cal_n cal_dump busy done no_signal fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
 tran 0.2n 8u
 
 * TRIM result after its done
@@ -66,6 +68,7 @@ meas tran drive_period trig v(drive) val=0.6 rise=1 td=3.4u targ v(drive) val=0.
 meas tran drive_rise trig v(drive) val=0.12 rise=1 td=3.4u targ v(drive) val=1.08 rise=1 td=3.4u
 meas tran cal_p_max max v(cal_p)
 meas tran cal_n_max max v(cal_n)
+meas tran cal_dump_min min v(cal_dump) from=10n
 
 * the conversion sees a ring without signal, so it must end with no_signal
 meas tran end_done find v(done) at=7.9u
@@ -74,7 +77,7 @@ meas tran end_busy find v(busy) at=7.9u
 
 let ok_freq = (freq_count ge 53) and (freq_count le 54)
 let ok_drive = (abs(trim_drive_period - 26.667e-9) lt 0.1e-9) and (abs(drive_period - 853.33e-9) lt 0.5e-9)
-let ok_source = (cal_p_max lt 0.1) and (cal_n_max lt 0.1)
+let ok_source = (cal_p_max lt 0.1) and (cal_n_max lt 0.1) and (cal_dump_min gt 1.1)
 let ok_end = (trim_done gt 0.6) and (end_done gt 0.6) and (end_no_signal gt 0.6) and (end_busy lt 0.6)
 let cosim_check = ok_freq and ok_drive and ok_source and ok_end
 let drive_period_ns = drive_period * 1e9

@@ -23,10 +23,12 @@ module yamber_phase_ctrl_tb;
   logic        cal_mode = 1'b0;
   logic        trim_mode = 1'b0;
   logic [3:0]  log2_periods = 4'd2;
+  logic [5:0]  trim_code = 6'd0;
   logic        clk_cco;
   logic        drive;
   logic        cal_p;
   logic        cal_n;
+  logic        cal_dump;
   logic        busy;
   logic        done;
   logic        over;
@@ -34,6 +36,8 @@ module yamber_phase_ctrl_tb;
   logic        bad_setting;
   logic [15:0] phase;
   logic [7:0]  freq_count;
+  logic [5:0]  code;
+  logic [5:0]  code_n;
 
   int passed = 0;
   int failed = 0;
@@ -48,16 +52,20 @@ module yamber_phase_ctrl_tb;
     .cal_mode     (cal_mode),
     .trim_mode    (trim_mode),
     .log2_periods (log2_periods),
+    .trim         (trim_code),
     .drive        (drive),
     .cal_p        (cal_p),
     .cal_n        (cal_n),
+    .cal_dump     (cal_dump),
     .busy         (busy),
     .done         (done),
     .over         (over),
     .no_signal    (no_signal),
     .bad_setting  (bad_setting),
     .phase        (phase),
-    .freq_count   (freq_count)
+    .freq_count   (freq_count),
+    .code         (code),
+    .code_n       (code_n)
   );
 
   yamber_phase_frontend frontend (
@@ -87,7 +95,7 @@ module yamber_phase_ctrl_tb;
       if (dut.period == 3)
         reference_probe_b = $signed(dut.delta);
       if (dut.period >= 4) begin
-        reference_code_sum += dut.code;
+        reference_code_sum += dut.phase_code;
         reference_residue += $signed(dut.delta);
       end
     end
@@ -101,6 +109,46 @@ module yamber_phase_ctrl_tb;
       reference_count++;
     end
   end
+
+  // calibration source switches at every clock: exactly one of cal_p, cal_n and
+  // cal_dump is high, and cal_dump is low only in CAL_MODE outside TRIM, from the
+  // edge that samples the mode (checked 1 ns after it); in reset cal_dump is high
+  typedef enum int {SWITCH_RESET, SWITCH_NORMAL, SWITCH_CAL, SWITCH_TRIM} switch_mode_t;
+  int switch_clocks[4] = '{0, 0, 0, 0};
+  int switch_errors[4] = '{0, 0, 0, 0};
+
+  always @(posedge clk) begin
+    switch_mode_t mode;
+    bit expected_dump;
+    if (!rst_n)
+      mode = SWITCH_RESET;
+    else if (trim_mode)
+      mode = SWITCH_TRIM;
+    else if (cal_mode)
+      mode = SWITCH_CAL;
+    else
+      mode = SWITCH_NORMAL;
+    expected_dump = mode != SWITCH_CAL;
+    #1;
+    switch_clocks[mode]++;
+    if (cal_dump !== expected_dump || cal_dump !== !(cal_p | cal_n) || (cal_p & cal_n) !== 1'b0)
+      switch_errors[mode]++;
+  end
+
+  task automatic check_switches(input string name, input switch_mode_t mode);
+    check(name, switch_clocks[mode] > 0 && switch_errors[mode] == 0,
+          $sformatf("%0d clocks, %0d with cal_dump other than expected or not the only switch on",
+                    switch_clocks[mode], switch_errors[mode]));
+  endtask
+
+  // trim DAC steering outputs against the trim code
+  task automatic check_trim_code(input logic [5:0] value);
+    @(negedge clk);
+    trim_code = value;
+    #1;
+    check($sformatf("trim code %06b", value), code === value && code_n === ~value,
+          $sformatf("code %06b code_n %06b", code, code_n));
+  endtask
 
   // result bookkeeping
   task automatic check(input string name, input bit ok, input string detail);
@@ -286,6 +334,14 @@ module yamber_phase_ctrl_tb;
     $display("case group: pins");
     pins();
 
+    $display("case group: trim code");
+    check_trim_code(6'b000001);
+    check_trim_code(6'b100000);
+    check_trim_code(6'b101010);
+    check_trim_code(6'b010101);
+    check_trim_code(6'b000000);
+    check_trim_code(6'b111111);
+
     $display("case group: normal conversions without calibration, G 0.93");
     foreach (phases[i]) begin
       set_front_end(phases[i], 0.93);
@@ -449,6 +505,12 @@ module yamber_phase_ctrl_tb;
     check("decimation arithmetic", reference_count >= 20 && reference_worst <= 2.0 / 256.0,
           $sformatf("%0d conversions against the formula, worst difference %.4f deg",
                     reference_count, reference_worst));
+
+    $display("case group: calibration source switches at every clock");
+    check_switches("switches in reset", SWITCH_RESET);
+    check_switches("switches in normal mode", SWITCH_NORMAL);
+    check_switches("switches in CAL_MODE", SWITCH_CAL);
+    check_switches("switches in TRIM", SWITCH_TRIM);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)

@@ -13,10 +13,12 @@ module yamber_phase_power_tb;
   logic        cal_mode = 1'b0;
   logic        trim_mode = 1'b0;
   logic [3:0]  log2_periods = 4'd4;
+  logic [5:0]  trim = 6'b100000;
   logic        clk_cco;
   logic        drive;
   logic        cal_p;
   logic        cal_n;
+  logic        cal_dump;
   logic        busy;
   logic        done;
   logic        over;
@@ -24,6 +26,8 @@ module yamber_phase_power_tb;
   logic        bad_setting;
   logic [15:0] phase;
   logic [7:0]  freq_count;
+  logic [5:0]  code;
+  logic [5:0]  code_n;
   real         window_start;
 
   always #(CLK_HALF_NS) clk = !clk;
@@ -36,16 +40,20 @@ module yamber_phase_power_tb;
     .cal_mode     (cal_mode),
     .trim_mode    (trim_mode),
     .log2_periods (log2_periods),
+    .trim         (trim),
     .drive        (drive),
     .cal_p        (cal_p),
     .cal_n        (cal_n),
+    .cal_dump     (cal_dump),
     .busy         (busy),
     .done         (done),
     .over         (over),
     .no_signal    (no_signal),
     .bad_setting  (bad_setting),
     .phase        (phase),
-    .freq_count   (freq_count)
+    .freq_count   (freq_count),
+    .code         (code),
+    .code_n       (code_n)
   );
 
   yamber_phase_frontend frontend (

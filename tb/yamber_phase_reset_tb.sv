@@ -13,9 +13,11 @@ module yamber_phase_reset_tb;
   logic        cal_mode = 1'b0;
   logic        trim_mode = 1'b0;
   logic [3:0]  log2_periods = 4'd4;
+  logic [5:0]  trim = 6'b010110;
   logic        drive;
   logic        cal_p;
   logic        cal_n;
+  logic        cal_dump;
   logic        busy;
   logic        done;
   logic        over;
@@ -23,8 +25,10 @@ module yamber_phase_reset_tb;
   logic        bad_setting;
   logic [15:0] phase;
   logic [7:0]  freq_count;
-  logic [31:0] outputs;
-  logic [31:0] unknown;
+  logic [5:0]  code;
+  logic [5:0]  code_n;
+  logic [44:0] outputs;
+  logic [44:0] unknown;
 
   always #(CLK_HALF_NS) clk = !clk;
 
@@ -36,25 +40,30 @@ module yamber_phase_reset_tb;
     .cal_mode     (cal_mode),
     .trim_mode    (trim_mode),
     .log2_periods (log2_periods),
+    .trim         (trim),
     .drive        (drive),
     .cal_p        (cal_p),
     .cal_n        (cal_n),
+    .cal_dump     (cal_dump),
     .busy         (busy),
     .done         (done),
     .over         (over),
     .no_signal    (no_signal),
     .bad_setting  (bad_setting),
     .phase        (phase),
-    .freq_count   (freq_count)
+    .freq_count   (freq_count),
+    .code         (code),
+    .code_n       (code_n)
   );
 
-  assign outputs = {drive, cal_p, cal_n, busy, done, over, no_signal, bad_setting, phase, freq_count};
+  assign outputs = {drive, cal_p, cal_n, cal_dump, busy, done, over, no_signal, bad_setting, phase, freq_count,
+                    code, code_n};
 
   // mark every output bit that reads X or Z at a check point
   task automatic sample(input string when);
     int count;
     count = 0;
-    for (int i = 0; i < 32; i++)
+    for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown[i] = 1'b1;
         count++;
@@ -63,7 +72,7 @@ module yamber_phase_reset_tb;
   endtask
 
   initial begin
-    unknown = 32'd0;
+    unknown = '0;
 
     // reset with clk running and clk_cco still
     repeat (4) @(posedge clk);
@@ -99,8 +108,9 @@ module yamber_phase_reset_tb;
     #1;
     sample("conversion, clk_cco still");
 
+    $display("checked_output_bits = %0d", $bits(outputs));
     $display("unknown_outputs = %0d", $countones(unknown));
-    if (unknown != 32'd0)
+    if (unknown != '0)
       $fatal(1, "reset test failed");
     $finish;
   end

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError, search
+from measure.trim import MOST_STEPS
 
 TARGET = 250e6
 
@@ -47,7 +48,7 @@ def run(table):
     result = search(ring, TARGET)
     print(f"code {result.code} at {result.frequency / 1e6:.3f} MHz after codes {ring.log}")
     assert [code for code, _ in result.steps] == ring.log
-    assert len(ring.log) <= 7
+    assert len(ring.log) <= MOST_STEPS
     return result, ring
 
 
@@ -121,6 +122,78 @@ def test_random_monotonic_tables_match_the_whole_table():
         assert result.frequency == table[result.code]
         assert len(ring.log) <= 7 and len(set(ring.log)) == len(ring.log)
     print("300 random tables agree with the whole-table choice")
+
+
+def shifter_limit(table, limit):
+    """Readings of a ring whose clk_cco stands still above limit, as a level shifter's."""
+    return [0.0 if frequency > limit else frequency for frequency in table]
+
+
+def test_fast_ring_reading_zero_at_the_msb_goes_down():
+    table = linear(200e6, 10e6)
+    result, ring = run(shifter_limit(table, 400e6))
+    assert ring.log[:3] == [32, 0, 16]
+    assert result.code == 5 and result.frequency == pytest.approx(250e6)
+    assert len(ring.log) == 7
+
+
+def test_fast_ring_reading_zero_after_a_running_code_is_above():
+    # 32 reads 240 MHz, 48 stands still: 48 is above target, not a stopped ring
+    table = linear(176e6, 2.3125e6)
+    readings = shifter_limit(table, 270e6)
+    result, ring = run(readings)
+    assert ring.log[:2] == [32, 48] and readings[48] == 0
+    assert 0 not in ring.log
+    assert result.code == expected_code(table)
+
+
+def test_stopped_ring_at_the_msb_goes_up():
+    table = [0.0] * 41 + [240e6 + 2e6 * (code - 41) for code in range(41, 64)]
+    result, ring = run(table)
+    assert ring.log[:3] == [32, 0, 48]
+    assert result.code == 46 and result.frequency == pytest.approx(250e6)
+
+
+def test_stopped_ring_below_a_running_code_is_below():
+    # 32 runs above target and 16 stands still: a slower code cannot be past the level
+    # shifter, so 16 is a stopped ring, below target, and code 0 is never measured
+    table = [0.0] * 20 + [150e6 + 10e6 * (code - 20) for code in range(20, 64)]
+    result, ring = run(table)
+    assert ring.log == [32, 16, 24, 28, 30, 31]
+    assert result.code == 30 and result.frequency == pytest.approx(250e6)
+
+
+def test_unreadable_upper_neighbour_never_wins():
+    # 32 runs at 200 MHz, 33 is beyond the level shifter: 32 stays, though 0 Hz looks nearer than nothing
+    table = linear(40e6, 5e6)
+    result, ring = run(shifter_limit(table, 201e6))
+    assert result.code == 32 and result.frequency == pytest.approx(200e6)
+
+
+def test_zero_at_both_ends_is_taken_as_stopped():
+    # a ring stopped at code 0 and too fast at 32 cannot be told apart; the search climbs and
+    # ends at the top code reading 0, which the benches' rows then fail on
+    table = [0.0] * 10 + [150e6 + 10e6 * (code - 10) for code in range(10, 64)]
+    result, ring = run(shifter_limit(table, 350e6))
+    assert ring.log[:2] == [32, 0]
+    assert result.code == 63 and result.frequency == 0
+
+
+def test_random_tables_with_a_level_shifter_limit():
+    generator = np.random.default_rng(11)
+    for trial in range(300):
+        steps = generator.uniform(2e6, 20e6, 64)
+        table = list(generator.uniform(20e6, 240e6) + np.cumsum(steps))
+        expected = expected_code(table)
+        if expected in (0, 63):
+            continue
+        # clk_cco stands still somewhere above the code past target
+        limit = generator.uniform(table[expected + 1], table[expected + 1] + 400e6)
+        ring = Ring(shifter_limit(table, limit))
+        result = search(ring, TARGET)
+        assert result.code == expected, (trial, ring.log)
+        assert len(ring.log) <= MOST_STEPS and len(set(ring.log)) == len(ring.log)
+    print("300 random tables with a level shifter limit agree with the whole-table choice")
 
 
 @pytest.mark.parametrize("bad", [float("nan"), -1.0, float("inf"), None, "250e6"])

@@ -19,22 +19,30 @@ vsupply vdd 0 {vdd}
 xcore vdd 0 en tpp_node tpn_node itrim ibias_dac ibias_cal clk_cco core
 xwire clk_cco 0 cparasitic c=10f
 .ic v(xcore.ring1)=0.9 v(xcore.ring2)=0.7
-xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5 itrim trim_dac
+xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5
++ code0_n code1_n code2_n code3_n code4_n code5_n itrim trim_dac
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 {vdd}
+vcode0_n code0_n 0 {vdd}
+vcode1_n code1_n 0 {vdd}
+vcode2_n code2_n 0 {vdd}
+vcode3_n code3_n 0 {vdd}
+vcode4_n code4_n 0 {vdd}
+vcode5_n code5_n 0 0
 
-* calibration mode: complementary 1.17 MHz drive with 100 ps edges through 500 Ohm
+* calibration mode: complementary 1.17 MHz drive with 100 ps edges through 500 Ohm, dump held off
 ven en 0 {vdd}
 vdrive_p drive_p 0 pulse(0 {vdd} 100n {edge} {edge} {period/2-edge} {period})
 vdrive_n drive_n 0 pulse({vdd} 0 100n {edge} {edge} {period/2-edge} {period})
 rdrive_p drive_p cal_p 500
 rdrive_n drive_n cal_n 500
+vcal_dump cal_dump 0 0
 
-xcal vdd 0 ibias_cal en cal_p cal_n tpp tpn tpcm cal_source
+xcal vdd 0 ibias_cal en cal_p cal_n cal_dump tpp tpn tpcm cal_source
 
 * thermopiles, sensed at the block's pins
 vsense_p tpp tpp_node 0

@@ -17,13 +17,20 @@ calibration source currents in each mode
 vsupply vdd 0 {vdd}
 xcore vdd 0 en tpp_node tpn_node itrim ibias_dac ibias_core clk_cco core
 vsense_bias ibias_cal ibias_core 0
-xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5 itrim trim_dac
+xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5
++ code0_n code1_n code2_n code3_n code4_n code5_n itrim trim_dac
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 {vdd}
+vcode0_n code0_n 0 {vdd}
+vcode1_n code1_n 0 {vdd}
+vcode2_n code2_n 0 {vdd}
+vcode3_n code3_n 0 {vdd}
+vcode4_n code4_n 0 {vdd}
+vcode5_n code5_n 0 0
 xwire clk_cco 0 cparasitic c=10f
 
 * control pins, set by mode parameters
@@ -31,6 +38,7 @@ xwire clk_cco 0 cparasitic c=10f
 ven en 0 {vdd*enable}
 vcal_p cal_p 0 {vdd*select_p}
 vcal_n cal_n 0 {vdd*select_n}
+vcal_dump cal_dump 0 {vdd*(1-select_p)*(1-select_n)}
 
 * thermopiles, 8 kOhm each, with current sense at the block's pins; the core's input pair beyond
 vsense_p tpp tpp_node 0
@@ -43,7 +51,7 @@ itest 0 tpcm dc 0 ac 1
 
 * the block's own supply, sensed apart from the core's
 vsense_supply vdd vdd_cal 0
-xcal vdd_cal 0 ibias_cal en cal_p cal_n tpp tpn tpcm cal_source
+xcal vdd_cal 0 ibias_cal en cal_p cal_n cal_dump tpp tpn tpcm cal_source
 
 .control
 set num_threads=1

@@ -18,17 +18,25 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vcal_p cal_p 0 0
 vcal_n cal_n 0 0
+vcal_dump cal_dump 0 {vdd}
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
 vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 {vdd}
+vcode0_n code0_n 0 {vdd}
+vcode1_n code1_n 0 {vdd}
+vcode2_n code2_n 0 {vdd}
+vcode3_n code3_n 0 {vdd}
+vcode4_n code4_n 0 {vdd}
+vcode5_n code5_n 0 0
 
 * readout on the thermopiles
 xcore vdd 0 en tpp tpn itrim ibias_dac ibias_cal clk_cco core
-xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5 itrim trim_dac
-xcal vdd 0 ibias_cal en cal_p cal_n tpp tpn tpcm cal_source
+xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5
++ code0_n code1_n code2_n code3_n code4_n code5_n itrim trim_dac
+xcal vdd 0 ibias_cal en cal_p cal_n cal_dump tpp tpn tpcm cal_source
 xwire clk_cco 0 cparasitic c=10f
 rthermopile_p tpp tpcm 8k
 rthermopile_n tpn tpcm 8k

@@ -22,8 +22,15 @@ bcode2 code2 0 v={vdd*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))}
 bcode3 code3 0 v={vdd*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))}
 bcode4 code4 0 v={vdd*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))}
 bcode5 code5 0 v={vdd*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))}
+bcode0_n code0_n 0 v={vdd}-v(code0)
+bcode1_n code1_n 0 v={vdd}-v(code1)
+bcode2_n code2_n 0 v={vdd}-v(code2)
+bcode3_n code3_n 0 v={vdd}-v(code3)
+bcode4_n code4_n 0 v={vdd}-v(code4)
+bcode5_n code5_n 0 v={vdd}-v(code5)
 
-xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5 itrim trim_dac
+xdac vdd 0 ibias_dac code0 code1 code2 code3 code4 code5
++ code0_n code1_n code2_n code3_n code4_n code5_n itrim trim_dac
 
 .control
 set num_threads=1

@@ -5,15 +5,15 @@ yamber-phase is the phase readout of a thermal-diffusivity temperature sensor, I
 ```
  75 MHz clk ─▶┌──────────── yamber_phase_ctrl (rtl/) ────────────┐── drive ──▶ filter (bench model)
               │ phase DAC ─ F_DEM ─▶ sync ─▶ 8-bit up/down counter │             │ tpp, tpn (8 kΩ each)
-              │ CAL_MODE, TRIM        (clocked by clk_cco)         │             │
+ trim[5:0] ──▶│ CAL_MODE, TRIM        (clocked by clk_cco)         │             │
               │ decimation ◀── sample and residue, toggle hand-over│             ▼
-              └── cal_p/cal_n ─┬─────────────────────▲────────────┘   ┌──────────────── core ─────────────────┐
+              └─ cal_p/n/dump ─┬─────────────────────▲────────────┘   ┌──────────────── core ─────────────────┐
                                ▼                     │ clk_cco        │ gm_stage ─ccol─▶ cco ─▶ level_shifter │
-        trim[5:0] ─▶ trim_dac ─┼── itrim ──────────────────────────────▶ (bias, start-up, en)                │
+     code, code_n ─▶ trim_dac ─┼── itrim ──────────────────────────────▶ (bias, start-up, en)                │
                     cal_source ┴─ 80 nA into tpp or tpn, sets tpcm    └────────────────────────────────────────┘
 ```
 
-The gm stage turns the thermopile voltage into the ring oscillator's current. Its first stage is a PMOS pair at 50 µA a side whose NMOS mirror load shunts 6 % of its width through a diode at the output, so its gain, about 8 with the drains' output conductance, is a ratio of transconductances. The trim DAC sources 0 to 63 LSBs into the first stage's output (itrim); the mirror's output side has nine fingers to its diode side's eight, so it sinks about 33 LSBs of 0.2 µA more than the pair delivers and code 32 leaves itrim near the diode's level. The second stage, an NMOS common-source device with an NMOS cascode, sinks about 85 µA from the ring's lower rail (ccol). A PMOS source mirrors a replica of the second stage, an eighth of its size whose gate sits on the mirror's diode node, and returns seven tenths of the second stage's current into ccol, so the ring's DC current is three tenths of the second stage's at every corner and only mismatch and offset are left to the trim. Two equal PMOS diodes halve ccol and a PMOS follower lifts the half to the cascode's gate, so the second stage and its cascode split ccol's room evenly over temperature. The three-stage ring (10/0.13 and 6.8/0.13 µm) runs near 250 MHz between vdd and ccol, and a differential amplifier referenced to a replica inverter, followed by tapered inverters, gives clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs.
+The gm stage turns the thermopile voltage into the ring oscillator's current. Its first stage is a PMOS pair at 50 µA a side whose NMOS mirror load shunts 6 % of its width through a diode at the output, so its gain, about 8 with the drains' output conductance, is a ratio of transconductances. The trim DAC sources 0 to 63 LSBs into the first stage's output (itrim); the mirror's output side has nine fingers to its diode side's eight, so it sinks about 33 LSBs of 0.2 µA more than the pair delivers and code 32 leaves itrim near the diode's level. The second stage, an NMOS common-source device with an NMOS cascode, sinks about 85 µA from the ring's lower rail (ccol). A PMOS source mirrors a replica of the second stage, an eighth of its size whose gate sits on the mirror's diode node, and returns seven tenths of the second stage's current into ccol, so the ring's DC current is three tenths of the second stage's at every corner and only mismatch and offset are left to the trim. Two equal PMOS diodes halve ccol and a PMOS follower lifts the half to the cascode's gate, so the second stage and its cascode split ccol's room evenly over temperature. The three-stage ring (10/0.13 and 6.8/0.13 µm) runs near 250 MHz between vdd and ccol, and a differential amplifier referenced to a replica inverter, followed by tapered inverters, gives clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs. The analog blocks hold no gates: the logic drives each of the trim DAC's steering pairs with a code bit and its complement, and the calibration source's three switches (into tpp, into tpn, dumped to tpcm) from flops on one clock edge.
 
 The core (gm stage, ring and level shifter) is drawn by layout/core.tcl from the kit's Magic device generators, and every row that lists the core simulates its extracted netlist. The trim DAC and the calibration source stay schematic.
 
@@ -81,7 +81,7 @@ Draw the core and extract it before any simulation that uses the core (`make ext
 
 ## Operation
 
-Trim the ring after start-up and after every 5 K change of the die temperature, then run a calibration conversion. A trim made at one temperature does not hold at another: the gm stage's offset stays in volts while Kvco falls with temperature, so a code found at 25 °C can leave the ring far from 250 MHz at -40 °C. The trim search sets each bit from the MSB, keeps it while freq_count reads at or below 250 MHz, and takes a seventh measurement to keep the nearer of two codes.
+Trim the ring after start-up and after every 5 K change of the die temperature, then run a calibration conversion. A trim made at one temperature does not hold at another: the gm stage's offset stays in volts while Kvco falls with temperature, so a code found at 25 °C can leave the ring far from 250 MHz at -40 °C. The trim search sets each bit from the MSB, keeps it while freq_count reads at or below 250 MHz, and takes one more measurement to keep the nearer of two codes. freq_count reads 0 both for a stopped ring and for a ring faster than the level shifter follows: a 0 at a code above one that ran counts as too fast, a 0 below one that ran as too slow, and when the first code reads 0 the search measures code 0 once to tell the two apart (measure/trim.py).
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -89,7 +89,7 @@ Trim the ring after start-up and after every 5 K change of the die temperature, 
 | en | in | enables the bias; low turns the readout off |
 | tpp, tpn | in | thermopile ends, the gm stage's inputs |
 | tpcm | out | thermopile common mode, held by the calibration source |
-| code0 to code5 | in | trim code; 32 adds nothing, higher codes raise the frequency |
+| trim[5:0] | in | trim code, into the logic, which drives the DAC's switches with each bit and its complement; 32 adds nothing, higher codes raise the frequency |
 | clk, rst_n | in | 75 MHz clock, reset |
 | start, cal_mode, trim_mode, log2_periods[3:0] | in | conversion control, latched at start |
 | drive | out | heater drive, 1.17 MHz (37.5 MHz in calibration and trim) |

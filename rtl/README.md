@@ -28,8 +28,10 @@ The testbenches are in `tb/` and the synthesis and power scripts in `syn/`.
 | `cal_mode` | in | 1 | CAL_MODE: drive pin at 37.5 MHz, calibration source switched, conversions are calibrations |
 | `trim_mode` | in | 1 | TRIM; takes priority over `cal_mode` |
 | `log2_periods` | in | 4 | p, with N = 2^p closed-loop periods a conversion; 2 to 10 |
+| `trim` | in | 6 | trim DAC code from the microcontroller, held still while a conversion runs |
 | `drive` | out | 1 | filter drive pin |
-| `cal_p`, `cal_n` | out | 1 | calibration source steering, both low outside CAL_MODE |
+| `cal_p`, `cal_n` | out | 1 | calibration source switches into tpp and tpn, both low outside CAL_MODE |
+| `cal_dump` | out | 1 | calibration source switch into tpcm, high outside CAL_MODE, in TRIM and in reset |
 | `busy` | out | 1 | high from the clock after an accepted start until the conversion ends or aborts |
 | `done` | out | 1 | high from the end of a conversion or TRIM measurement until the next start |
 | `over` | out | 1 | the last conversion left the DAC range or read outside 11.25 to 90 degrees |
@@ -37,8 +39,10 @@ The testbenches are in `tb/` and the synthesis and power scripts in `syn/`.
 | `bad_setting` | out | 1 | the last start was refused because p was outside 2 to 10 |
 | `phase` | out | 16 | result in degrees x 256, two's complement |
 | `freq_count` | out | 8 | clk_cco / 4 counted over one drive period, saturating at 255; 0 for a stopped ring |
+| `code` | out | 6 | `trim` buffered, to the trim DAC's steering switches |
+| `code_n` | out | 6 | `trim` inverted, to the trim DAC's steering switches |
 
-Every output comes straight from a register in the `clk` domain.
+Every output except `code` and `code_n` comes straight from a register in the `clk` domain. `code` and `code_n` are `trim` through one buffer or inverter a bit, so the trim DAC needs no gates of its own.
 
 ## One drive period
 
@@ -47,7 +51,7 @@ A 6-bit counter numbers the 64 clocks of the drive period (5.625 degrees a clock
 | Clocks | Event |
 |---|---|
 | 0 to 31 | drive (normal mode) and the internal reference high; the reference's rising edge is the drive edge |
-| 4 to 35 | `cal_p` high in CAL_MODE, `cal_n` low (22.5 degrees after the drive edge) |
+| 4 to 35 | `cal_p` high in CAL_MODE, `cal_n` low (22.5 degrees after the drive edge); `cal_dump` low throughout CAL_MODE |
 | about 1 to 5 | the counter is sampled in the clk_cco domain and its toggle reaches the `clk` domain (clock 2 at 250 MHz, clock 5 at 55 MHz) |
 | 10 | the period's increment dS = S(n) - S(n-1) is taken and the loop is updated |
 | 11 to 14 | preset division, in the third period of a conversion only |
@@ -60,11 +64,13 @@ F_DEM is low from clock 0 to clock 17 for every code, so the code may change at 
 
 ## Modes
 
-| Mode | `drive` | `cal_p`, `cal_n` | clk_cco logic |
-|---|---|---|---|
-| normal | 1.17 MHz, high for clocks 0 to 31 | both low | up/down counter while `busy`, otherwise gated off and reset |
-| CAL_MODE | 37.5 MHz, toggling every clock | square wave from clock 4, and its complement | as normal |
-| TRIM | 37.5 MHz | both low | divide-by-4 and TRIM counter only; the up/down counter is gated off and reset |
+| Mode | `drive` | `cal_p`, `cal_n` | `cal_dump` | clk_cco logic |
+|---|---|---|---|---|
+| normal | 1.17 MHz, high for clocks 0 to 31 | both low | high | up/down counter while `busy`, otherwise gated off and reset |
+| CAL_MODE | 37.5 MHz, toggling every clock | square wave from clock 4, and its complement | low | as normal |
+| TRIM | 37.5 MHz | both low | high | divide-by-4 and TRIM counter only; the up/down counter is gated off and reset |
+
+Exactly one of `cal_p`, `cal_n` and `cal_dump` is high at any time. The three are registered together, so they change on the same clock edge, and `cal_dump` is high in reset.
 
 The pins follow `cal_mode` and `trim_mode` at once, whether or not a conversion runs, so the filter keeps its self-heating. The internal 1.17 MHz reference keeps running in every mode and stays the timing reference.
 
@@ -129,8 +135,8 @@ Registers that change only at drive-period events are written with enables, and 
 
 | Figure | Value | Run |
 |---|---|---|
-| cells | 1608 (242 flip-flops, 23 clock gates), 26070 um^2 | `make -C rtl synth` |
-| logic power, one conversion | 0.401 mW | `make -C rtl power` |
+| cells | 1674 (243 flip-flops, 23 clock gates), 26506 um^2 | `make -C rtl synth` |
+| logic power, one conversion | 0.405 mW | `make -C rtl power` |
 
 The 15 flops that run at clk_cco during a conversion take about half of it, so the logic exceeds the 0.25 mW that the architecture's Budgets table plans for it (failure note "Logic power above its budget").
 
@@ -139,15 +145,15 @@ The 15 flops that run at clk_cco during a conversion take about half of it, so t
 | Target | Bench | Prints |
 |---|---|---|
 | `make -C rtl sim` | `tb/yamber_phase_ctrl_tb.sv` with the behavioural front end `tb/yamber_phase_frontend.sv` | one line a case, then `N passed, M failed` |
-| `make -C rtl reset` | `tb/yamber_phase_reset_tb.sv`, clk_cco held still | `unknown_outputs = N` |
+| `make -C rtl reset` | `tb/yamber_phase_reset_tb.sv`, clk_cco held still | `checked_output_bits = 45`, `unknown_outputs = N` |
 | `make -C rtl cosim` | `tb/cosim_smoke.sp` in ngspice through d_cosim | `freq_count = N`, `cosim_check = 1` |
 | `make -C rtl power` | `tb/yamber_phase_power_tb.sv` on the synthesized netlist, then `syn/power.tcl` | `logic_power_mw = X` |
 
 Each target fails when its tool or an input is missing or when its check fails. Build output goes to `rtl/build`, or to `BUILD=...`.
 
-The front end sets the oscillator's frequency to f0 + 90 G f_drive s(t - phi), where s is a sine for the filter and a square wave for the calibration source, so that G is the loop's gain in counts per degree. Its readout delay is 2.5 degrees. A case passes within 0.3 degrees plus three times the architecture's quantization figure, 0.82/(G sqrt(N)) a conversion, and the seeded noise cases add 2.4 degrees rms a period, the architecture's input noise at 125 C. The bench also recomputes every completed conversion from the design's own per-period data and checks the result to two LSBs.
+The front end sets the oscillator's frequency to f0 + 90 G f_drive s(t - phi), where s is a sine for the filter and a square wave for the calibration source, so that G is the loop's gain in counts per degree. Its readout delay is 2.5 degrees. A case passes within 0.3 degrees plus three times the architecture's quantization figure, 0.82/(G sqrt(N)) a conversion, and the seeded noise cases add 2.4 degrees rms a period, the architecture's input noise at 125 C. The bench also recomputes every completed conversion from the design's own per-period data and checks the result to two LSBs. At every clock it checks that `cal_dump` is the only switch on outside CAL_MODE, in TRIM and in reset, and off in CAL_MODE, and it checks `code` and `code_n` against six trim codes.
 
-The bench currently prints `60 passed, 1 failed`. The miss is "gain 0.75 45 deg N 16", which reads 46.54 degrees against 45.00 +- 1.46 because the noiseless front end locks the loop into a repeating code pattern (failure note "Idle pattern in a noiseless conversion").
+The bench currently prints `70 passed, 1 failed`. The miss is "gain 0.75 45 deg N 16", which reads 46.54 degrees against 45.00 +- 1.46 because the noiseless front end locks the loop into a repeating code pattern (failure note "Idle pattern in a noiseless conversion").
 
 ## Co-simulation in ngspice
 
@@ -157,17 +163,18 @@ The bench currently prints `60 passed, 1 failed`. The miss is "gain 0.75 45 deg 
 .model control d_cosim simulation="./yamber_phase_cosim.so"
 ```
 
-The wrapper `yamber_phase_cosim` has one input vector and one output vector, because vlnggen reorders separate ports. d_cosim lists each vector from its most significant bit down, so the first node of each list is the highest bit.
+The wrapper `yamber_phase_cosim` has as few ports as it can, one input vector and the 33 outputs in two ports, because vlnggen reorders separate ports. d_cosim lists each vector from its most significant bit down, so the first node of each list is the highest bit. ngspice's Verilator shim reads a port's bits with a 32-bit shift, so output bit 32 (`drive`) is a port of its own, `digital_out_msb`, ahead of `digital_out[31:0]`. Verilator declares the 1-bit port first, and `make -C rtl cosim` checks that order in the generated port list, so the instance lists the 33 nodes in the order below. The wrapper ties `trim` to 0 and leaves `code` and `code_n` open; the transistor benches drive the trim DAC's code pins themselves.
 
 | Input bit | Signal | Output bit | Signal |
 |---|---|---|---|
-| 9 | `clk` | 31 | `drive` |
-| 8 | `clk_cco` | 30 | `cal_p` |
-| 7 | `rst_n` | 29 | `cal_n` |
-| 6 | `start` | 28 | `busy` |
-| 5 | `cal_mode` | 27 | `done` |
-| 4 | `trim_mode` | 26 | `over` |
-| 3 to 0 | `log2_periods[3:0]` | 25 | `no_signal` |
+| 9 | `clk` | 32 | `drive` |
+| 8 | `clk_cco` | 31 | `cal_p` |
+| 7 | `rst_n` | 30 | `cal_n` |
+| 6 | `start` | 29 | `cal_dump` |
+| 5 | `cal_mode` | 28 | `busy` |
+| 4 | `trim_mode` | 27 | `done` |
+| 3 to 0 | `log2_periods[3:0]` | 26 | `over` |
+| | | 25 | `no_signal` |
 | | | 24 | `bad_setting` |
 | | | 23 to 8 | `phase[15:0]` |
 | | | 7 to 0 | `freq_count[7:0]` |
@@ -176,7 +183,7 @@ An instance therefore reads
 
 ```
 alogic [d_clk d_cco d_rst_n d_start d_cal d_trim d_p3 d_p2 d_p1 d_p0]
-+ [d_drive d_cal_p d_cal_n d_busy d_done d_over d_no_signal d_bad_setting
++ [d_drive d_cal_p d_cal_n d_cal_dump d_busy d_done d_over d_no_signal d_bad_setting
 + d_ph15 ... d_ph0 d_fc7 ... d_fc0] control
 ```
 

@@ -11,3 +11,7 @@ With the first stage's gain raised for Kvco, one LSB of 0.29 uA moved the ring b
 ## Fix
 
 The trim DAC's reference has 25 units in place of 17, for an LSB of 0.2 uA (about 0.14 mV at the input, the plan's figure), and the mirror's centre is nine fingers to eight, about 33 of the new LSBs. At slow_cold code 48 now reads about 375 MHz (signoff sim of core_response). The input range of the trim is 30% smaller, which the offset rows at slow_cold and fast_cold already miss (signoff/pending).
+
+## Second fix
+
+The smaller LSB held the search but left the -3 sigma offset at slow_cold short of range, and a +3 sigma offset still ran code 32 past the level shifter there. The search itself now tells the two zeros apart (measure/trim.py): a 0 at a code above one that ran is a fast ring, a 0 below one that ran is a stopped ring, and a first code that reads 0 is followed by code 0, which tells them apart. With +3 sigma at slow_cold the search read 0 at code 32, 203.6 MHz at code 0, and trimmed to code 3 at 247.1 MHz (signoff sim of the offset bench at slow_cold, after the gates moved into the logic).
