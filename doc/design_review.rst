@@ -205,8 +205,8 @@ test or run that covers it. The last column says whether that test or run is bui
        cascode runs in weak inversion; two PMOS diodes halve ccol and a follower lifts the half
        to the cascode's gate, so the split follows the room. A bias from vss rises with U_T
        and cannot serve both ends (failure note "Cascode bias that rises with U_T").
-     - Headroom bench at the trimmed code over a whole drive period of a running ring
-       (project rows headroom_*).
+     - Headroom at the trimmed code over whole drive periods of a running ring, recorded in
+       core_response's filter run (project rows headroom_*).
      - yes
    * - 18
      - moderate
@@ -391,6 +391,11 @@ code and its complement (code, code_n), and the calibration source's three switc
 directly from flops on one clock edge (cal_p, cal_n and a new cal_dump, high outside
 CAL_MODE). The trim search also learned to tell a ring faster than the level shifter follows
 from a stopped one (both read 0), and the bench's trim steps went from 0.15 to 0.1 µs.
+With the same aim the headroom rows are read in core_response's filter run over its
+periods, core_response reads two periods in place of three (within 0.023° of the delay and
+0.027° of the residual over 22 earlier records), the start-up record ends at 4 µs, and the
+counter's clock load is a capacitor (R11 below). The review was given the gate moves, the search
+and the trim steps; the other record changes came after it.
 One reviewer who had no part in the change was given the specification, a written account
 of the change and the changed cells, and worked cases with transient runs of a few hundred
 ns at ss, 1.08 V and ff, 1.32 V, at -40 and 125 C (thermopiles as 8 kΩ resistors, logic pins

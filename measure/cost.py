@@ -8,9 +8,12 @@ from pathlib import Path
 from .errors import MeasureError
 
 # CPU time of the conversion through d_cosim against a plain transient of the same netlist
-# at typical, whose PWL sources replay the logic's drive and calibration pins, both 15.04 us
-# and run side by side on a shared 8-core machine (load 4 to 7): 1314 s against 745 s.
-COSIM_FACTOR = 1.76
+# at typical, whose PWL sources replay the logic's drive, cal_p, cal_n and cal_dump pins, both
+# 15.04 us and run side by side with nothing else on an 8-core machine: 1306 s against 780 s
+# (the readout of 100 MOS devices, after the analog blocks' gates moved into the logic).
+# ngspice takes about 1.55 times the timepoints once any event-driven instance is in the
+# circuit, even a digital source with four events, so the factor does not fall with fewer events.
+COSIM_FACTOR = 1.67
 
 # the kit's MOS devices, and its subcircuits that hold none
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}

@@ -111,11 +111,15 @@ def test_stopped_ring_at_low_codes():
     assert result.code == expected_code(table)
 
 
+def random_table(generator, step, start):
+    """A rising table: steps drawn from step (low, high), the first code above start (low, high)."""
+    return list(generator.uniform(*start) + np.cumsum(generator.uniform(*step, 64)))
+
+
 def test_random_monotonic_tables_match_the_whole_table():
     generator = np.random.default_rng(7)
     for trial in range(300):
-        steps = generator.uniform(0.2e6, 4e6, 64)
-        table = list(generator.uniform(100e6, 250e6) + np.cumsum(steps))
+        table = random_table(generator, (0.2e6, 4e6), (100e6, 250e6))
         ring = Ring(table)
         result = search(ring, TARGET)
         assert result.code == expected_code(table), (trial, ring.log)
@@ -182,8 +186,7 @@ def test_zero_at_both_ends_is_taken_as_stopped():
 def test_random_tables_with_a_level_shifter_limit():
     generator = np.random.default_rng(11)
     for trial in range(300):
-        steps = generator.uniform(2e6, 20e6, 64)
-        table = list(generator.uniform(20e6, 240e6) + np.cumsum(steps))
+        table = random_table(generator, (2e6, 20e6), (20e6, 240e6))
         expected = expected_code(table)
         if expected in (0, 63):
             continue
