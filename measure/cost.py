@@ -52,10 +52,28 @@ def lines(text):
     return joined
 
 
+def moved(target, root):
+    """An absolute include that is gone, found again under root by the end of its path.
+
+    The sign-off runs each bench in a temporary copy of the project and deletes the copy
+    afterwards, so a deck's include of a project file (ROOT/benches/etf_model.spice, say)
+    names a folder that no longer exists. The longest end of the path, of a folder and a
+    file at least, that is a file under root stands in for it; with none, the include is
+    missing.
+    """
+    parts = target.parts[1:]
+    for start in range(len(parts) - 1):
+        candidate = Path(root, *parts[start:])
+        if candidate.is_file():
+            return candidate
+    return target
+
+
 def read_netlist(path, root, seen=None):
     """Lines of a deck in lower case, with its .include files in place.
 
     The first line of the deck, its title, is dropped; .lib model sections are not read.
+    An absolute include that no longer exists is read from the project (moved()).
     """
     top = seen is None
     seen = set() if seen is None else seen
@@ -77,6 +95,8 @@ def read_netlist(path, root, seen=None):
             target = Path(name)
             if not target.is_absolute():
                 target = path.parent / target
+            elif not target.is_file():
+                target = moved(target, root)
             result += read_netlist(target, root, seen)
         else:
             result.append(line.lower())

@@ -46,7 +46,14 @@ def test_numbers(text, value):
     assert cost.number(text) == pytest.approx(value)
 
 
-@pytest.mark.parametrize("case", ["unclosed", "undefined", "missing_include", "missing_log", "no_stop"])
+def test_include_into_a_deleted_copy_is_read_from_the_project():
+    # 2 us x the buffer's 4 devices, its cells found under the project by the end of the path
+    totals = cost.count(CASES / "cost_moved", ROOT, report=quiet)
+    assert totals["bench"] == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("case", ["unclosed", "undefined", "missing_include", "missing_log", "no_stop",
+                                  "moved_missing"])
 def test_broken_run_raises(case):
     with pytest.raises(MeasureError):
         cost.count(CASES / "cost_broken" / case, ROOT, report=quiet)

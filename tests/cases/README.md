@@ -12,7 +12,8 @@ Inputs for the tests of the measurement code, written here.
 | eprint_conversion.txt | an event table as ngspice's eprint prints it: done, no_signal and two phase bits over two conversions |
 | eprint_garbled_state.txt, eprint_short_row.txt, eprint_time_backwards.txt | event tables broken on purpose, each of which must raise |
 | cost/ | a sign-off run folder in small: a transient deck, a d_cosim conversion with its one-run trim search, and a .noise deck, with cells.spice |
-| cost_broken/ | run folders broken on purpose, each of which must fail the count: an unclosed and an undefined subcircuit, a missing include, a missing log and a tran without a stop time |
+| cost_broken/ | run folders broken on purpose, each of which must fail the count: an unclosed and an undefined subcircuit, a missing include, a missing log, a tran without a stop time, and an include into a deleted copy of the project whose file the project does not have |
+| cost_moved/ | a run whose include names a deleted temporary copy of the project, as the sign-off's runs do after it ends; the count reads cost_moved/cells.spice by the end of that path |
 | probe_schematic.spice | a gm stage in small inside a core, as a schematic: pair, tail, mirror with a diode shunt, second stage and cascode, a bias diode with m |
 | probe_extracted.spice | the same core flat, as Magic extracts it: one device a finger, some with drain and source swapped, one with m=2, a dummy, a resistor, a MIM and wire capacitors |
 | merge_garbled.spice, merge_garbled_size.spice | that extracted core broken on purpose, a MOS line with three nets and one with a garbled ad, each of which must fail the finger merge |
