@@ -194,8 +194,10 @@ test or run that covers it. The last column says whether that test or run is bui
        stops near 510 MHz), and a ±3σ offset is still not met (signoff/pending).
      - Offset bench (project rows offset_trimmed_low and _high, offset_clock_least and
        _greatest, with σ computed from the drawn sizes); trim rows; conversion rows.
-     - yes (conversion rows met at every corner in the CI run of aa27e05; offset rows at
-       slow_cold and fast_cold missed)
+     - yes (conversion rows met at every corner in the CI runs of aa27e05 and 74d3909; with
+       the search that tells a ring past the level shifter from a stopped one, the offset rows
+       miss only the range: -3σ at slow_cold reads 147.9 MHz at code 63, +3σ at fast_cold
+       316.2 MHz at code 0)
    * - 17
      - serious
      - The second stage and its cascode needed 0.50 V under ccol at slow_cold, which had
@@ -254,14 +256,16 @@ test or run that covers it. The last column says whether that test or run is bui
      - serious
      - The sign-off cost about 68,000 transistor-microseconds and 54 minutes on 8 cores, too
        much for a 2-core machine and 120 minutes of CI.
-     - The trim search runs in one ngspice run; only drive, cal_p, cal_n and clk_cco cross
-       between the logic and the transistors, and a conversion stops when done rises (a
-       d_cosim run costs 1.76 times a plain one); records are as long as their measurement;
-       the extracted core's parallel fingers are merged (156 devices to 60). The count is
-       printed by `make cost`: 49,220 for the run of commit aa27e05, still over the budget
-       (signoff/pending).
+     - The trim search runs in one ngspice run; only the logic's pins that drive analog nodes
+       and clk_cco cross between the logic and the transistors, and a conversion stops when
+       done rises (a d_cosim run costs 1.67 times a plain one, measured alone); records are
+       as long as their measurement; the extracted core's parallel fingers are merged (156
+       devices to 60); the analog blocks' gates moved into the logic and the clock load is a
+       capacitor (136 to 100 MOS devices in every readout netlist). The count is printed by
+       `make cost`: 49,220 for the run of commit aa27e05, 28,929 for that of commit 74d3909,
+       inside the budget of 30,000 but not the 20,000 aimed at.
      - measure/cost.py over the sign-off's run folders, and the README's CI wall time.
-     - yes (budget not met)
+     - yes
 
 Review of the changed core
 --------------------------

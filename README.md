@@ -21,42 +21,40 @@ The core (gm stage, ring and level shifter) is drawn by layout/core.tcl from the
 
 ## Results
 
-The table is the one that `signoff run signoff/yamber_phase.toml` wrote in `.ci/run` on commit aa27e05, run on 2026-12-20 in a fresh clone (8 cores). Every row that lists the core simulates its extracted netlist (Magic's extraction of layout/core.tcl, parallel fingers merged); the trim DAC and the calibration source are schematic, and the table's status column says "schematic" for that reason. The worst of all corners and samples is shown. The power row adds the logic's 0.40 mW, a Liberty estimate from OpenSTA on the synthesised netlist, to the power simulated on the transistors. The drawn core's own configuration, `signoff run signoff/yamber_phase_core.toml`, ended SIGNOFF PASS in the same run (DRC clean, LVS matched, the planted layout fault caught).
+The table is the one that `signoff run signoff/yamber_phase.toml` wrote in `.ci/run` on commit 74d3909, run on 2026-12-20 in a fresh clone with an empty home (8 cores). Every row that lists the core simulates its extracted netlist (Magic's extraction of layout/core.tcl, parallel fingers merged); the trim DAC and the calibration source are schematic, and the table's status column says "schematic" for that reason. The worst of all corners and samples is shown. The power row adds the logic's 0.405 mW, a Liberty estimate from OpenSTA on the synthesised netlist, to the power simulated on the transistors. The drawn core's own configuration, `signoff run signoff/yamber_phase_core.toml`, ended SIGNOFF PASS in the same run (DRC clean, LVS matched, core input noise at most 14.07 nV/rtHz at slow_cold and 125 C, the planted layout fault caught).
 
-That run ended SIGNOFF FAIL, with no value for the phase delay and residual rows: at slow_cold and 60 degrees the trim search of core_response stepped from code 32 to 48, where the ring ran near the level shifter's limit and clk_cco read 244 MHz, then to 56, where clk_cco stopped (failure note "Trim search past the level shifter at slow_cold"). Every other run of those rows met its limit (phase delay 3.48 to 3.92 degrees, worst at slow_hot; residual at most 0.10 degrees). The 4-period conversion rows, which the run before missed at slow_hot, were met at every corner (worst 1.81 degrees at slow_hot). The planted pair-width fault was caught.
-
-Commit ea65f80 came after that run: the trim LSB went from 0.29 to 0.2 µA, the mirror's centre from seven fingers against six to nine against eight, the ring's share of the second stage's current from a quarter to three tenths and the tail from 105 to 100 µA. The whole sign-off has not been run on it. Single runs of `signoff sim` on its extracted core: the 4-period conversion at 35 degrees reads 1.56 degrees off at slow_hot; trim search at slow_cold steps to code 48 at 416 MHz and trims to code 36; phase delay 3.96 degrees at slow_hot (limit 4), and at slow_cold, the corner that failed in the CI run, 3.65 and 3.68 degrees at 35 and 60 degrees with residuals of 0.083 and 0.062 (trim code 36 for both); headroom of the second stage 0.1005 V and of its cascode 0.1035 V at slow_hot; readout power 0.7857 mW at typical; trimmed frequency 241.3 to 255.8 MHz over the 8 mismatch samples at typical (codes 15 to 50); core input noise 13.9 nV/rtHz at most (yamber_phase_core, all passed).
+The readout's run ended SIGNOFF OPEN: every transistor row is met at every corner, and what failed is on the pending list: the rows of the model and the flow, which are not built yet, the logic bench's listed miss, and the two offset rows. With a 3-sigma input offset the trim range falls short at the cold corners (147.9 MHz at code 63 with -3 sigma at slow_cold, 316.2 MHz at code 0 with +3 sigma at fast_cold); the search itself now tells a ring past the level shifter from a stopped one, so the +3 sigma case at slow_cold, which stopped the search before, trims to 247.1 MHz. The planted pair-width fault was caught. The thinnest rows are the phase delay at slow_hot (3.968 of 4 degrees), the second stage's headroom at slow_hot (0.1005 of 0.1 V), the readout power (0.7932 of 0.8 mW) and the 4-period conversion at 60 degrees (2.70 of 3 degrees; a pair of 4-period conversions reads within about a degree or two of the filter's phase, and which way falls differently with each change of the circuit: 0.15 degrees in the run of commit aa27e05).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Readout phase delay at 1.17 MHz, before calibration | at most 4 |  | deg |  |  |  | not measured |
-| Residual phase error after calibration, filter model against calibration source | at most 0.3 |  | deg |  |  |  | not measured |
-| Residual phase error after calibration over mismatch samples, filter model at 35 degrees | at most 0.3 | 0.0695 | deg | typical phase=35 sample 1 | 0.0018 | 0.0695 | met on the schematic |
-| Input noise at 1.17 MHz, thermopile excluded, 125 C (a .noise estimate) | at most 15 | 14.239 | nV/rtHz | slow_cold temp=125 | 12.447 | 14.239 | met on the schematic |
-| Trimmed oscillator frequency | at least 220, at most 280 | 260.52 | MHz | fast_hot | 239.95 | 260.52 | met on the schematic |
-| Trimmed oscillator frequency over mismatch samples | at least 220, at most 280 | 261.35 | MHz | typical sample 4 | 246.75 | 261.35 | met on the schematic |
-| 4-period conversion less 4-period calibration conversion, error against the filter model's 35 degrees | at most 3 | 1.8125 | deg | slow_hot phase=35 | 0.2383 | 1.8125 | met on the schematic |
-| 4-period conversion less 4-period calibration conversion, error against the filter model's 60 degrees | at most 3 | 0.1484 | deg | typical phase=60 | 0.1484 | 0.1484 | met on the schematic |
+| Readout phase delay at 1.17 MHz, before calibration | at most 4 | 3.9677 | deg | slow_hot phase=60 | 3.4964 | 3.9677 | met on the schematic |
+| Residual phase error after calibration, filter model against calibration source | at most 0.3 | 0.1146 | deg | fast_cold phase=60 | 0.0005 | 0.1146 | met on the schematic |
+| Residual phase error after calibration over mismatch samples, filter model at 35 degrees | at most 0.3 | 0.0728 | deg | typical phase=35 sample 1 | 0.0058 | 0.0728 | met on the schematic |
+| Input noise at 1.17 MHz, thermopile excluded, 125 C (a .noise estimate) | at most 15 | 14.234 | nV/rtHz | slow_cold temp=125 | 12.402 | 14.234 | met on the schematic |
+| Trimmed oscillator frequency | at least 220, at most 280 | 238.12 | MHz | fast_cold | 238.12 | 249.03 | met on the schematic |
+| Trimmed oscillator frequency over mismatch samples | at least 220, at most 280 | 241.32 | MHz | typical sample 5 | 241.32 | 255.91 | met on the schematic |
+| 4-period conversion less 4-period calibration conversion, error against the filter model's 35 degrees | at most 3 | 1.9531 | deg | slow_hot phase=35 | 0.543 | 1.9531 | met on the schematic |
+| 4-period conversion less 4-period calibration conversion, error against the filter model's 60 degrees | at most 3 | 2.7031 | deg | typical phase=60 | 2.7031 | 2.7031 | met on the schematic |
 | Resolution at 1 kSa/s, thermopile noise included (model) | at most 0.6 |  | C rms |  |  |  | not measured |
 | Resolution at 1 kSa/s, stretch goal (model) | at most 0.5 |  | C rms |  |  |  | not measured (stretch) |
 | Model against transistor readout phase delay | at most 0.15 |  | deg |  |  |  | not measured |
 | Readout phase error drift from -40 to 125 C after one calibration at 25 C | at most 0.5 |  | deg |  |  |  | not measured (stretch) |
-| Readout power, heater excluded | at most 0.8 | 0.7991 | mW | typical | 0.7991 | 0.7991 | met on the schematic |
-| Bias and oscillator settle after supply ramp and enable | at most 20 | 1.6619 | us | slow_cold | 0.6183 | 1.6619 | met on the schematic |
-| Phase margin of the loop that holds the thermopile common mode, least over the modes | at least 45 | 72.786 | deg | slow_cold | 72.786 | 81.839 | met on the schematic |
+| Readout power, heater excluded | at most 0.8 | 0.7932 | mW | typical | 0.7932 | 0.7932 | met on the schematic |
+| Bias and oscillator settle after supply ramp and enable | at most 20 | 1.2031 | us | slow_cold | 0.4131 | 1.2031 | met on the schematic |
+| Phase margin of the loop that holds the thermopile common mode, least over the modes | at least 45 | 72.799 | deg | slow_cold | 72.799 | 81.844 | met on the schematic |
 | Self-checking logic bench around the model: failed checks | at most 0 | 1 |  | typical | 1 | 1 | missed |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Setup slack after routing, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack after routing, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic | at most 0 |  |  |  |  |  | not measured |
-| Input pair drain-source voltage above saturation | at least 0.1 | 0.22984 | V | slow_cold | 0.22984 | 0.35085 | met on the schematic |
-| Tail source drain-source voltage above saturation | at least 0.1 | 0.11262 | V | slow_hot | 0.11262 | 0.4034 | met on the schematic |
-| Second-stage device drain-source voltage above saturation | at least 0.1 | 0.10109 | V | slow_hot | 0.10109 | 0.29038 | met on the schematic |
-| Second-stage cascode drain-source voltage above saturation | at least 0.1 | 0.10457 | V | slow_hot | 0.10457 | 0.27912 | met on the schematic |
-| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the lower | at least 220, at most 280 | 0 | MHz | slow_cold | 0 | 257.96 | missed on the schematic |
-| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the higher | at least 220, at most 280 | 232.23 | MHz | fast_cold | 232.23 | 261.74 | met on the schematic |
-| Least clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset | at least 55 | 0 | MHz | slow_cold | 0 | 220.61 | missed on the schematic |
-| Greatest clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset (counter timed at 1.8 ns) | at most 555 | 324.56 | MHz | fast_cold | 293.23 | 324.56 | met on the schematic |
+| Input pair drain-source voltage above saturation | at least 0.1 | 0.22791 | V | slow_cold phase=35 | 0.22791 | 0.3471 | met on the schematic |
+| Tail source drain-source voltage above saturation | at least 0.1 | 0.11488 | V | slow_hot phase=35 | 0.11488 | 0.40523 | met on the schematic |
+| Second-stage device drain-source voltage above saturation | at least 0.1 | 0.10049 | V | slow_hot phase=35 | 0.10049 | 0.29102 | met on the schematic |
+| Second-stage cascode drain-source voltage above saturation | at least 0.1 | 0.10347 | V | slow_hot phase=35 | 0.10347 | 0.27928 | met on the schematic |
+| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the lower | at least 220, at most 280 | 147.86 | MHz | slow_cold | 147.86 | 249.98 | missed on the schematic |
+| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the higher | at least 220, at most 280 | 316.18 | MHz | fast_cold | 245.99 | 316.18 | missed on the schematic |
+| Least clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset | at least 55 | 80.534 | MHz | slow_cold | 80.534 | 213.58 | met on the schematic |
+| Greatest clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset (counter timed at 1.8 ns) | at most 555 | 406.6 | MHz | fast_cold | 290.77 | 406.6 | met on the schematic |
 | Conversion with the filter's amplitude at 0 sets no_signal | at least 1 | 1 |  | typical amplitude=0 phase=35 | 1 | 1 | met on the schematic |
 
 Rows not yet met and parts not yet built are listed, with their reasons, in `signoff/pending`, which CI prints after every run.
@@ -101,9 +99,11 @@ The logic is described in `rtl/README.md`.
 
 ## Simulation time
 
-The budget is counted in transistor-microseconds: every transient's simulated time times the MOS devices in its netlist, summed over the sign-off, with a run through d_cosim counted 1.76 times (its CPU time per simulated microsecond against a plain transient of the same netlist, both at typical and side by side). `make cost` prints the count from the run folders of the last `signoff run`. For the run of commit aa27e05 it printed 49,220: conversion 23,469, core_response 13,150, startup 4,620, offset 2,935, trim 1,856, headroom 1,468, noise 1,428 (the planted fault's runs included), power 294. That is over the budget of 30,000 (signoff/pending); a readout netlist holds 136 MOS devices, 61 of them in the extracted core. (The count was taken after the run, with the path of the run's temporary copy of the project pointed at the clone, because `.ci/run` stops at a failed sign-off before `make cost`.)
+The budget is counted in transistor-microseconds: every transient's simulated time times the MOS devices in its netlist, summed over the sign-off, with a run through d_cosim counted 1.67 times. That factor is the CPU time of the 15.04 µs conversion at typical through d_cosim against a plain transient of the same netlist whose PWL sources replay the logic's pins, both run side by side with nothing else on the 8-core machine (1,306 s against 780 s); ngspice takes about 1.55 times the timepoints once any event-driven instance is in a circuit. `make cost` prints the count from the run folders of the last `signoff run`, and `.ci/run` prints it after the sign-off.
 
-That CI run (`.ci/run` in a fresh clone, from install to the end of the readout's sign-off) took 3,826 s on 8 cores; it stopped there because the sign-off failed, so the tests did not run in it (`make test-python` was run on its own: 148 tests passed; `make test-rtl` was not rerun, and the RTL did not change). The longest single runs are the conversions through the logic, about 25 minutes each under that load. A machine with 2 cores would need about three times as long, past the 120 minutes that CI allows.
+For the CI run of commit 74d3909 it printed 28,929, inside the budget of 30,000 but not the 20,000 aimed at: conversion 16,167, core_response 7,093, startup 2,000, offset 1,868, trim 920, noise 700 (the planted fault's runs included), power 181. A readout netlist holds 100 MOS devices, 60 of them in the extracted core, 24 in the trim DAC and 16 in the calibration source. The run of commit aa27e05 had counted 49,220 with 136 devices a netlist; the cut came from moving the analog blocks' gates into the logic and the clock-load buffer to a capacitor (136 to 100 devices), reading the headroom rows in core_response's filter run, core_response over two periods in place of three, trim steps of 0.1 µs with a first step of 0.2 µs, and a start-up record of 4 µs.
+
+That CI run (`.ci/run` in a fresh clone with an empty home, from install through the tests) took 1,993 s on 8 cores, 1,898 s of it the readout's sign-off, and 14,296 s of CPU. The longest single runs are the six conversions through the logic. On a machine with 2 cores the same CPU time alone takes at least 119 minutes, against the 120 that CI allows, so the sign-off does not yet fit the standard machine with room (signoff/pending).
 
 ## Layout of the repository
 
