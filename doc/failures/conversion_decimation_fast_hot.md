@@ -2,11 +2,11 @@
 
 ## Failure
 
-In the CI run of commit 4b19436 the 4-period conversion at fast_hot and 35 degrees read 38.04 degrees (calibration conversion 25.71), 3.04 off against a limit of 3. Every other corner read 0.27 to 1.8 degrees off, and in the run of commit aa27e05 the same corner had been inside 1.81.
+In the CI run of commit 4b19436 the 4-period conversion at fast_hot and 35 degrees read 38.04 degrees (calibration conversion 25.71), 3.04 off against a limit of 3. The other corners read from 0.27 degrees off up, inside the limit, and in the run of commit aa27e05 the same corner had been inside 1.81.
 
 ## Cause
 
-Not the transistors. The same deck, run again with clk_cco recorded, gives the demodulated phase of clk_cco over each drive period (measure/phase.py, one period at a time): 26.17 degrees in every calibration period, within 0.02, and 39.11 in every closed-loop period of the filter's conversion, within 0.003. Those read 35.44 degrees after calibration, the filter model's own reading with no delay. The logic read the calibration 0.46 degrees below its clk_cco's phase and the filter 2.14 above: the error is the 4-period decimation's. At four periods the counts are few (about 0.6 counts a degree at fast_hot), and a noiseless first-order loop settles into a fixed code pattern, so the error does not average out; the logic bench's listed miss at N = 16 is the same effect.
+Not the transistors. The same deck, run again with clk_cco recorded, gives the demodulated phase of clk_cco over each drive period (measure/phase.py, one period at a time): 26.17 degrees in every calibration period, within 0.03, and 39.11 in every closed-loop period of the filter's conversion, within 0.003. Those read 35.44 degrees after calibration, the filter model's own reading with no delay. The logic read the calibration 0.46 degrees below its clk_cco's phase and the filter 2.14 above: the error is the 4-period decimation's. At four periods the counts are few (about 0.6 counts a degree at fast_hot), and a noiseless first-order loop settles into a fixed code pattern, so the error does not average out; the logic bench's listed miss at N = 16 is the same effect.
 
 ## Fix
 
