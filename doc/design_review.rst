@@ -60,7 +60,8 @@ test or run that covers it. The last column says whether that test or run is bui
        source at 0.2 to 0.3 V, which splits the first stage's room between pair and tail,
        and its current is the same in every mode. The second stage and its cascode share
        what the ring leaves below ccol, which is too little at the slow corners.
-     - headroom bench (project rows headroom_pair, _tail, _stage2, _cascode).
+     - headroom, read in core_response's filter run (project rows headroom_pair, _tail, _stage2,
+       _cascode).
      - yes
    * - 5
      - serious
