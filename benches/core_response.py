@@ -23,7 +23,8 @@ def response(name, code, drive, cal, filter_phase, vdd, devices=None):
     same periods, and its margins printed.
     """
     reference = SETTLE_PERIODS * readout.PERIOD
-    stop = reference + PERIODS * readout.PERIOD + TAIL
+    end = reference + PERIODS * readout.PERIOD
+    stop = end + TAIL
     body = readout.readout(code, drive, cal, filter_phase, 1.3e-3, vdd) + readout.kick() + ".save v(clk_cco)\n"
     control = f"tran {readout.STEP:.3e} {stop:.4e}\nwrdata clk.txt v(clk_cco)"
     if devices:
@@ -32,7 +33,7 @@ def response(name, code, drive, cal, filter_phase, vdd, devices=None):
         control += f"\nwrdata headroom.txt {' '.join(vectors)}"
     _, where = readout.run(name, readout.deck(name, body, control))
     if devices:
-        margins = headroom.margins(where / "headroom.txt", devices, reference, reference + PERIODS * readout.PERIOD)
+        margins = headroom.margins(where / "headroom.txt", devices, reference, end)
         for margin, value in margins.items():
             print(f"{margin}_margin = {value:.5f}")
     found = edges.edge_times(where / "clk.txt", vdd)

@@ -84,29 +84,31 @@ def bit_level(code, bit, vdd):
     return vdd if (code >> bit) & 1 else 0.0
 
 
+def code_levels(code, vdd):
+    """{pin: level} of the trim code pins and their complements, in pin order."""
+    levels = {}
+    for bit in range(6):
+        levels[f"code{bit}"] = bit_level(code, bit, vdd)
+        levels[f"code{bit}_n"] = vdd - bit_level(code, bit, vdd)
+    return levels
+
+
 def code_pins(code, vdd, impedance=200):
     """Trim code pins and their complements from the logic, held, each through a source impedance.
 
     Each is a pulse source whose one edge lies past any run, so that a trim search can
     move its edge to the time of a code step with alter.
     """
-    lines = []
-    for bit in range(6):
-        for name, level in ((f"code{bit}", bit_level(code, bit, vdd)), (f"code{bit}_n", vdd - bit_level(code, bit, vdd))):
-            lines.append(f"v{name} {name}_source 0 pulse({level} {level} 1 {EDGE:.3e} {EDGE:.3e} 1 2)\n"
-                         f"r{name} {name}_source {name} {impedance}\n")
-    return "".join(lines)
+    return "".join(f"v{name} {name}_source 0 pulse({level} {level} 1 {EDGE:.3e} {EDGE:.3e} 1 2)\n"
+                   f"r{name} {name}_source {name} {impedance}\n"
+                   for name, level in code_levels(code, vdd).items())
 
 
 def code_step(old, new, vdd, time):
     """alter commands that step the code pins and their complements from old to new with edges at time."""
-    lines = []
-    for bit in range(6):
-        before, after = bit_level(old, bit, vdd), bit_level(new, bit, vdd)
-        if before != after:
-            lines.append(f"alter @vcode{bit}[pulse] = [ {before} {after} {time:.6e} {EDGE:.3e} {EDGE:.3e} 1 2 ]")
-            lines.append(f"alter @vcode{bit}_n[pulse] = [ {vdd - before} {vdd - after} {time:.6e} {EDGE:.3e} {EDGE:.3e} 1 2 ]")
-    return lines
+    before, after = code_levels(old, vdd), code_levels(new, vdd)
+    return [f"alter @v{name}[pulse] = [ {before[name]} {after[name]} {time:.6e} {EDGE:.3e} {EDGE:.3e} 1 2 ]"
+            for name in before if before[name] != after[name]]
 
 
 def readout(code, drive, cal, phase, amplitude, vdd, enable="dc", offset=None):
