@@ -118,7 +118,8 @@ def readout(code, drive, cal, phase, amplitude, vdd, enable="dc", offset=None):
     cal is None (normal mode: current dumped, cal_dump high) or the calibration phase in
     degrees (cal_p and cal_n switched, cal_dump low).
     offset, in volts, puts a source voffset in series with the filter's tpp end, a
-    stimulus that stands for the gm stage's input offset.
+    stimulus that stands for the gm stage's input offset; as text it is that source's
+    value, such as a pulse that a bench steps with alter.
     """
     lines = [f'.include "{ROOT}/benches/etf_model.spice"',
              f"vdd vdd 0 {vdd}"]
@@ -152,6 +153,7 @@ def readout(code, drive, cal, phase, amplitude, vdd, enable="dc", offset=None):
         lines.append(f"xetf drive tpp tpn tpcm etf phase={phase} amplitude={amplitude}")
     else:
         lines += [f"xetf drive tpp_filter tpn tpcm etf phase={phase} amplitude={amplitude}",
+                  f"voffset tpp tpp_filter {offset}" if isinstance(offset, str) else
                   f"voffset tpp tpp_filter dc {offset:.6e}"]
 
     # counter clock load: one buffer's input, 2.3 fF in the kit's typical Liberty
@@ -329,13 +331,18 @@ class Session:
         return False
 
 
-def trim_search(phase, amplitude, vdd, offset=None, name="trim"):
+def trim_search(phase, amplitude, vdd, offset=None, name="trim", then=None, then_time=0.0):
     """The 7-step trim search in one transient; prints each step.
 
     The search starts at the MSB's code; each later step moves the code pins with real
     edges at the time the last step ended, and reads the ring's frequency in trim mode
     (fast drive, calibration current dumped) after TRIM_SETTLE. Steps stop the run
     where measure.trim.search asks for the next code.
+
+    With then, the run goes on in the same transient: then(session, result, code, time)
+    gets the search's result, the code on the pins and the time the search ended, and
+    the search returns (result, what then returned). The transient's end lies then_time
+    past the search's longest run, since a run can't resume past its end.
     """
     with Session(name) as spice:
         state = {"code": None, "time": 0.0}
@@ -347,7 +354,8 @@ def trim_search(phase, amplitude, vdd, offset=None, name="trim"):
                 start, stop = 0.0, TRIM_FIRST
                 spice.command(f"stop when time > {stop:.6e}")
                 # run past the last step, whose stop has gathered each step's overshoot
-                spice.command(f"tran {STEP:.3e} {TRIM_FIRST + (trim.MOST_STEPS - 1) * TRIM_STEP + 10 * STEP:.6e}")
+                spice.command(f"tran {STEP:.3e} "
+                              f"{TRIM_FIRST + (trim.MOST_STEPS - 1) * TRIM_STEP + 10 * STEP + then_time:.6e}")
             else:
                 start = state["time"]
                 stop = start + TRIM_STEP
@@ -367,9 +375,29 @@ def trim_search(phase, amplitude, vdd, offset=None, name="trim"):
             return frequency
 
         result = trim.search(measure, target_hz=TARGET_HZ)
-    print(f"trim result: code {result.code} at {result.frequency / 1e6:.2f} MHz "
-          f"after {state['time'] * 1e6:.3f} us in one run", flush=True)
+        print(f"trim result: code {result.code} at {result.frequency / 1e6:.2f} MHz "
+              f"after {state['time'] * 1e6:.3f} us in one run", flush=True)
+        if then is not None:
+            return result, then(spice, result, state["code"], state["time"])
     return result
+
+
+def input_noise(code, vdd, name="noise"):
+    """Input noise density at the drive frequency from .noise at a trim code, thermopiles noiseless.
+
+    Returns the density in V/sqrt(Hz) and the run's folder, which holds contributions.txt.
+    """
+    text = (ROOT / "benches/noise.sp").read_text().split("\n", 1)[1]
+    body = text + code_pins(code, vdd)
+    control = "\n".join(["noise v(xcore.ccol) vsig lin 1 1.171875meg 1.171875meg 1",
+                         "setplot noise1",
+                         "let input_noise_nv = inoise_spectrum*1e9",
+                         "print input_noise_nv",
+                         "print all > contributions.txt"])
+    figures, where = run(name, deck(f"input noise at code {code}", body, control))
+    if "input_noise_nv" not in figures:
+        raise BenchError(f"{name}: input noise was not printed")
+    return figures["input_noise_nv"] * 1e-9, where
 
 
 def main(body):

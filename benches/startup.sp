@@ -37,11 +37,11 @@ xwire clk_cco 0 cparasitic c=10f
 .control
 * no uic: the operating point at zero supply holds the filter model's heater average at its
 * mean duty, as after a long run; uic would start its 100 us self-heating from zero
-* 4 us leaves 2.2 us of record after settling 1.24 us after enable, the latest over the corners
-* (slow_cold) since the gates moved into the logic, and 1.7 us after a settling of 1.66 us, the
+* 3.3 us leaves 1.5 us of record after settling 1.20 us after enable, the latest over the corners
+* (slow_cold, signoff run of commit 74d3909), and 1.04 us after a settling of 1.66 us, the
 * latest of the sign-off run of commit aa27e05; the measurement fails a record that ends less
-* than 1.5 us after settling
-tran 100p 4u
+* than 1 us after settling, and the final value is the average of the record's last 0.8 us
+tran 100p 3.3u
 wrdata startup.txt v(clk_cco) v(xcore.xgm.pbias) v(en)
 .endc
 .end

@@ -10,8 +10,8 @@ from measure import edges, settle  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 ENABLE = 0.6e-6
-FINAL_WINDOW = 1e-6
-AFTER = 1.5e-6
+FINAL_WINDOW = 0.8e-6
+AFTER = 1e-6
 FREQUENCY_TOLERANCE = 0.02
 BIAS_TOLERANCE = 2e-3
 

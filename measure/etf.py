@@ -25,6 +25,16 @@ def law_phase(temperature):
     return cold_phase + slope * (kelvin ** LAW_EXPONENT - cold ** LAW_EXPONENT)
 
 
+def law_slope(temperature):
+    """Slope of the temperature law in degrees per kelvin at a temperature in C."""
+    kelvin = temperature + 273.15
+    if not kelvin > 0:
+        raise MeasureError(f"temperature {temperature!r} C is below absolute zero")
+    (cold, cold_phase), (hot, hot_phase) = LAW_COLD, LAW_HOT
+    slope = (hot_phase - cold_phase) / (hot ** LAW_EXPONENT - cold ** LAW_EXPONENT)
+    return slope * LAW_EXPONENT * kelvin ** (LAW_EXPONENT - 1)
+
+
 def ideal_reading(phase, sections=3, harmonics=4000):
     """Phase in degrees that a delay-free readout reads from the filter model.
 

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import (MeasureError, count_difference, demodulated_phase, ideal_reading, law_phase,
+from measure import (MeasureError, count_difference, demodulated_phase, ideal_reading, law_phase, law_slope,
                      readout_delays)
 
 PERIOD = 1 / 1.171875e6
@@ -225,3 +225,18 @@ def test_ideal_reading_known_answers():
     assert ideal_reading(60.0, sections=3) == pytest.approx(61.2698, abs=1e-3)
     with pytest.raises(MeasureError):
         ideal_reading(0.0)
+
+
+def test_law_slope_is_the_local_derivative():
+    # 0.151 deg/K at 125 C (the resolution budget's slope), and the law's own difference quotient
+    assert law_slope(125) == pytest.approx(0.1508, abs=2e-4)
+    for temperature in (-40, 25, 125):
+        quotient = (law_phase(temperature + 0.01) - law_phase(temperature - 0.01)) / 0.02
+        assert law_slope(temperature) == pytest.approx(quotient, rel=1e-6)
+    # steeper when cold, since the exponent is below 1
+    assert law_slope(-40) > law_slope(125)
+
+
+def test_law_slope_below_absolute_zero_fails():
+    with pytest.raises(MeasureError):
+        law_slope(-300)

@@ -1,0 +1,60 @@
+"""Readers of the real-number model's output."""
+
+import math
+import re
+
+import numpy as np
+
+from .errors import MeasureError
+
+CONVERSION = re.compile(r"^conversion (\d+) = (\S+)\s*$", re.M)
+
+
+def read_times(path):
+    """Times in seconds, one a line and increasing, as the model writes its edges."""
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    try:
+        times = np.array([float(line) for line in lines])
+    except ValueError as error:
+        raise MeasureError(f"{path}: a line is not a time: {error}") from error
+    if times.size < 2:
+        raise MeasureError(f"{path}: fewer than two times")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError(f"{path}: a time is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{path}: times not in increasing order")
+    return times
+
+
+def conversions(text, expected):
+    """Results of 'conversion i = degrees' lines, numbered from 1 to expected."""
+    found = CONVERSION.findall(text)
+    if len(found) != expected:
+        raise MeasureError(f"{len(found)} conversion results where {expected} were asked for")
+    numbers = [int(number) for number, _ in found]
+    if numbers != list(range(1, expected + 1)):
+        raise MeasureError("conversion results are not numbered 1 to the count in order")
+    try:
+        values = [float(value) for _, value in found]
+    except ValueError as error:
+        raise MeasureError(f"a conversion result is not a number: {error}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a conversion result is not finite")
+    return np.array(values)
+
+
+def calibration(text):
+    """The calibration conversion's result, 'calibration = degrees'."""
+    found = re.findall(r"^calibration = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} calibration results where one was expected")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"the calibration result is not a number: {found[0]!r}") from error
+    if not math.isfinite(value):
+        raise MeasureError("the calibration result is not finite")
+    return value
