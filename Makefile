@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIG := signoff/yamber_phase.toml
 PYTHON ?= python3
 
-.PHONY: all rtl cosim synth power test test-python test-rtl demo blocks time-core signoff cost pending clean
+.PHONY: all rtl cosim synth power test test-python test-rtl demo plots blocks time-core signoff cost pending clean
 
 all: rtl
 
@@ -32,8 +32,25 @@ test-rtl:
 	$(MAKE) -C rtl sim reset
 
 # whole readout at typical, filter model at 35 degrees
+# signoff sim prints the bench's figures only when it ends, so the demo follows the bench's own
+# log in its run folder while it runs, with the elapsed time every five minutes, then prints
+# signoff's result and exits with its status
+DEMO_RUN := build/signoff/yamber_phase.sim.conversion
+DEMO_LOG := $(DEMO_RUN)/spec/conversion/typical_phase_35/command.log
+
 demo: cosim extract
-	signoff sim $(CONFIG) conversion --corner typical --samples 0 --at phase=35
+	rm -rf $(DEMO_RUN)
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) conversion --corner typical --samples 0 --at phase=35 > build/demo.log 2>&1 & sim=$$!; \
+	( while kill -0 $$sim 2>/dev/null; do \
+	    for tick in $$(seq 60); do sleep 5; kill -0 $$sim 2>/dev/null || exit 0; done; \
+	    echo "  ... $$(( ($$(date +%s) - start) / 60 )) min"; \
+	  done ) & clock=$$!; \
+	tail -n +1 -F -s 1 --pid=$$sim $(DEMO_LOG) 2>/dev/null || true; \
+	status=0; wait $$sim || status=$$?; kill $$clock 2>/dev/null || true; \
+	echo "== signoff sim"; cat build/demo.log; \
+	echo "demo took $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 # block benches at typical, each in build/blocks
 BLOCKS := $(wildcard benches/blocks/*.sp)

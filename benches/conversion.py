@@ -114,6 +114,7 @@ def bench():
     vdd = readout.supply()
     filter_phase = float(readout.setting("phase", "35"))
     amplitude = float(readout.setting("amplitude", "1.3e-3"))
+    print(f"trim search on the filter model at {filter_phase:g} degrees", flush=True)
     code = readout.trim_search(filter_phase, amplitude, vdd).code
 
     # a calibration conversion, then the filter's; with no signal the filter's alone
@@ -132,6 +133,13 @@ def bench():
                "let reached = time[length(time) - 1]",
                "print reached",
                "eprint " + " ".join(STATUS + PHASE)]
+    if calibrate:
+        print(f"calibration conversion (CAL_MODE, 22.5 deg) from {CAL_START * 1e6:.3f} us, then the "
+              f"{2 ** LOG2_PERIODS}-period conversion from {CONVERSION_START * 1e6:.3f} us, "
+              f"in one transient through the logic up to {limit * 1e6:.2f} us", flush=True)
+    else:
+        print(f"{2 ** LOG2_PERIODS}-period conversion from {CAL_START * 1e6:.3f} us, "
+              f"in one transient through the logic up to {limit * 1e6:.2f} us", flush=True)
     figures, where = readout.run("conversion", readout.deck("conversion", body, "\n".join(control)),
                                  minutes=70)
 
@@ -160,6 +168,9 @@ def bench():
     print(f"run stopped at {figures['reached'] * 1e6:.3f} us", flush=True)
 
     time, states, reading = results[-1]
+    if calibrate:
+        print(f"reading: calibration {results[0][2]:.4f} deg, conversion {reading:.4f} deg "
+              f"against the filter model's {filter_phase:g} deg", flush=True)
     print(f"no_signal = {states['d_no_signal']}")
     print(f"over = {states['d_over']}")
     if calibrate:
