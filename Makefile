@@ -31,12 +31,12 @@ test-python:
 test-rtl:
 	$(MAKE) -C rtl sim reset
 
-# whole readout at typical, filter model at 35 degrees
-# signoff sim prints the bench's figures only when it ends, so the demo follows the bench's own
-# log in its run folder while it runs, with the elapsed time every five minutes, then prints
-# signoff's result and exits with its status
+# whole readout at typical, filter model at 35 degrees, and the same with no signal
+# signoff sim prints the benches' figures only when they end, so the demo follows each run's own
+# log in its folder (typical_phase_35.0, typical_amplitude_0_phase_35.0) while they run, with the
+# elapsed time every five minutes, then prints signoff's result and exits with its status
 DEMO_RUN := build/signoff/yamber_phase.sim.conversion
-DEMO_LOG := $(DEMO_RUN)/spec/conversion/typical_phase_35/command.log
+DEMO_LOGS := $(DEMO_RUN)/spec/conversion/*/command.log
 
 demo: cosim extract
 	rm -rf $(DEMO_RUN)
@@ -46,11 +46,21 @@ demo: cosim extract
 	    for tick in $$(seq 60); do sleep 5; kill -0 $$sim 2>/dev/null || exit 0; done; \
 	    echo "  ... $$(( ($$(date +%s) - start) / 60 )) min"; \
 	  done ) & clock=$$!; \
-	tail -n +1 -F -s 1 --pid=$$sim $(DEMO_LOG) 2>/dev/null || true; \
+	logs=""; \
+	while kill -0 $$sim 2>/dev/null && [ -z "$$logs" ]; do sleep 2; logs=$$(ls $(DEMO_LOGS) 2>/dev/null || true); done; \
+	sleep 2; logs=$$(ls $(DEMO_LOGS) 2>/dev/null || true); \
+	if [ -n "$$logs" ]; then tail -n +1 -F -s 1 --pid=$$sim $$logs 2>/dev/null || true; fi; \
 	status=0; wait $$sim || status=$$?; kill $$clock 2>/dev/null || true; \
 	echo "== signoff sim"; cat build/demo.log; \
 	echo "demo took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# datasheet plots in doc/plots from a sign-off run folder; COMMIT names the run's commit in
+# each plot, SKIP leaves plots out (SKIP=histogram for a run without the model bench)
+RUN ?= build/signoff/yamber_phase
+
+plots:
+	$(PYTHON) doc/plots.py $(RUN) $(if $(COMMIT),--commit $(COMMIT)) $(foreach plot,$(SKIP),--skip $(plot))
 
 # block benches at typical, each in build/blocks
 BLOCKS := $(wildcard benches/blocks/*.sp)

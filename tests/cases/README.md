@@ -17,3 +17,5 @@ Inputs for the tests of the measurement code, written here.
 | probe_schematic.spice | a gm stage in small inside a core, as a schematic: pair, tail, mirror with a diode shunt, second stage and cascode, a bias diode with m |
 | probe_extracted.spice | the same core flat, as Magic extracts it: one device a finger, some with drain and source swapped, one with m=2, a dummy, a resistor, a MIM and wire capacitors |
 | merge_garbled.spice, merge_garbled_size.spice | that extracted core broken on purpose, a MOS line with three nets and one with a garbled ad, each of which must fail the finger merge |
+| plots_run/ | a sign-off run folder in small for doc/plots.py: values.csv with the phase, noise and headroom rows at the five corners, the noise bench's list of contributions at slow_hot, a three-step trim search at each corner, and two model bench folders whose worse (slow_hot, 0.52 C) holds 32 made-up conversions |
+| plots_values_garbled.csv, plots_values_short_row.csv, plots_noise_garbled.log, plots_trim_garbled.log, plots_conversions_garbled.txt | plot inputs broken on purpose, each of which must fail |
