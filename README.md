@@ -15,6 +15,8 @@ yamber-phase is the phase readout of a thermal-diffusivity temperature sensor, I
 
 The gm stage turns the thermopile voltage into the ring oscillator's current. Its first stage is a PMOS pair at 50 µA a side whose NMOS mirror load shunts 6 % of its width through a diode at the output, so its gain, about 8 with the drains' output conductance, is a ratio of transconductances. The trim DAC sources 0 to 63 LSBs into the first stage's output (itrim); the mirror's output side has nine fingers to its diode side's eight, so it sinks about 33 LSBs of 0.2 µA more than the pair delivers and code 32 leaves itrim near the diode's level. The second stage, an NMOS common-source device with an NMOS cascode, sinks about 85 µA from the ring's lower rail (ccol). A PMOS source mirrors a replica of the second stage, an eighth of its size whose gate sits on the mirror's diode node, and returns seven tenths of the second stage's current into ccol, so the ring's DC current is three tenths of the second stage's at every corner and only mismatch and offset are left to the trim. Two equal PMOS diodes halve ccol and a PMOS follower lifts the half to the cascode's gate, so the second stage and its cascode split ccol's room evenly over temperature. The three-stage ring (10/0.13 and 6.8/0.13 µm) runs near 250 MHz between vdd and ccol, and a differential amplifier referenced to a replica inverter, followed by tapered inverters, gives clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs. The analog blocks hold no gates: the logic drives each of the trim DAC's steering pairs with a code bit and its complement, and the calibration source's three switches (into tpp, into tpn, dumped to tpcm) from flops on one clock edge.
 
+The [datasheet](doc/datasheet.md) gives the pins, the operation (trim search, calibration conversion, conversion) and the electrical characteristics with their plots.
+
 The core (gm stage, ring and level shifter) is drawn by layout/core.tcl from the kit's Magic device generators, and every row that lists the core simulates its extracted netlist. The trim DAC and the calibration source stay schematic.
 
 ![Core layout](doc/core_layout.png)
@@ -61,11 +63,13 @@ Rows not yet met and parts not yet built are listed, with their reasons, in `sig
 
 ## Getting started
 
-You need the tools of the machine this IP is developed on: ngspice 45 with the SG13G2 models under `$PDK_ROOT`, Magic, Netgen and KLayout, Icarus Verilog, Verilator, Yosys, OpenSTA (`sta`), Python 3 with NumPy and pytest, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pending list.
+You need the tools of the machine this IP is developed on: ngspice 45 with the SG13G2 models under `$PDK_ROOT`, Magic, Netgen and KLayout, Icarus Verilog, Verilator, Yosys, OpenSTA (`sta`), Python 3 with NumPy, pytest and matplotlib, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
 Run the whole readout at the typical corner on the filter model at 35 degrees (trim search, then a calibration conversion and a 4-period conversion through the logic) and print what it reads:
 
     make demo
+
+`signoff sim` prints a bench's figures only when the bench ends, so `make demo` follows the benches' own logs in their run folders while they run: the trim search's steps, the calibration conversion and conversion it starts, and the readings, with the elapsed time every five minutes. It then prints signoff's result and exits with its status.
 
 Run the tests of the project's own code (measurement code, logic bench and reset test):
 
@@ -75,7 +79,12 @@ Draw the core and extract it before any simulation that uses the core (`make ext
 
     make extract
 
-`make demo` also runs the same conversion with the filter's amplitude at 0, which must set no_signal. `make signoff` runs the whole check, as CI does (`.ci/run`), and `make cost` then counts its transistor-microseconds.
+`make demo` also runs the same conversion with the filter's amplitude at 0, which must set no_signal, beside the first, since `signoff sim` runs every case of the bench's rows.
+
+Draw the datasheet's plots in doc/plots from a sign-off run folder, naming the run's commit in each plot (`SKIP=histogram` for a run without the model bench):
+
+    make plots RUN=build/signoff/yamber_phase COMMIT=<commit>
+ `make signoff` runs the whole check, as CI does (`.ci/run`), and `make cost` then counts its transistor-microseconds.
 
 ## Operation
 
@@ -116,4 +125,4 @@ That CI run (`.ci/run` in a fresh clone with an empty home, from install through
 | measure/ | measurement code: edge times, demodulated phase, trim search, settling |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs written here |
 | signoff/ | configurations of the readout and of the drawn core, the locked limits and the pending list |
-| doc/ | design review table and failure notes |
+| doc/ | datasheet and its plots (doc/plots.py), design review table and failure notes |

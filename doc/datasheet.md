@@ -1,0 +1,247 @@
+# yamber-phase datasheet
+
+yamber-phase is the phase readout of a thermal-diffusivity temperature sensor, IP for a microcontroller on IHP SG13G2. You drive an electro-thermal filter at 1.171875 MHz from the IP's `drive` pin and connect its two 8 kΩ thermopiles to `tpp` and `tpn`. The filter returns 1.3 mVpp with a phase of 35 to 60 degrees over -40 to 125 °C, and a VCO-based phase-domain sigma-delta modulator turns that phase into a 16-bit result in degrees. A calibration conversion of a known 22.5 degree phase, made by an 80 nA source switched between the two thermopile ends, measures the readout's own delay, and the logic subtracts it from every later conversion.
+
+The IP has three analog blocks and one logic block. The core (gm stage, ring oscillator and level shifter) is drawn, and its figures below come from its extracted layout. The trim DAC and the calibration source are schematics. The logic, `yamber_phase_ctrl`, is synthesisable SystemVerilog.
+
+## Block diagram
+
+```
+                    clk 75 MHz, rst_n, start, cal_mode, trim_mode, log2_periods[3:0], trim[5:0]
+                                               │
+                    ┌──────────────── yamber_phase_ctrl (logic) ────────────────┐
+                    │ drive period timing, phase DAC (F_DEM, 11.25 deg a code)  │── drive ──▶ filter heater
+                    │ 8-bit up/down counter and TRIM counter (clk_cco domain)    │
+                    │ decimation, theta_cal, flags                               │──▶ phase[15:0], freq_count[7:0],
+                    └──┬──────────────────┬───────────────────────────▲─────────┘    busy, done, over,
+              code[5:0], code_n[5:0]   cal_p, cal_n, cal_dump          │ clk_cco      no_signal, bad_setting
+                       ▼                  ▼                            │
+               ┌──── trim_dac ───┐  ┌── cal_source ──┐   ┌──────────── core ─────────────────┐
+               │ 6-bit, 0.2 uA   │  │ 80 nA into tpp │   │ gm_stage ─ ccol ─▶ cco ─▶ level   │
+               │ LSB, steered    │  │ or tpn, holds  │   │ (bias, enable)    3-stage  shifter│
+               └──────┬──────────┘  │ tpcm           │   └──▲─────▲────────▲──────▲──────────┘
+                      │ itrim       └──┬──────┬──────┘      │inp  │inn     │itrim │ibias_dac, ibias_cal
+                      └────────────────┼──────┼─────────────┼─────┼────────┘      │ (to the DAC and source)
+                                  tpp ─┴──────┼─────────────┘     │
+                                  tpn ────────┴───────────────────┘   thermopiles of the filter, tpcm
+```
+
+The gm stage turns the thermopile voltage into the ring's current on its lower rail, ccol, and the ring runs near 250 MHz. The level shifter gives a full-swing clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs, which closes a first-order loop on the filter's phase.
+
+![Core layout](core_layout.png)
+
+*Core layout, as the Magic script layout/core.tcl of commit aa27e05 draws it from the kit's device generators, plotted by layout/core_png.py in the kit's layer colours.*
+
+## Pins
+
+All levels are referred to one supply, vdd, of 1.08 to 1.32 V, which the analog blocks and the logic share.
+
+### Core
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | supply and ground |
+| en | in | CMOS | high enables the bias; low holds the bias and the ring off |
+| inp, inn | in | at tpcm, about 0.2 to 0.3 V (0.28 V at slow_hot) | gm stage inputs, to tpp and tpn |
+| itrim | in/out | analog current node | first stage's output, where the trim DAC's current enters |
+| ibias_dac | out | current sink, 5 uA | bias for the trim DAC's reference |
+| ibias_cal | out | current sink, about 2 uA (1.4 to 3.3 uA over the corners) | bias for the calibration source's reference |
+| clk_cco | out | CMOS, vdd | ring oscillator, level-shifted: 55 to 450 MHz in conversions, up to 1.2 GHz in TRIM |
+
+### Trim DAC
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | supply and ground |
+| ibias_dac | in | current, from the core | reference, 0.2 uA a LSB |
+| code0 to code5 | in | CMOS, from the logic's `code` | gates of the PMOS dump switches: a clear bit dumps that bit's current to vss |
+| code0_n to code5_n | in | CMOS, from the logic's `code_n` | gates of the PMOS steering switches: a set bit, whose complement is low, steers that bit's current into itrim |
+| itrim | out | current | 0 to 63 LSBs into the core's itrim; code 32 leaves the ring near its centre and higher codes raise the frequency |
+
+### Calibration source
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | supply and ground |
+| ibias_cal | in | current, from the core | reference |
+| en | in | CMOS | high enables the 80 nA source |
+| cal_p, cal_n, cal_dump | in | CMOS, from the logic's flops | steer 80 nA into tpp, into tpn, or to tpcm; exactly one is high |
+| tpp, tpn | out | current into the thermopile ends | 80 nA ± 15 % square wave in CAL_MODE, 1.3 mVpp across the 8 kΩ thermopiles |
+| tpcm | out | about 0.2 to 0.3 V (0.28 V at slow_hot) | thermopile common mode, held by a flipped voltage follower |
+
+### Logic
+
+The logic's ports, all CMOS at vdd. `yamber_phase_ctrl` is described in full in the logic's README.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 75 MHz clock; start, cal_mode, trim_mode and log2_periods are sampled on its rising edge |
+| rst_n | in | 1 | asynchronous reset, active low, released synchronously |
+| clk_cco | in | 1 | from the core |
+| start | in | 1 | starts a conversion, or a TRIM measurement, when high while busy is low |
+| cal_mode | in | 1 | CAL_MODE: conversions are calibrations |
+| trim_mode | in | 1 | TRIM: freq_count measures the ring; takes priority over cal_mode |
+| log2_periods | in | 4 | p, with N = 2^p closed-loop periods a conversion, 2 to 10 |
+| trim | in | 6 | trim code, held still while a conversion runs |
+| drive | out | 1 | filter heater drive: 1.17 MHz, or 37.5 MHz in CAL_MODE and TRIM |
+| cal_p, cal_n, cal_dump | out | 1 each | to the calibration source |
+| code, code_n | out | 6 each | trim through a buffer and an inverter, to the trim DAC |
+| busy | out | 1 | high from an accepted start until the conversion ends or aborts |
+| done | out | 1 | high from the end of a conversion or TRIM measurement until the next start |
+| over | out | 1 | the last conversion left the DAC range or read outside 11.25 to 90 degrees |
+| no_signal | out | 1 | the probes differed by less than 5 counts, or a sample hand-over was missing |
+| bad_setting | out | 1 | the last start was refused because p was outside 2 to 10 |
+| phase | out | 16 | result in degrees × 256, two's complement |
+| freq_count | out | 8 | clk_cco / 4 counted over one drive period, saturating at 255; 0 for a stopped ring |
+
+## Operation
+
+### Supply, enable and reset
+
+Apply vdd, then raise en. The constant-gm bias starts by itself, and after the supply ramp and enable the bias and the ring settle within 1.2 µs at every corner (start-up row below). Hold rst_n low until clk runs. In reset, cal_dump is high, so the calibration current goes to tpcm and not into the thermopiles.
+
+### Trim search
+
+The ring's free-running frequency depends on the gm stage's offset, so you must trim it to 250 MHz before the first conversion:
+
+1. Set trim_mode high. The drive pin runs at 37.5 MHz, which keeps the filter's self-heating, and the calibration current is dumped.
+2. Set trim to 32 (the MSB alone), pulse start, and wait for done. done rises once freq_count holds a full drive period that began after the start, at most 2.6 µs later.
+3. Read freq_count. The ring's frequency is 4 × freq_count × 1.171875 MHz, so 250 MHz reads 53 or 54. Keep the bit when the reading is at or below 250 MHz.
+4. Repeat for each lower bit (six measurements in all), then measure the code one above the result and keep whichever of the two codes reads nearer to 250 MHz, the lower on a tie. The search takes seven measurements, at most about 18 µs.
+
+freq_count reads 0 both for a stopped ring and for one faster than the level shifter follows. A 0 at a code above one that ran means too fast, and a 0 below one that ran means too slow. When the first measurement reads 0, measure code 0 once: if it runs, the 0 was a fast ring. The search then takes eight measurements.
+
+The sign-off's benches run this search on the transistors at every corner and read the ring's frequency from clk_cco's edges. The search lands within 238 to 249 MHz at the five corners (trim plot below).
+
+### Calibration conversion
+
+Set trim_mode low and cal_mode high, set log2_periods, and pulse start. In CAL_MODE the drive pin runs at 37.5 MHz, and cal_p and cal_n switch the 80 nA source between tpp and tpn 22.5 degrees after each drive edge of the internal 1.17 MHz reference. The conversion measures that known phase plus the readout's delay, stores it as theta_cal, and shows it on phase. Clear cal_mode only after done, since a mode change while busy aborts the conversion and keeps the previous theta_cal.
+
+### Conversion
+
+Set cal_mode and trim_mode low, set p (log2_periods, 2 to 10), and pulse start while busy is low. A conversion takes one settling period, two open-loop probe periods that measure the loop's gain, and N = 2^p closed-loop periods. From the start to done it takes up to 7.5 µs for N = 4, 17.7 µs for N = 16 and 878 µs for N = 1024 (1.14 kSa/s). The logic then shows
+
+phase = theta - theta_cal + 22.5 degrees
+
+in degrees × 256, where theta is this conversion's raw phase. Before any calibration theta_cal is 22.5 degrees, so phase is the raw theta. done rises and busy falls in the same clock at the end of every conversion. A conversion that ends with over or no_signal leaves phase and theta_cal unchanged, so read the flags with every result.
+
+| Case | Result |
+|---|---|
+| start while busy | ignored |
+| p outside 2 to 10 | bad_setting rises, busy and done stay low |
+| cal_mode or trim_mode changes while busy | abort: busy falls, done stays low, theta_cal and phase are kept |
+| filter's signal missing or too weak | no_signal with done |
+| phase outside 11.25 to 90 degrees, delay included | over with done |
+
+### When to trim and calibrate
+
+Run the trim search, then a calibration conversion, at start-up and after every change of the die temperature of 5 K or more. A code found at one temperature does not hold at another: the gm stage's offset stays in volts while Kvco falls with temperature, so a code found at 25 °C can leave the ring far from 250 MHz at -40 °C, where the filter's signal can stall it every period (design review, case 14). The readout's delay also moves with temperature, and the calibration conversion takes it out again. A bench that holds one trim code over a 5 K change with mismatch is not built yet, so the 5 K step is the design review's figure and has not been simulated.
+
+## Electrical characteristics
+
+Unless a row says otherwise, every figure comes from the signoff run of commit 3128f03 (configuration yamber_phase, CI run, the same table as the run of commit 74d3909), over five corners:
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.2 V | 25 °C | typical |
+| slow_cold | ss | 1.08 V | -40 °C | wcs |
+| slow_hot | ss | 1.08 V | 125 °C | wcs |
+| fast_cold | ff | 1.32 V | -40 °C | bcs |
+| fast_hot | ff | 1.32 V | 125 °C | bcs |
+
+The filter is a bench model with 8 kΩ thermopiles and 1.3 mVpp at 35 or 60 degrees, and every logic pin reaches the analog blocks through 200 Ω with 100 ps edges. "Readout" in the From column means the extracted core with the schematic trim DAC and calibration source. Least and greatest are over the corners and phases that the row lists. The conversion rows run the logic through ngspice's d_cosim.
+
+### Readout
+
+| Parameter | Conditions | Least | Typical | Greatest | Limit | Unit | From |
+|---|---|---|---|---|---|---|---|
+| Phase delay at 1.17 MHz, before calibration | every corner, 35 and 60 deg | 3.496 | 3.680, 3.719 | 3.968 (slow_hot, 60 deg) | at most 4 | deg | readout |
+| Residual phase error after calibration | every corner, 35 and 60 deg | 0.0005 | 0.054, 0.094 | 0.115 (fast_cold, 60 deg) | at most 0.3 | deg | readout |
+| Residual phase error after calibration, mismatch | typical, 35 deg, 4 samples | 0.006 | | 0.073 | at most 0.3 | deg | readout |
+| Input noise at 1.17 MHz, thermopile excluded, a .noise estimate | every corner, 125 °C | 12.40 | 13.27 | 14.23 (slow corners) | at most 15 | nV/√Hz | readout |
+| Input noise of the core alone, a .noise estimate | every corner, 125 °C | 12.45 | 13.23 | 14.07 (slow corners) | at most 15 | nV/√Hz | extracted core (configuration yamber_phase_core, same run) |
+| Trimmed oscillator frequency | every corner | 238.1 (fast_cold) | 247.8 | 249.0 | 220 to 280 | MHz | readout |
+| Trimmed oscillator frequency, mismatch | typical, 8 samples | 241.3 | | 255.9 | 220 to 280 | MHz | readout |
+| Trimmed frequency with a -3 σ or +3 σ input offset, the lower of the two | every corner | 147.9 (slow_cold) | 243.4 | 250.0 | 220 to 280 | MHz | readout, **missed** |
+| Trimmed frequency with a -3 σ or +3 σ input offset, the higher of the two | every corner | 246.0 | 246.0 | 316.2 (fast_cold) | 220 to 280 | MHz | readout, **missed** |
+| Least clk_cco through the filter's signal, trimmed with a 3 σ offset | every corner | 80.5 (slow_cold) | 183.7 | 213.6 | at least 55 | MHz | readout |
+| Greatest clk_cco through the filter's signal, trimmed with a 3 σ offset | every corner | 290.8 | 304.5 | 406.6 (fast_cold) | at most 555 | MHz | readout |
+| 4-period conversion less 4-period calibration, error against the filter's phase | every corner, 35 deg | 0.543 | 0.543 | 1.953 (slow_hot) | at most 3 | deg | readout and logic |
+| The same at 60 deg | typical, 60 deg | | 2.703 | | at most 3 | deg | readout and logic |
+| no_signal with the filter's amplitude at 0 | typical | | set | | set | | readout and logic |
+| Readout power, heater excluded | typical, 1.2 V | | 0.793 | | at most 0.8 | mW | readout on transistors, plus the logic's 0.405 mW, a Liberty estimate from OpenSTA on the synthesised netlist |
+| Bias and oscillator settling after supply ramp and enable | every corner | 0.413 | 0.737 | 1.203 (slow_cold) | at most 20 | µs | readout |
+| Phase margin of the loop that holds tpcm, least over the modes | every corner | 72.8 (slow_cold) | 77.1 | 81.8 | at least 45 | deg | readout |
+| Input pair drain-source voltage above saturation | every corner, 35 deg | 0.228 (slow_cold) | 0.282 | 0.347 | at least 0.1 | V | readout |
+| Tail source drain-source voltage above saturation | every corner, 35 deg | 0.115 (slow_hot) | 0.265 | 0.405 | at least 0.1 | V | readout |
+| Second-stage device drain-source voltage above saturation | every corner, 35 deg | 0.1005 (slow_hot) | 0.203 | 0.291 | at least 0.1 | V | readout |
+| Second-stage cascode drain-source voltage above saturation | every corner, 35 deg | 0.103 (slow_hot) | 0.184 | 0.279 | at least 0.1 | V | readout |
+
+### Model
+
+The real-number model and its bench are not built yet, so these rows hold no figure. They will be filled from the final sign-off run.
+
+| Parameter | Conditions | Value | Limit | Unit | From |
+|---|---|---|---|---|---|
+| Resolution at 1 kSa/s, thermopile noise included (resolution_c) | worst corner, 256 conversions | TBD (model bench) | at most 0.6 (stretch 0.5) | °C rms | model |
+| Model against transistor readout phase delay (delay error) | every corner | TBD (model bench) | at most 0.15 | deg | model and readout |
+| Kvco | typical | TBD (model bench) | | MHz/mV | model bench |
+| Kvco | slow_cold | TBD (model bench) | | MHz/mV | model bench |
+| Kvco | slow_hot | TBD (model bench) | | MHz/mV | model bench |
+| Kvco | fast_cold | TBD (model bench) | | MHz/mV | model bench |
+| Kvco | fast_hot | TBD (model bench) | | MHz/mV | model bench |
+| Readout phase error drift from -40 to 125 °C after one calibration at 25 °C | stretch row | TBD (drift bench) | at most 0.5 | deg | readout |
+
+### Logic
+
+| Parameter | Conditions | Value | Limit | Unit | From |
+|---|---|---|---|---|---|
+| Failed checks of the self-checking logic bench | Icarus, no corner | 1, a listed miss | at most 0 | | logic |
+| Outputs unknown after reset | Icarus, clk_cco held still | 0 | at most 0 | | logic |
+| Setup slack after routing, slow and fast corners, 5 % derate | | TBD (flow) | at least 0 | ns | flow |
+| Hold slack after routing, slow and fast corners, 5 % derate | | TBD (flow) | at least 0 | ns | flow |
+| Routing violations | | TBD (flow) | at most 0 | | flow |
+| Logic area after routing | | TBD (flow) | | µm² | flow |
+| Logic power after routing | typical | TBD (flow) | | mW | flow |
+
+Until the flow runs, the logic's synthesis gives 1674 cells (243 flip-flops, 23 clock gates) in 26,506 µm², and a gate-level simulation of one 16-period conversion gives 0.405 mW as a Liberty estimate from OpenSTA (logic README, section Power). The logic bench's miss is the case "gain 0.75 45 deg N 16", which reads 46.54 degrees against 45 ± 1.46 degrees because its noiseless front end locks the loop into a repeating code pattern.
+
+### Limits not met and open items
+
+These stand on the sign-off's pending list. No limit has been relaxed for them.
+
+| Item | Figure | Limit or aim | State |
+|---|---|---|---|
+| Trimmed frequency with a -3 σ input offset at slow_cold | 147.9 MHz at code 63 | 220 to 280 MHz | missed: needs about code 70. The DAC's LSB follows the bias current, which falls at the cold corners while the pair's gm does not, so the range in millivolts is short there (about 0.13 mV a code at slow_cold against 0.25 mV at fast_hot), and the centre moves with process (code 36 at slow_cold, 19 at fast_hot) |
+| Trimmed frequency with a +3 σ input offset at fast_cold | 316.2 MHz at code 0 | 220 to 280 MHz | missed: needs about two codes below 0, same cause |
+| Phase delay margin before drawing | 3.968 deg at slow_hot, 60 deg | 3.5 deg | not kept; the limit of 4 deg is met with 0.03 deg to spare |
+| Input noise margin before drawing | 14.23 nV/√Hz at the slow corners | 14 nV/√Hz | not kept; the limit of 15 is met |
+| Calibration switch charge at fast_cold | 0.031 fC net a switch edge (block bench) | 0.02 fC budget | over its budget; the residual rows are met all the same |
+| Calibration current with resistor and transistor corners crossed | 54.8 to 109.5 nA | 80 nA ± 15 % | outside, at crossings outside the locked corners; the residual at 35 deg still reads 0.098 and 0.029 deg at both -40 °C extremes |
+| clk_cco duty cycle at the trimmed code | 0.38 at fast_hot, 0.64 at slow_cold | 40 to 60 % | outside; the counter's minimum pulse width is to be checked in the flow |
+| Trim after a step that stops the ring | up to 11.7 MHz high at slow_cold | within 250 ± 30 MHz | within the limit, but the search can keep a code one off |
+| Skew between cal_p and cal_n | 0.055 to 0.126 deg of calibration phase at 40 ps | 0.03 deg of the residual budget | a constraint of the logic's flow, not written yet |
+| 4-period conversions | 0.54 to 1.95 deg at 35 deg, 2.70 at 60 deg | 3 deg | met, but the decimation, not the transistors, sets the error: clk_cco's demodulated phase reads within 0.06 deg of the filter model after calibration |
+| Trim code held over 5 K, freq_count at 1.2 GHz on the timed netlist | | | benches not built |
+
+## Plots
+
+![Phase delay and residual](plots/phase.png)
+
+*Phase delay before calibration and residual after it, at every corner with the filter at 35 and 60 degrees. Signoff run of commit 3128f03, extracted core with the schematic trim DAC and calibration source.*
+
+![Input noise sources](plots/noise.png)
+
+*Largest input noise sources at the worst corner, 125 °C, with their flicker parts, as the noise bench lists them. Signoff run of commit 3128f03, extracted core with the schematic trim DAC, a .noise estimate.*
+
+![Trim search](plots/trim.png)
+
+*Codes measured by the trim search at each corner, and the code kept. Signoff run of commit 3128f03, extracted core with the schematic trim DAC and calibration source.*
+
+![Headroom](plots/headroom.png)
+
+*Drain-source voltage above saturation of the gm stage's pair, tail, second stage and cascode, over whole drive periods of the running ring. Signoff run of commit 3128f03, extracted core.*
+
+The conversion histogram at the model's worst corner (plots/histogram.png) is drawn once the model bench is in the sign-off.
+
+Each plot is made by `make plots RUN=<run folder> COMMIT=<commit>` and names its run and commit in its footer and in its PNG text. With `SKIP=histogram` the script leaves out the model's histogram for a run that has no model bench. A run that lacks a row or holds a line that the script cannot read makes it fail, and no plot is drawn from it.
