@@ -69,7 +69,7 @@ Run the whole readout at the typical corner on the filter model at 35 degrees (t
 
     make demo
 
-`signoff sim` prints a bench's figures only when the bench ends, so `make demo` follows the benches' own logs in their run folders while they run: the trim search's steps, the calibration conversion and conversion it starts, and the readings, with the elapsed time every five minutes. It then prints signoff's result and exits with its status.
+`signoff sim` prints a bench's figures only when the bench ends, so `make demo` follows the benches' own logs in their run folders while they run: the trim search's steps, the calibration conversion and conversion it starts, and the readings, with the elapsed time every five minutes. It then prints signoff's result and exits with its status. After the build it takes about 23 minutes: 1,375 s on commit 9a92416, with both conversions held to two cores of the 8-core machine, where the amplitude 0 case ended after 6 minutes and the case at 35 degrees ran 23 minutes in all. It read calibration 26.8008 degrees and conversion 35.5430 degrees, an error of 0.543 degrees, as in the sign-off.
 
 Run the tests of the project's own code (measurement code, logic bench and reset test):
 
