@@ -142,7 +142,7 @@ def read_conversions(run):
         resolutions[log.parent.name] = float(found[0])
     if not resolutions:
         raise PlotError(f"{model} holds no model bench logs")
-    worst = max(resolutions, key=lambda name: (resolutions[name], -sorted(resolutions).index(name)))
+    worst = max(sorted(resolutions), key=resolutions.get)
     path = model / worst / "conversions.txt"
     if not path.is_file():
         raise PlotError(f"{path} is missing: the model bench left no conversions at its worst corner")

@@ -7,23 +7,22 @@ The IP has three analog blocks and one logic block. The core (gm stage, ring osc
 ## Block diagram
 
 ```
-                    clk 75 MHz, rst_n, start, cal_mode, trim_mode, log2_periods[3:0], trim[5:0]
-                                               │
-                    ┌──────────────── yamber_phase_ctrl (logic) ────────────────┐
-                    │ drive period timing, phase DAC (F_DEM, 11.25 deg a code)  │── drive ──▶ filter heater
-                    │ 8-bit up/down counter and TRIM counter (clk_cco domain)    │
-                    │ decimation, theta_cal, flags                               │──▶ phase[15:0], freq_count[7:0],
-                    └──┬──────────────────┬───────────────────────────▲─────────┘    busy, done, over,
-              code[5:0], code_n[5:0]   cal_p, cal_n, cal_dump          │ clk_cco      no_signal, bad_setting
-                       ▼                  ▼                            │
-               ┌──── trim_dac ───┐  ┌── cal_source ──┐   ┌──────────── core ─────────────────┐
-               │ 6-bit, 0.2 uA   │  │ 80 nA into tpp │   │ gm_stage ─ ccol ─▶ cco ─▶ level   │
-               │ LSB, steered    │  │ or tpn, holds  │   │ (bias, enable)    3-stage  shifter│
-               └──────┬──────────┘  │ tpcm           │   └──▲─────▲────────▲──────▲──────────┘
-                      │ itrim       └──┬──────┬──────┘      │inp  │inn     │itrim │ibias_dac, ibias_cal
-                      └────────────────┼──────┼─────────────┼─────┼────────┘      │ (to the DAC and source)
-                                  tpp ─┴──────┼─────────────┘     │
-                                  tpn ────────┴───────────────────┘   thermopiles of the filter, tpcm
+   clk (75 MHz), rst_n, start, cal_mode, trim_mode, log2_periods[3:0], trim[5:0]
+                                        ▼
+   ┌──────────────────────────── yamber_phase_ctrl (logic) ─────────────────────────────┐
+   │ drive period timing, phase DAC (F_DEM, 11.25 deg a code)                           ├─ drive ─▶ filter heater
+   │ 8-bit up/down counter and TRIM counter in the clk_cco domain                       ├─▶ phase, freq_count
+   │ decimation, theta_cal, flags                                                       ├─▶ busy, done, flags
+   └─────┬────────────────────────────────────▲─────────────────────────────────────┬───┘
+         │ code[5:0], code_n[5:0]             │ clk_cco                             │ cal_p, cal_n,
+         ▼                                    │                                     ▼ cal_dump
+   ┌─ trim_dac ──┐           ┌──────────────── core ─────────────────┐            ┌─ cal_source ─┐
+   │ 6 bits,     ├─ itrim ──▶│ gm_stage ─ ccol ─▶ cco ─▶             │            │ 80 nA into   │
+   │ 0.2 uA LSB  │◀──────────┤ level shifter, bias, enable           ├───────────▶│ tpp or tpn,  │
+   └─────────────┘ ibias_dac └───────▲──────────▲────────────────────┘ ibias_cal  │ holds tpcm   │
+                                     │ inp      │ inn                             └──┬────┬────┬─┘
+                                     │          │                                    │tpp │tpn │tpcm
+   filter thermopiles, 8 kΩ each ────┴──────────┴────────────────────────────────────┴────┴────┘
 ```
 
 The gm stage turns the thermopile voltage into the ring's current on its lower rail, ccol, and the ring runs near 250 MHz. The level shifter gives a full-swing clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs, which closes a first-order loop on the filter's phase.
