@@ -6,7 +6,8 @@ is then near DC), then drives the filter at 1.17 MHz for three periods. The step
 the model's free-running frequency, Kvco and delay; .noise at the trimmed code gives its
 input noise, to which the thermopiles' own noise at the corner's temperature is added.
 The model, run with the logic, then reads the same filter for its own phase delay, and
-converts 256 times at 1 kSa/s for the resolution. The three periods of the transistors
+converts 256 times at 1 kSa/s for the resolution, taken over the conversions that give a
+result; those that end with a flag are counted. The three periods of the transistors
 are the delay the model is held to.
 """
 
@@ -178,8 +179,12 @@ def bench():
     # 256 conversions with noise, after one calibration
     printed, where = run_model("model_conversions", {**settings, "noise_v_rthz": f"{noise:.6e}", "seed": SEED,
                                                      "conversions": CONVERSIONS, "log2_periods": LOG2_PERIODS})
-    results = model_output.conversions(printed, CONVERSIONS)
+    results, flagged = model_output.conversions(printed, CONVERSIONS)
     print(f"model calibration reads {model_output.calibration(printed):.4f} deg", flush=True)
+    for number, over, no_signal in flagged:
+        print(f"conversion {number} flagged: over {over}, no_signal {no_signal}", flush=True)
+    if len(results) < CONVERSIONS // 2:
+        raise readout.BenchError(f"{len(flagged)} of {CONVERSIONS} model conversions flagged: too few results")
     (readout.folder() / "conversions.txt").write_text("".join(f"{value:.6f}\n" for value in results))
     spread = float(np.std(results, ddof=1))
 
@@ -193,6 +198,7 @@ def bench():
     print(f"delay_error_deg = {abs(model_delay - delay):.4f}")
     print(f"conversion_mean_deg = {float(np.mean(results)):.4f}")
     print(f"conversion_rms_deg = {spread:.5f}")
+    print(f"flagged_conversions = {len(flagged)}")
     print(f"resolution_c = {spread / etf.law_slope(temperature):.4f}")
 
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from .errors import MeasureError
 
-CONVERSION = re.compile(r"^conversion (\d+) = (\S+)\s*$", re.M)
+CONVERSION = re.compile(r"^conversion (\d+) (?:= (\S+)|failed: over ([01]) no_signal ([01]))\s*$", re.M)
 
 
 def read_times(path):
@@ -30,20 +30,30 @@ def read_times(path):
 
 
 def conversions(text, expected):
-    """Results of 'conversion i = degrees' lines, numbered from 1 to expected."""
+    """Results of 'conversion i = degrees' lines, numbered from 1 to expected, and the flagged.
+
+    A conversion that ended with a flag prints 'conversion i failed: over o no_signal n'
+    in its place; it gives no result. Returns (results, flagged), where flagged lists
+    (i, over, no_signal) of each.
+    """
     found = CONVERSION.findall(text)
     if len(found) != expected:
-        raise MeasureError(f"{len(found)} conversion results where {expected} were asked for")
-    numbers = [int(number) for number, _ in found]
+        raise MeasureError(f"{len(found)} conversion lines where {expected} were asked for")
+    numbers = [int(number) for number, *_ in found]
     if numbers != list(range(1, expected + 1)):
-        raise MeasureError("conversion results are not numbered 1 to the count in order")
-    try:
-        values = [float(value) for _, value in found]
-    except ValueError as error:
-        raise MeasureError(f"a conversion result is not a number: {error}") from error
+        raise MeasureError("conversion lines are not numbered 1 to the count in order")
+    values, flagged = [], []
+    for number, value, over, no_signal in found:
+        if value:
+            try:
+                values.append(float(value))
+            except ValueError as error:
+                raise MeasureError(f"conversion {number}: the result is not a number: {value!r}") from error
+        else:
+            flagged.append((int(number), int(over), int(no_signal)))
     if not all(math.isfinite(value) for value in values):
         raise MeasureError("a conversion result is not finite")
-    return np.array(values)
+    return np.array(values), flagged
 
 
 def calibration(text):

@@ -31,8 +31,9 @@ def test_empty_times_fail():
 
 def test_conversions_in_order():
     text = (CASES / "conversions.log").read_text()
-    values = conversions(text, 3)
+    values, flagged = conversions(text, 3)
     assert list(values) == [44.1, 45.3, 44.7]
+    assert flagged == []
     assert calibration(text) == 24.75
 
 
@@ -44,9 +45,18 @@ def test_conversion_count_must_match():
         conversions(text, 2)
 
 
-def test_flagged_conversion_fails():
+def test_flagged_conversion_is_listed_not_read():
+    values, flagged = conversions((CASES / "conversions_flagged.log").read_text(), 3)
+    assert list(values) == [44.1, 44.7]
+    assert flagged == [(2, 1, 0)]
+
+
+def test_garbled_conversion_line_fails():
+    text = "conversion 1 = 44.0\nconversion 2 = 45.0.1\n"
     with pytest.raises(MeasureError):
-        conversions((CASES / "conversions_flagged.log").read_text(), 3)
+        conversions(text, 2)
+    with pytest.raises(MeasureError):
+        conversions("conversion 1 = 44.0\nconversion 2 failed: over 2 no_signal 0\n", 2)
 
 
 def test_conversions_out_of_order_fail():
