@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIG := signoff/yamber_phase.toml
 PYTHON ?= python3
 
-.PHONY: all rtl cosim synth power test test-python test-rtl demo blocks time-core signoff cost pending clean
+.PHONY: all rtl cosim synth power model test test-python test-rtl demo blocks time-core signoff cost pending clean
 
 all: rtl
 
@@ -21,6 +21,10 @@ synth:
 
 power:
 	$(MAKE) -C rtl power
+
+# real-number readout model with the logic, Verilator binary in build/model
+model:
+	$(MAKE) -C model
 
 # tests of the project's own code
 test: test-python test-rtl
