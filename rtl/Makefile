@@ -6,6 +6,7 @@ SHELL := /bin/bash
 
 RTL_DIR := $(abspath .)
 TB_DIR  := $(abspath ../tb)
+MODEL   := $(abspath ../model/yamber_phase_readout_model.sv)
 SYN_DIR := $(abspath ../syn)
 BUILD   ?= $(RTL_DIR)/build
 
@@ -44,7 +45,7 @@ $(BUILD):
 	mkdir -p $@
 
 # logic bench
-$(BUILD)/ctrl_tb.vvp: $(RTL) $(TB_DIR)/yamber_phase_frontend.sv $(TB_DIR)/yamber_phase_ctrl_tb.sv | $(BUILD)
+$(BUILD)/ctrl_tb.vvp: $(RTL) $(MODEL) $(TB_DIR)/yamber_phase_ctrl_tb.sv | $(BUILD)
 	@$(call require_tool,$(IVERILOG))
 	$(IVERILOG) $(IVERILOG_FLAGS) -s yamber_phase_ctrl_tb -o $@ $^
 
@@ -56,7 +57,8 @@ sim: $(BUILD)/ctrl_tb.vvp
 	grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' $(BUILD)/sim.log
 	@# a failing case passes only when it is a listed miss
 	sed -n 's/^FAIL \([^:]*\):.*/\1/p' $(BUILD)/sim.log > $(BUILD)/failed.txt
-	grep -v '^#' $(TB_DIR)/listed_misses | sed 's/ *#.*//' > $(BUILD)/listed.txt
+	@# the list may hold no case; sed still fails when the file is missing
+	sed -e '/^#/d' -e 's/ *#.*//' -e '/^$$/d' $(TB_DIR)/listed_misses > $(BUILD)/listed.txt
 	@while read -r name; do \
 	  if grep -qxF "$$name" $(BUILD)/listed.txt; then echo "listed miss: $$name"; \
 	  else echo "unlisted failure: $$name"; exit 1; fi; \
@@ -122,7 +124,7 @@ $(BUILD)/sg13g2_functional.v: | $(BUILD)
 	    $(CELL_VERILOG)/sg13g2_stdcell.v > $@
 
 $(BUILD)/power_tb.vvp: $(BUILD)/yamber_phase_ctrl.netlist.v $(BUILD)/sg13g2_functional.v \
-                       $(TB_DIR)/yamber_phase_frontend.sv $(TB_DIR)/yamber_phase_power_tb.sv
+                       $(MODEL) $(TB_DIR)/yamber_phase_power_tb.sv
 	@$(call require_tool,$(IVERILOG))
 	@$(call require_file,$(CELL_VERILOG)/sg13g2_udp.v)
 	$(IVERILOG) -g2012 -Wno-timescale -s yamber_phase_power_tb -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v

@@ -4,18 +4,35 @@
 
 module yamber_phase_ctrl_tb;
 
+  localparam real PI          = 3.14159265358979323846;
   localparam real CLK_HALF_NS = 1000.0 / 75.0 / 2.0;
   localparam real CLK_NS      = 2.0 * CLK_HALF_NS;
   localparam real PERIOD_NS   = 64.0 * CLK_NS;
+  localparam real DRIVE_HZ    = 75.0e6 / 64.0;
   localparam real DELAY_DEG   = 2.5;
   localparam real CAL_RATIO   = 1.2;
+  localparam real F0_HZ       = 250.0e6;
+
+  // the filter's fundamental, 1.3 mVpp: A = 0.65 mV peak at the input
+  localparam real FILTER_VPP  = 1.3e-3;
+  localparam real AMPLITUDE_V = FILTER_VPP / 2.0;
+
+  // loop gain per unit of Kvco: G = Kvco A (2/pi) T pi/180 counts per degree
+  localparam real GAIN_PER_KVCO = AMPLITUDE_V * (2.0 / PI) / DRIVE_HZ * PI / 180.0;
 
   // tolerance: 3 sigma of the quantization budget, 0.82/(G sqrt(N)) a conversion, plus 0.3 deg
   localparam real QUANT_DEG = 0.82;
   localparam real RESIDUAL_DEG = 0.3;
 
-  // input noise at 125 C, 0.075 deg over 572 Hz, is 2.4 deg rms a drive period
+  // input noise at 125 C, 0.075 deg over 572 Hz, is 2.4 deg rms a drive period. White
+  // noise of one-sided density S, demodulated by a +-1 square over a period T, gives
+  // Kvco^2 S T / 2 counts^2, so 2.4 deg takes sqrt(S) = 2.4 A (2/pi) pi/180 sqrt(2 T),
+  // 22.6 nV/rtHz, whatever the gain
   localparam real NOISE_DEG = 2.4;
+  localparam real NOISE_V_RTHZ = NOISE_DEG * AMPLITUDE_V * (2.0 / PI) * PI / 180.0 * $sqrt(2.0 / DRIVE_HZ);
+
+  // odd harmonics in the expected reading; the 1/n^2 weights leave 0.0001 deg past 50
+  localparam int HARMONICS = 50;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -68,9 +85,10 @@ module yamber_phase_ctrl_tb;
     .code_n       (code_n)
   );
 
-  yamber_phase_frontend frontend (
+  yamber_phase_readout_model model (
     .drive   (drive),
     .cal_p   (cal_p),
+    .cal_n   (cal_n),
     .clk_cco (clk_cco)
   );
 
@@ -190,14 +208,108 @@ module yamber_phase_ctrl_tb;
     start = 1'b0;
   endtask
 
-  task automatic set_front_end(input real phase_in, input real gain);
-    frontend.filter_phase_deg = phase_in;
-    frontend.filter_gain = gain;
-    frontend.cal_gain = CAL_RATIO * gain;
-    frontend.readout_delay_deg = DELAY_DEG;
-    frontend.free_running_mhz = 250.0;
-    frontend.noise_deg = 0.0;
-    frontend.stopped = 1'b0;
+  // Kvco for a loop gain in counts per degree
+  function automatic real kvco_for(input real gain);
+    return gain / GAIN_PER_KVCO;
+  endfunction
+
+  // lag that delays the fundamental by the given phase
+  function automatic real tau_for(input real delay_deg);
+    return $tan(delay_deg * PI / 180.0) / (2.0 * PI * DRIVE_HZ);
+  endfunction
+
+  // Reading of an ideal decimation of the model's input: where the count difference
+  // falls through zero, less 90 degrees. A square wave's odd harmonics, 1/n, pass the
+  // three filter sections (none for the calibration source, which starts 22.5 degrees
+  // after the drive) and the lag, and the count difference weighs harmonic n by 1/n.
+  // The filter's harmonics move the reading from phase + delay, by 0.8 deg at 45 deg
+  // (the filter model's ideal reading, with the lag).
+  real reading_weight[HARMONICS];
+  real reading_shift[HARMONICS];
+
+  function automatic real ideal_reading(input real phase_in, input real delay_deg, input bit calibration);
+    real section;
+    real lag;
+    real start_deg;
+    real low;
+    real high;
+    real middle;
+    real value;
+    real previous;
+    int  n;
+    section = $tan(phase_in * PI / 540.0);
+    lag = $tan(delay_deg * PI / 180.0);
+    start_deg = calibration ? 22.5 : 0.0;
+    for (int k = 0; k < HARMONICS; k++) begin
+      n = 2 * k + 1;
+      reading_weight[k] = 1.0 / ($sqrt(1.0 + (n * lag) ** 2) * n * n);
+      reading_shift[k] = -$atan(n * lag) - n * start_deg * PI / 180.0;
+      if (!calibration) begin
+        reading_weight[k] = reading_weight[k] / (1.0 + (n * section) ** 2) ** 1.5;
+        reading_shift[k] = reading_shift[k] - 3.0 * $atan(n * section);
+      end
+    end
+    // the falling zero within 45 degrees of the fundamental's, by a 0.5 degree grid
+    low = (calibration ? 22.5 : phase_in) + delay_deg + 45.0;
+    previous = count_difference(low);
+    for (high = low + 0.5; high <= low + 90.0; high += 0.5) begin
+      value = count_difference(high);
+      if (previous > 0.0 && value <= 0.0)
+        break;
+      previous = value;
+    end
+    if (high > low + 90.0)
+      $fatal(1, "no falling zero near %.2f deg", low + 45.0);
+    low = high - 0.5;
+    for (int i = 0; i < 40; i++) begin
+      middle = 0.5 * (low + high);
+      if (count_difference(middle) > 0.0)
+        low = middle;
+      else
+        high = middle;
+    end
+    return 0.5 * (low + high) - 90.0;
+  endfunction
+
+  function automatic real count_difference(input real theta_deg);
+    real sum;
+    sum = 0.0;
+    for (int k = 0; k < HARMONICS; k++)
+      sum += reading_weight[k] * $cos((2 * k + 1) * theta_deg * PI / 180.0 + reading_shift[k]);
+    return sum;
+  endfunction
+
+  // expected readings with the bench's readout delay: a normal conversion without and
+  // with calibration, and the calibration itself
+  function automatic real expected_raw(input real phase_in);
+    return ideal_reading(phase_in, DELAY_DEG, 1'b0);
+  endfunction
+
+  function automatic real expected_calibration();
+    return ideal_reading(0.0, DELAY_DEG, 1'b1);
+  endfunction
+
+  function automatic real expected_calibrated(input real phase_in);
+    return expected_raw(phase_in) - expected_calibration() + 22.5;
+  endfunction
+
+  // readout model for a filter phase and a loop gain in counts per degree; the
+  // calibration source's square wave is CAL_RATIO times the filter's peak
+  task automatic set_model(input real phase_in, input real gain);
+    model.filter_phase_deg = phase_in;
+    model.filter_amplitude_vpp = FILTER_VPP;
+    model.kvco_hz_per_v = kvco_for(gain);
+    model.cal_amplitude_v = CAL_RATIO * AMPLITUDE_V;
+    model.tau_s = tau_for(DELAY_DEG);
+    model.f0_hz = F0_HZ;
+    model.noise_v_rthz = 0.0;
+  endtask
+
+  // ring forced to a frequency with no input: no Kvco
+  task automatic force_ring(input real hz);
+    model.f0_hz = hz;
+    model.kvco_hz_per_v = 0.0;
+    model.noise_v_rthz = 0.0;
   endtask
 
   // run one conversion and wait for done, or for busy to fall
@@ -236,9 +348,7 @@ module yamber_phase_ctrl_tb;
   task automatic trim(input string name, input real mhz, input int low, input int high);
     real limit_ns;
     @(negedge clk);
-    frontend.free_running_mhz = mhz;
-    frontend.filter_gain = 0.0;
-    frontend.cal_gain = 0.0;
+    force_ring(mhz * 1.0e6);
     trim_mode = 1'b1;
     cal_mode = 1'b0;
     #(PERIOD_NS);
@@ -326,7 +436,7 @@ module yamber_phase_ctrl_tb;
       $dumpvars(0, yamber_phase_ctrl_tb);
     end
 
-    set_front_end(45.0, 0.93);
+    set_model(45.0, 0.93);
     #(10.0 * CLK_NS);
     rst_n = 1'b1;
     #(4.0 * PERIOD_NS);
@@ -344,40 +454,42 @@ module yamber_phase_ctrl_tb;
 
     $display("case group: normal conversions without calibration, G 0.93");
     foreach (phases[i]) begin
-      set_front_end(phases[i], 0.93);
-      measure($sformatf("normal %0d deg N 4", phases[i]), 1'b0, 2, phases[i] + DELAY_DEG, tolerance(0.93, 4, 1));
-      measure($sformatf("normal %0d deg N 16", phases[i]), 1'b0, 4, phases[i] + DELAY_DEG, tolerance(0.93, 16, 1));
+      set_model(phases[i], 0.93);
+      measure($sformatf("normal %0d deg N 4", phases[i]), 1'b0, 2, expected_raw(phases[i]), tolerance(0.93, 4, 1));
+      measure($sformatf("normal %0d deg N 16", phases[i]), 1'b0, 4, expected_raw(phases[i]), tolerance(0.93, 16, 1));
     end
 
     $display("case group: calibration, then conversion");
-    set_front_end(35.0, 0.93);
-    measure("calibration N 4", 1'b1, 2, 22.5 + DELAY_DEG, tolerance(CAL_RATIO * 0.93, 4, 1));
-    measure("calibrated 35 deg N 4", 1'b0, 2, 35.0, tolerance(0.93, 4, 2));
-    set_front_end(60.0, 0.93);
-    measure("calibrated 60 deg N 4", 1'b0, 2, 60.0, tolerance(0.93, 4, 2));
-    measure("calibration N 16", 1'b1, 4, 22.5 + DELAY_DEG, tolerance(CAL_RATIO * 0.93, 16, 1));
-    set_front_end(35.0, 0.93);
-    measure("calibrated 35 deg N 16", 1'b0, 4, 35.0, tolerance(0.93, 16, 2));
-    set_front_end(60.0, 0.93);
-    measure("calibrated 60 deg N 16", 1'b0, 4, 60.0, tolerance(0.93, 16, 2));
-    set_front_end(47.5, 0.93);
-    measure("calibrated 47.5 deg N 1024", 1'b0, 10, 47.5, tolerance(0.93, 1024, 2));
+    set_model(35.0, 0.93);
+    measure("calibration N 4", 1'b1, 2, expected_calibration(), tolerance(CAL_RATIO * 0.93, 4, 1));
+    measure("calibrated 35 deg N 4", 1'b0, 2, expected_calibrated(35.0), tolerance(0.93, 4, 2));
+    set_model(60.0, 0.93);
+    measure("calibrated 60 deg N 4", 1'b0, 2, expected_calibrated(60.0), tolerance(0.93, 4, 2));
+    measure("calibration N 16", 1'b1, 4, expected_calibration(), tolerance(CAL_RATIO * 0.93, 16, 1));
+    set_model(35.0, 0.93);
+    measure("calibrated 35 deg N 16", 1'b0, 4, expected_calibrated(35.0), tolerance(0.93, 16, 2));
+    set_model(60.0, 0.93);
+    measure("calibrated 60 deg N 16", 1'b0, 4, expected_calibrated(60.0), tolerance(0.93, 16, 2));
+    set_model(47.5, 0.93);
+    measure("calibrated 47.5 deg N 1024", 1'b0, 10, expected_calibrated(47.5), tolerance(0.93, 1024, 2));
 
     $display("case group: gain from 0.5 to 1.5 count/deg");
     foreach (gains[i]) begin
-      set_front_end(45.0, gains[i]);
-      measure($sformatf("gain %.2f calibration", gains[i]), 1'b1, 4, 22.5 + DELAY_DEG,
+      set_model(45.0, gains[i]);
+      measure($sformatf("gain %.2f calibration", gains[i]), 1'b1, 4, expected_calibration(),
               tolerance(CAL_RATIO * gains[i], 16, 1));
-      measure($sformatf("gain %.2f 45 deg N 16", gains[i]), 1'b0, 4, 45.0, tolerance(gains[i], 16, 2));
+      measure($sformatf("gain %.2f 45 deg N 16", gains[i]), 1'b0, 4, expected_calibrated(45.0),
+              tolerance(gains[i], 16, 2));
     end
 
     $display("case group: input noise, seeded");
     foreach (noisy_gains[i]) begin
-      set_front_end(45.0, noisy_gains[i]);
-      frontend.noise_deg = NOISE_DEG;
-      measure($sformatf("noisy gain %.2f calibration N 64", noisy_gains[i]), 1'b1, 6, 22.5 + DELAY_DEG,
+      set_model(45.0, noisy_gains[i]);
+      model.noise_v_rthz = NOISE_V_RTHZ;
+      model.seed = 11 + i;
+      measure($sformatf("noisy gain %.2f calibration N 64", noisy_gains[i]), 1'b1, 6, expected_calibration(),
               noisy_tolerance(CAL_RATIO * noisy_gains[i], 64, 1));
-      measure($sformatf("noisy gain %.2f 45 deg N 64", noisy_gains[i]), 1'b0, 6, 45.0,
+      measure($sformatf("noisy gain %.2f 45 deg N 64", noisy_gains[i]), 1'b0, 6, expected_calibrated(45.0),
               noisy_tolerance(noisy_gains[i], 64, 2));
     end
 
@@ -390,39 +502,39 @@ module yamber_phase_ctrl_tb;
     trim_mode = 1'b0;
 
     $display("case group: misuse");
-    set_front_end(45.0, 0.0);
+    set_model(45.0, 0.0);
     previous_phase = phase_deg();
     convert(1'b0, 2, finished);
     check("zero amplitude", finished && no_signal && !over && phase_deg() == previous_phase, flags());
 
-    set_front_end(45.0, 0.93);
-    frontend.stopped = 1'b1;
+    set_model(45.0, 0.93);
+    force_ring(0.0);
     convert(1'b0, 2, finished);
     check("clk_cco stopped", finished && no_signal && !over && phase_deg() == previous_phase, flags());
 
-    set_front_end(45.0, 0.93);
+    set_model(45.0, 0.93);
     @(negedge clk);
     log2_periods = 4'd4;
     #(2.0 * PERIOD_NS);
     pulse_start();
     #(8.0 * PERIOD_NS);
-    frontend.stopped = 1'b1;
+    force_ring(0.0);
     #(2.0 * PERIOD_NS);
     check("clk_cco stops in the closed loop", done && !busy && no_signal && !over, flags());
 
-    set_front_end(105.0, 0.93);
+    set_model(105.0, 0.93);
     convert(1'b0, 2, finished);
     check("105 deg N 4", finished && over && !no_signal, flags());
 
-    set_front_end(150.0, 0.93);
+    set_model(150.0, 0.93);
     convert(1'b0, 2, finished);
     check("150 deg N 4", finished && over && !no_signal, flags());
 
-    set_front_end(5.0, 0.93);
+    set_model(5.0, 0.93);
     convert(1'b0, 2, finished);
     check("5 deg N 4", finished && over && !no_signal, flags());
 
-    set_front_end(45.0, 0.93);
+    set_model(45.0, 0.93);
     @(negedge clk);
     log2_periods = 4'd1;
     pulse_start();
@@ -439,7 +551,7 @@ module yamber_phase_ctrl_tb;
     check("log2_periods 11 stays idle", bad_setting && !busy && !done, flags());
 
     // a second start with N 1024 must not change the running N 4 conversion
-    set_front_end(50.0, 0.93);
+    set_model(50.0, 0.93);
     @(negedge clk);
     log2_periods = 4'd2;
     pulse_start();
@@ -457,13 +569,13 @@ module yamber_phase_ctrl_tb;
     disable fork;
     tol = tolerance(0.93, 4, 2);
     check("start while busy", done && !busy && !over && !no_signal && $realtime - start_ns < 10.0 * PERIOD_NS
-          && $abs(phase_deg() - 50.0) <= tol,
-          $sformatf("phase %.3f deg after %.2f periods, expected 50 +- %.3f, %s", phase_deg(),
-                    ($realtime - start_ns) / PERIOD_NS, tol, flags()));
+          && $abs(phase_deg() - expected_calibrated(50.0)) <= tol,
+          $sformatf("phase %.3f deg after %.2f periods, expected %.3f +- %.3f, %s", phase_deg(),
+                    ($realtime - start_ns) / PERIOD_NS, expected_calibrated(50.0), tol, flags()));
 
     // a calibration aborted by cal_mode must leave the stored calibration alone
-    set_front_end(45.0, 0.93);
-    frontend.readout_delay_deg = 12.0;
+    set_model(45.0, 0.93);
+    model.tau_s = tau_for(12.0);
     @(negedge clk);
     cal_mode = 1'b1;
     log2_periods = 4'd2;
@@ -476,8 +588,8 @@ module yamber_phase_ctrl_tb;
     check("cal_mode change aborts", !busy && !done && !over && !no_signal, flags());
     #(8.0 * PERIOD_NS);
     check("aborted calibration gives no done", !busy && !done, flags());
-    set_front_end(45.0, 0.93);
-    measure("old calibration kept", 1'b0, 4, 45.0, tolerance(0.93, 16, 2));
+    set_model(45.0, 0.93);
+    measure("old calibration kept", 1'b0, 4, expected_calibrated(45.0), tolerance(0.93, 16, 2));
 
     // a conversion aborted by cal_mode or trim_mode
     @(negedge clk);
@@ -499,7 +611,7 @@ module yamber_phase_ctrl_tb;
     check("trim_mode raised mid-conversion aborts", !busy && !done, flags());
     @(negedge clk);
     trim_mode = 1'b0;
-    measure("conversion after aborts", 1'b0, 4, 45.0, tolerance(0.93, 16, 2));
+    measure("conversion after aborts", 1'b0, 4, expected_calibrated(45.0), tolerance(0.93, 16, 2));
 
     // two LSBs of truncation, in the residue division and in the shift by N
     check("decimation arithmetic", reference_count >= 20 && reference_worst <= 2.0 / 256.0,

@@ -56,16 +56,22 @@ module yamber_phase_power_tb;
     .code_n       (code_n)
   );
 
-  yamber_phase_frontend frontend (
+  yamber_phase_readout_model model (
     .drive   (drive),
     .cal_p   (cal_p),
+    .cal_n   (cal_n),
     .clk_cco (clk_cco)
   );
 
   initial begin
-    frontend.filter_phase_deg = 45.0;
-    frontend.filter_gain = 0.93;
-    frontend.readout_delay_deg = 2.5;
+    // a 45 degree filter, G = 0.93 count/deg (Kvco 151 MHz/mV at 1.3 mVpp) and a lag
+    // of 2.5 degrees at the drive frequency (5.93 ns)
+    model.filter_phase_deg = 45.0;
+    model.filter_amplitude_vpp = 1.3e-3;
+    model.kvco_hz_per_v = 150.9e9;
+    model.tau_s = 5.93e-9;
+    model.f0_hz = 250.0e6;
+    model.noise_v_rthz = 0.0;
     #(10.0 * CLK_HALF_NS);
     rst_n = 1'b1;
     #(3.0 * PERIOD_NS);
@@ -87,8 +93,9 @@ module yamber_phase_power_tb;
     $dumpoff;
     $display("window %.1f ns, done %0b, over %0b, no_signal %0b, phase %.3f deg",
              $realtime - window_start, done, over, no_signal, $itor($signed(phase)) / 256.0);
-    // the netlist must convert like the RTL, 45 deg plus the 2.5 deg readout delay
-    if (!done || over || no_signal || $abs($itor($signed(phase)) / 256.0 - 47.5) > 1.0)
+    // the netlist must convert like the RTL: 45 deg, the 2.5 deg lag and 0.79 deg from
+    // the filter's harmonics read 48.29 deg
+    if (!done || over || no_signal || $abs($itor($signed(phase)) / 256.0 - 48.29) > 1.0)
       $fatal(1, "power window did not end in a valid conversion");
     $display("power window done");
     $finish;
