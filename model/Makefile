@@ -28,7 +28,7 @@ BIN     := $(BUILD)/yamber_phase_model
 # one thread, no host-specific code
 VERILATOR_FLAGS := --binary --timing -O3 --x-assign fast --x-initial fast \
   --top-module yamber_phase_model_tb -Wno-fatal -Wno-lint -Wno-style \
-  -MAKEFLAGS "-j2 OPT_FAST=-O3 OPT_GLOBAL=-O3 OPT_SLOW=-O1"
+  -MAKEFLAGS "-j2 OPT_FAST='-O3 -fno-math-errno' OPT_GLOBAL=-O3 OPT_SLOW=-O1"
 
 require_tool = command -v $(1) >/dev/null || { echo "missing tool: $(1)"; exit 1; }
 

@@ -14,6 +14,7 @@ module yamber_phase_readout_model (
   localparam real PI       = 3.14159265358979323846;
   localparam real DRIVE_HZ = 75.0e6 / 64.0;
   localparam real FS       = 1.0e-15;
+  localparam real PER_FS   = 1.0e15;
 
   // a ring whose frequency is at or below this is stopped; 12 MHz still runs
   localparam real FLOOR_HZ = 1.0e6;
@@ -38,6 +39,7 @@ module yamber_phase_readout_model (
   real dev2 = 0.0;
   real dev3 = 0.0;
   real tau_th_s = 0.0;               // section time constant since that edge
+  real rate_th_hz = 0.0;             // 1 / tau_th, 0 for no lag
   real scale_v = 0.0;                // volts a unit of x3 about its mean, since that edge
   bit  drive_started = 1'b0;
 
@@ -108,9 +110,9 @@ module yamber_phase_readout_model (
   // d3 = (d3(0) + d2(0) s + d1(0) s^2/2) e^-s
   function automatic real filter_v(input real t);
     real s;
-    if (tau_th_s <= 0.0)
+    if (rate_th_hz <= 0.0)
       return scale_v * (heat - 0.5);
-    s = (t - edge_s) / tau_th_s;
+    s = (t - edge_s) * rate_th_hz;
     return scale_v * (heat - 0.5 + (dev3 + dev2 * s + 0.5 * dev1 * s * s) * $exp(-s));
   endfunction
 
@@ -125,8 +127,8 @@ module yamber_phase_readout_model (
     d1 = 0.0;
     d2 = 0.0;
     d3 = 0.0;
-    if (tau_th_s > 0.0) begin
-      s = (t - edge_s) / tau_th_s;
+    if (rate_th_hz > 0.0) begin
+      s = (t - edge_s) * rate_th_hz;
       e = $exp(-s);
       d1 = dev1 * e;
       d2 = (dev2 + dev1 * s) * e;
@@ -142,6 +144,7 @@ module yamber_phase_readout_model (
       $fatal(1, "readout model: filter_phase_deg %g outside 0 to 270", filter_phase_deg);
     lag = filter_phase_deg * PI / 540.0;
     tau_th_s = $tan(lag) / (2.0 * PI * DRIVE_HZ);
+    rate_th_hz = (tau_th_s > 0.0) ? 1.0 / tau_th_s : 0.0;
     // a 0/1 heater's fundamental is 4/pi peak to peak, and the chain passes cos^3(lag) of it
     scale_v = filter_amplitude_vpp * PI / (4.0 * $cos(lag) ** 3);
   endfunction
@@ -204,7 +207,7 @@ module yamber_phase_readout_model (
     real    h;
     real    u;
     real    e;
-    real    f_mean;
+    real    grown;
     real    t_from;
     real    t_edge;
     real    x;
@@ -227,9 +230,10 @@ module yamber_phase_readout_model (
         noise_v = (noise_v_rthz > 0.0) ? noise_v_rthz / $sqrt(2.0 * h0) * gauss() : 0.0;
         u = input_v(h0);
         e = decay(h0);
-        f_mean = cycles_over(h0, u, e) / h0;
-        if (f_mean > FLOOR_HZ) begin
-          h = need / f_mean;
+        grown = cycles_over(h0, u, e);
+        // the mean frequency over the guess, grown / h0, must stay above the floor
+        if (grown > FLOOR_HZ * h0) begin
+          h = need * h0 / grown;
           moving = 1'b1;
         end
       end
@@ -237,7 +241,7 @@ module yamber_phase_readout_model (
         running = 1'b1;
         t_from = state_s;
         t_edge = state_s + h;
-        delay_fs = longint'($floor(t_edge / FS + 0.5)) - longint'($time);
+        delay_fs = longint'($floor(t_edge * PER_FS + 0.5)) - longint'($time);
         if (delay_fs < 1)
           delay_fs = 1;
         #(delay_fs);

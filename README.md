@@ -112,6 +112,7 @@ That CI run (`.ci/run` in a fresh clone with an empty home, from install through
 | analog/ | SPICE subcircuits: gm_stage, cco, level_shifter, core, trim_dac, cal_source |
 | layout/ | Magic Tcl script of the core, the finger-merging generator of its simulated netlist, and the layout plot |
 | rtl/, tb/, syn/ | conversion control logic, its bench and reset test, synthesis and power estimate |
+| model/ | real-number model of the readout and the model bench with the logic, built by Verilator (`make model`) |
 | benches/ | ngspice decks and command benches of the sign-off configuration; benches/blocks/ has block benches |
 | measure/ | measurement code: edge times, demodulated phase, trim search, settling |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs written here |

@@ -144,16 +144,27 @@ The 15 flops that run at clk_cco during a conversion take about half of it, so t
 
 | Target | Bench | Prints |
 |---|---|---|
-| `make -C rtl sim` | `tb/yamber_phase_ctrl_tb.sv` with the behavioural front end `tb/yamber_phase_frontend.sv` | one line a case, then `N passed, M failed` |
+| `make -C rtl sim` | `tb/yamber_phase_ctrl_tb.sv` with the readout model `model/yamber_phase_readout_model.sv` | one line a case, then `N passed, M failed` |
 | `make -C rtl reset` | `tb/yamber_phase_reset_tb.sv`, clk_cco held still | `checked_output_bits = 45`, `unknown_outputs = N` |
 | `make -C rtl cosim` | `tb/cosim_smoke.sp` in ngspice through d_cosim | `freq_count = N`, `cosim_check = 1` |
-| `make -C rtl power` | `tb/yamber_phase_power_tb.sv` on the synthesized netlist, then `syn/power.tcl` | `logic_power_mw = X` |
+| `make -C rtl power` | `tb/yamber_phase_power_tb.sv` on the synthesized netlist with the readout model, then `syn/power.tcl` | `logic_power_mw = X` |
+| `make model` | `model/yamber_phase_model_tb.sv`, the readout model with this logic, built by Verilator (model/README.md) | settings, edge record, conversions |
 
 Each target fails when its tool or an input is missing or when its check fails. Build output goes to `rtl/build`, or to `BUILD=...`.
 
-The front end sets the oscillator's frequency to f0 + 90 G f_drive s(t - phi), where s is a sine for the filter and a square wave for the calibration source, so that G is the loop's gain in counts per degree. Its readout delay is 2.5 degrees. A case passes within 0.3 degrees plus three times the architecture's quantization figure, 0.82/(G sqrt(N)) a conversion, and the seeded noise cases add 2.4 degrees rms a period, the architecture's input noise at 125 C. The bench also recomputes every completed conversion from the design's own per-period data and checks the result to two LSBs. At every clock it checks that `cal_dump` is the only switch on outside CAL_MODE, in TRIM and in reset, and off in CAL_MODE, and it checks `code` and `code_n` against six trim codes.
+The logic bench's front end is the real-number readout model (model/README.md): the filter's three thermal sections driven by the `drive` pin, the calibration source's square wave from `cal_p` and `cal_n`, one lag for the gm stage, and the ring at f0 + Kvco y, with seeded white input noise. Each case sets the model from the loop gain G it is written for:
 
-The bench currently prints `70 passed, 1 failed`. The miss is "gain 0.75 45 deg N 16", which reads 46.54 degrees against 45.00 +- 1.46 because the noiseless front end locks the loop into a repeating code pattern (failure note "Idle pattern in a noiseless conversion").
+| Case's figure | Model setting |
+|---|---|
+| loop gain G, counts per degree | Kvco = G / (A (2/pi) T pi/180) with A = 0.65 mV, 150.9 MHz/mV at G = 0.93 |
+| readout delay, 2.5 degrees | tau = tan(2.5 deg)/(2 pi f_drive) = 5.93 ns |
+| calibration gain, 1.2 times the filter's | source amplitude 1.2 A = 0.78 mV, whose square wave's count slope is that of a sine of that peak |
+| noise, 2.4 degrees rms a period | 22.6 nV/rtHz: white noise of density S, demodulated by a +-1 square over a period T, gives Kvco^2 S T/2 counts^2, so sqrt(S) = 2.4 A (2/pi) (pi/180) sqrt(2T) whatever the gain |
+| stopped ring, TRIM at 0 Hz to 1.2 GHz | Kvco = 0 and f0 at the wanted frequency; a ring at or below 1 MHz stops |
+
+The expected reading of a case is what an ideal decimation reads from the model's input: the falling zero of the count difference from the heater's odd harmonics through the three sections and the lag, less 90 degrees, as the filter model's ideal reading does without the lag. The filter's harmonics move it from the phase plus the delay by 0.09 degrees at 20 degrees, 0.79 at 45 and 1.49 at 80, and the calibration source's square wave reads 25.00 degrees for 22.5 plus 2.5. A calibrated case expects its raw reading less the calibration's, plus 22.5. A case passes within 0.3 degrees plus three times the architecture's quantization figure, 0.82/(G sqrt(N)) a conversion, and the seeded noise cases add 2.4 degrees rms a period, the architecture's input noise at 125 C. The bench also recomputes every completed conversion from the design's own per-period data and checks the result to two LSBs. At every clock it checks that `cal_dump` is the only switch on outside CAL_MODE, in TRIM and in reset, and off in CAL_MODE, and it checks `code` and `code_n` against six trim codes.
+
+The bench currently prints `71 passed, 0 failed` and lists no miss (about 28 s in Icarus). "gain 0.75 45 deg N 16", a miss with the former sine front end, reads 46.41 degrees against 45.79 +- 1.46 with the model (failure note "Idle pattern in a noiseless conversion"). The power bench's 16-period conversion at 45 degrees reads 48.81 degrees against the model's 48.29, and `make -C rtl power` still prints 0.405 mW.
 
 ## Co-simulation in ngspice
 

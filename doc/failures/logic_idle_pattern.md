@@ -10,4 +10,6 @@ The bench's front end is noiseless and runs at exactly 250 MHz, 640/3 oscillator
 
 ## Status
 
-Open. The real readout's input noise, 2.4 degrees rms a period at 125 C by the architecture's resolution budget, is about two counts a period and breaks such patterns. The seeded noise cases in the bench (G 0.75 and 0.93, N = 64) read within 0.25 degrees. No dither has been added to the logic. Whether the transistor readout at 25 C, with less noise and an oscillator near a simple fraction of the drive, shows the same bias is not yet known.
+Open in principle, no longer a listed miss. The real readout's input noise, 2.4 degrees rms a period at 125 C by the architecture's resolution budget, is about two counts a period and breaks such patterns; the seeded noise cases in the bench (G 0.75 and 0.93, N = 64) pass. No dither has been added to the logic.
+
+The bench's front end is now the readout model: the three-section filter with its harmonics, a lag of 2.5 degrees and a square-wave calibration source, still noiseless and still at exactly 250 MHz. The case then reads 46.41 degrees against the model's 45.79 +- 1.46 (calibration 24.71 against 25.00) and passes, so it left the list of misses. A noiseless ring at a simple ratio of the drive can still lock the loop into a pattern. Whether the transistor readout at 25 C, with less noise and an oscillator near a simple fraction of the drive, shows the same bias is not yet known.
