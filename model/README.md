@@ -86,7 +86,7 @@ with `phase`/256 in degrees, `%.8f`, exact. A normal conversion shows theta - th
 
 ## Speed
 
-`make -C model speed` runs one corner of the model bench: the calibration and 256 conversions of N = 1024 (225 ms simulated) at f0 = 250 MHz, Kvco = 150 MHz/mV, tau = 9.5 ns, 24 nV/rtHz, 47.5 degrees. On the 8-core AMD EPYC machine, one core, two runs took 61.3 and 61.9 s of wall time and 61.2 and 61.7 s of CPU (3.7 simulated ms a second), just over the minute aimed at; five corners take about 5 minutes. Icarus runs the same bench about six times slower. That run reads:
+`make -C model speed` runs one corner of the model bench: the calibration and 256 conversions of N = 1024 (225 ms simulated) at f0 = 250 MHz, Kvco = 150 MHz/mV, tau = 9.5 ns, 24 nV/rtHz, 47.5 degrees. On one core of the shared 8-core AMD EPYC machine, three runs took 39.2, 47.6 and 48.2 s of wall time, the same in CPU time, and two runs while other jobs loaded every core took 61.3 and 61.9 s; five corners take 3 to 5 minutes. Icarus runs the same bench about 100 times slower (31 s for the calibration and one conversion, against 0.3 s). That run reads:
 
 | Figure | Value |
 |---|---|
@@ -96,7 +96,7 @@ with `phase`/256 in degrees, `%.8f`, exact. A normal conversion shows theta - th
 | the lag at the harmonics, left by calibration | -0.008 deg (an ideal decimation of the model reads 48.373) |
 | rms of the 256 conversions | 0.092 deg (the architecture's budget gives 0.084 at 24 nV/rtHz and G = 0.93: 0.080 noise, 0.028 quantization) |
 
-Verilator's `--timing` scheduler costs about 145 ns an event before any logic (a bare 75 MHz clock and a 250 MHz toggle run at 10.7 ms/s on the same machine, 21 s for 225 ms), and the run has about 650,000 events a simulated millisecond, nearly 80 % of them clk_cco edges. Two changes took the run from about 100 s to its present time: the bench waits on `done` alone, with a once-a-period watchdog, where a `wait` in a `fork ... join_any` with a time-out was resumed by the scheduler at every event (20 %), and the model's runtime and code are compiled at -O3 in place of Verilator's default -Os (20 %). The model's arithmetic is about a quarter of what is left. Profile-guided compilation gained 5 % and is not used.
+Verilator's `--timing` scheduler costs about 145 ns an event before any logic (a bare 75 MHz clock and a 250 MHz toggle run at 10.7 ms/s on the same machine, 21 s for 225 ms), and the run has about 650,000 events a simulated millisecond, nearly 80 % of them clk_cco edges. Two changes took the run from about 100 s, measured under load, to its present time: the bench waits on `done` alone, with a once-a-period watchdog, where a `wait` in a `fork ... join_any` with a time-out was resumed by the scheduler at every event (17 %), and the model's runtime and code are compiled at -O3 in place of Verilator's default -Os (21 %). The model's arithmetic is about a third of what is left. Profile-guided compilation gained 5 % and is not used.
 
 ## What the model leaves out
 
