@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIG := signoff/yamber_phase.toml
 PYTHON ?= python3
 
-.PHONY: all rtl cosim synth power test test-python test-rtl demo plots blocks time-core signoff cost pending clean
+.PHONY: all rtl cosim synth power model test test-python test-rtl demo plots blocks time-core signoff cost pending clean
 
 all: rtl
 
@@ -21,6 +21,10 @@ synth:
 
 power:
 	$(MAKE) -C rtl power
+
+# real-number readout model with the logic, Verilator binary in build/model
+model:
+	$(MAKE) -C model
 
 # tests of the project's own code
 test: test-python test-rtl
@@ -82,7 +86,7 @@ time-core: build/blocks/.spiceinit
 	cd build/blocks && time PDK=ihp-sg13g2 ngspice -b ../../benches/blocks/core_transient.sp
 
 # sign-off, then the open items
-signoff: rtl extract
+signoff: rtl model extract
 	signoff run signoff/yamber_phase_core.toml
 	signoff run $(CONFIG)
 
