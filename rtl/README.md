@@ -138,6 +138,19 @@ Registers that change only at drive-period events are written with enables, and 
 | cells | 1674 (243 flip-flops, 23 clock gates), 26506 um^2 | `make -C rtl synth` |
 | logic power, one conversion | 0.405 mW | `make -C rtl power` |
 
+`make power` also breaks the figure down by group (`power_group` lines). A register belongs to the block whose named net it drives, the clock gates stand for the clock tree (the synthesized netlist has no clock buffers), and a gate goes to the divider when its output is a divider net:
+
+| Group | Cells | Power |
+|---|---|---|
+| clk_cco counter domain flops | 26 | 0.1795 mW |
+| 75 MHz registers | 151 | 0.1338 mW |
+| clock gates (clock tree) | 23 | 0.0711 mW |
+| control logic | 1408 | 0.0168 mW |
+| divider registers | 42 | 0.0036 mW |
+| clk_cco TRIM domain flops | 24 | 0.0001 mW |
+
+The divider costs almost nothing: its registers load only during the 4 and 21 steps of a division, behind their clock gates. The largest cost is the counter domain, whose always-clocked flops (the two synchronizers, the reference edge flop, the reset synchronizer and the lowest pair) see every ring edge; next are the 75 MHz registers that load every clock (drive period counter, pins, synchronizers, state). Neither is lowered by gating more clocks without changing what the blocks do, so no change was made.
+
 The 15 flops that run at clk_cco during a conversion take about half of it, so the logic exceeds the 0.25 mW that the architecture's Budgets table plans for it (failure note "Logic power above its budget").
 
 ## Testbenches
