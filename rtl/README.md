@@ -14,6 +14,7 @@
 | `yamber_phase_clock_gate.sv` | latch-based clock gate, mapped to `sg13g2_lgcp_1` in synthesis |
 | `yamber_phase_cosim.sv` | one-vector wrapper for ngspice's d_cosim |
 | `Makefile` | `sim`, `reset`, `cosim`, `synth`, `power` |
+| `../flow/` | the stock OpenROAD flow's script, settings, constraints and reports (section Flow) |
 
 The testbenches are in `tb/` and the synthesis and power scripts in `syn/`.
 
@@ -152,6 +153,65 @@ Registers that change only at drive-period events are written with enables, and 
 The divider costs almost nothing: its registers load only during the 4 and 21 steps of a division, behind their clock gates. The largest cost is the counter domain, whose always-clocked flops (the two synchronizers, the reference edge flop, the reset synchronizer and the lowest pair) see every ring edge; next are the 75 MHz registers that load every clock (drive period counter, pins, synchronizers, state). Neither is lowered by gating more clocks without changing what the blocks do, so no change was made.
 
 The 15 flops that run at clk_cco during a conversion take about half of it, so the logic exceeds the 0.25 mW that the architecture's Budgets table plans for it (failure note "Logic power above its budget").
+
+## Flow
+
+`bash flow/run.sh [BUILD]` takes the logic through the stock OpenROAD flow in `$FLOW_HOME`, platform ihp-sg13g2, to a routed layout. Everything it writes goes under `BUILD` (default `build/flow`).
+
+1. `make -C rtl synth`: the project's own synthesis, whose clock gates are `sg13g2_lgcp_1` cells (the platform keeps that cell out of its own synthesis). The flow takes the netlist as `SYNTH_NETLIST_FILES`.
+2. The stock flow with `flow/config.mk` and `flow/constraint.sdc`, floorplan to final report: CORNERS = slow fast (1.08 V 125 C and 1.32 V -40 C Liberty), hold repaired with a 50 ps margin, clock-tree clusters of 8 sinks and a 100 um buffer distance (Liberty's fanout limit of 8), tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a global-routing layer adjustment of 0.3, fillers without decaps, two threads. After the tree is built, `flow/post_cts.tcl` reads the constraints again with propagated clocks and repairs timing.
+3. `flow/report.tcl`: the final database with its extracted parasitics, one Liberty corner a session (slow, then fast), the constraints with propagated clocks and the 5% derate. It writes `yp_timing_slow.rpt` and `yp_timing_fast.rpt` beside the flow's own reports: worst setup and hold slack over every check, check_setup, the cal_p/cal_n skew and the TRIM divider's pulse width and period checks.
+
+`benches/flow.sh` runs it and prints the figures below as the command bench `flow` (`signoff sim signoff/yamber_phase.toml flow`); a missing report or a line it cannot parse stops it with a non-zero exit.
+
+### Constraints
+
+| Clock | Where | Period | Why |
+|---|---|---|---|
+| `clk` | port | 13.333 ns | 75 MHz control clock |
+| `clk_cco` | port | 1.8 ns | counter domain, behind its clock gate: the ring reaches up to 555 MHz through the filter's signal |
+| `clk_trim` | output of the TRIM clock gate | 0.8 ns | the first divider flop at up to 1.25 GHz; defined on the gate, it stops `clk_cco` there |
+| `clk_trim_half`, `clk_trim_quarter` | root buffer after each divider flop | divide by 2 each | the second divider flop, then the divided TRIM domain (window counter, its synchronizer, result, toggle) |
+
+Before the tree exists the divided clocks sit on the flops' outputs; from then on on the root buffers that `flow/post_cts.tcl` puts after them (failure note "Timing repair stopped on the divided TRIM clocks"). Uncertainty is 0.1 ns for setup on `clk` and `clk_cco`, 0.05 ns on the TRIM clocks and 0.05 ns for hold; the derate is 5% early and late on cells and nets. Inputs and outputs have 30% of the clk period, counted from the clock's arrival at the cal_p register once the tree is built, with a buf_4 driver and a 10 fF load; rst_n has no removal check (its release goes through the reset synchronizer).
+
+Every crossing is listed; a path between the domains that is not listed is timed as if the clocks were related, and fails:
+
+| Crossing | Constraint | Why |
+|---|---|---|
+| F_DEM and reference into the counter's synchronizers, reference into the TRIM synchronizer, the two toggles into clk | max delay 1.8 ns, data path only; no hold check | single-bit two-flop synchronizers; the bound keeps the F_DEM and reference edges within one count of each other |
+| sample and TRIM result buses into clk | max delay 13.333 ns, data path only; no hold check | read only after their toggle has crossed, at least two clk periods after they were launched with it; the bound is what keeps that margin |
+| cco_run, trim_run and the clk reset into the ring domains' clock gates and resets | max delay 13.333 ns, data path only; no hold check | each domain is held in reset whenever its enable changes and releases through its own reset synchronizer |
+| TRIM reset release into the divided clocks | no removal check | the divider flops are in the same reset, so the divided clocks stand still until one TRIM period after the release; recovery stays timed |
+
+### Figures
+
+From commit "Logic flow" (this section's commit), run `bash flow/run.sh` (figures as printed by `benches/flow.sh`):
+
+| Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Printed |
+|---|---|---|---|
+| setup slack, all checks | -0.069 ns | 0.464 ns | `setup_slack_ns = -0.0685` |
+| hold slack, all checks | 0.179 ns | 0.047 ns | `hold_slack_ns = 0.0465` |
+| routing violations | | | `route_violations = 0` |
+| cal_p to cal_n skew | 10.7 ps | 4.3 ps | `cal_switch_skew_ps = 10.7` |
+| TRIM divider pulse width / period slack, 1.2 GHz | 0.068 ns | 0.220 ns | `trim_pulse_slack_1200mhz_ns = 0.0676` |
+| TRIM divider pulse width / period slack, 1.34 GHz | 0.036 ns | 0.188 ns | `trim_pulse_slack_1340mhz_ns = 0.0363` |
+| freq_count of the routed netlist, 1.2 GHz | | | `trim_count_1200mhz = 255` |
+| freq_count of the routed netlist, 1.34 GHz | | | `trim_count_1340mhz = 255` |
+
+The one setup miss is a clock gate of an upper counter pair (failure note "Counter clock gate 69 ps short at the slow corner"); the row setup_slack stays pending. The flow's own multi-corner final report (`6_report.json`, both corners in one session) reads -0.270 ns setup and -0.035 ns hold; in one session a divided clock's latency mixes the corners, so the figures above come from one corner a session.
+
+The skew is the larger difference between the arrivals of cal_p and cal_n at the ports, cal_p rising against cal_n falling and cal_p falling against cal_n rising, late against late and early against early (`flow/report.tcl`). At about 0.1 degree for 40 ps, 10.7 ps is about 0.03 degree.
+
+The TRIM checks redefine clk_cco and the TRIM clock at 1.2 and 1.34 GHz with a high time of 0.36 and of 0.64 of the period (the ring's duty cycle reads 0.38 to 0.64 on the extracted core) and read every pulse width and period check on the TRIM clock gate, the two divider flops and the TRIM reset synchronizer; the worst is the first divider flop's low time at duty 0.64. The count itself is a run of the routed netlist (`6_final.v`) on the cells' functional models with 100 ps register delays (`tb/yamber_phase_trim_gate_tb.sv`), at 250, 600 and 1100 MHz as well while the bench was written: 53, 128 and 235. It is not timed: Icarus cannot read the cells' specify blocks, so the flow's SDF cannot be annotated, and OpenSTA's pulse width and period checks stand in for the timing.
+
+| Figure | Value |
+|---|---|
+| cells after routing | 1994 (243 flip-flops, 23 clock gates, 145 clock buffers, 22 clock inverters, 159 repair buffers), fillers aside |
+| cell area after routing | 31355 um^2 in a core of 65037 um^2 (die 85510 um^2) |
+| wall time of the stock flow, floorplan to final report, two threads | 336 s, with the synthesis up to date; the synthesis takes 3 s and each corner's report 2 s |
+
+Not run: the flow's `make lvs` (fails as installed), its DRC, a timed simulation with SDF, and the power of the routed netlist.
 
 ## Testbenches
 
