@@ -186,7 +186,7 @@ Every crossing is listed; a path between the domains that is not listed is timed
 
 ### Figures
 
-From commit "Logic flow" (this section's commit), run `bash flow/run.sh` (figures as printed by `benches/flow.sh`):
+From `signoff sim signoff/yamber_phase.toml flow` on commit 9cf651f, whose figures equal those of the `bash flow/run.sh` run on the same sources before it (as printed by `benches/flow.sh`):
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Printed |
 |---|---|---|---|
@@ -209,7 +209,7 @@ The TRIM checks redefine clk_cco and the TRIM clock at 1.2 and 1.34 GHz with a h
 |---|---|
 | cells after routing | 1994 (243 flip-flops, 23 clock gates, 145 clock buffers, 22 clock inverters, 159 repair buffers), fillers aside |
 | cell area after routing | 31355 um^2 in a core of 65037 um^2 (die 85510 um^2) |
-| wall time of the stock flow, floorplan to final report, two threads | 336 s, with the synthesis up to date; the synthesis takes 3 s and each corner's report 2 s |
+| wall time of the stock flow, floorplan to final report, two threads | 336 s in `bash flow/run.sh` with the synthesis up to date (the synthesis takes 3 s, each corner's report 2 s); 366.5 s for the whole script in the `signoff sim` run (`flow_seconds`), which shared the machine with another flow run |
 
 Not run: the flow's `make lvs` (fails as installed), its DRC, a timed simulation with SDF, and the power of the routed netlist.
 
