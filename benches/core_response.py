@@ -10,7 +10,7 @@ from measure import edges, etf, phase
 # over 22 earlier records of filter and calibration runs at the five corners and both phases.
 SETTLE_PERIODS = 0.5
 PERIODS = 2
-TAIL = 50e-9
+TAIL = 20e-9
 
 
 def response(name, code, drive, cal, filter_phase, vdd, devices=None):
@@ -18,8 +18,9 @@ def response(name, code, drive, cal, filter_phase, vdd, devices=None):
 
     The drive's rising edges fall on whole periods from 0; a reading that starts
     SETTLE_PERIODS after one is told the drive's phase there.
-    The record runs 50 ns past the last period, so a ring slowed to 20 MHz still has an
-    edge after it. With devices, the gm stage's headroom is recorded and averaged over the
+    The record runs 20 ns past the last period, so a ring slowed to 50 MHz still has an
+    edge after it; the ring's least frequency through the filter's signal is held above
+    55 MHz by the offset bench's row. With devices, the gm stage's headroom is recorded and averaged over the
     same periods, and its margins printed.
     """
     reference = SETTLE_PERIODS * readout.PERIOD

@@ -23,19 +23,25 @@ from measure import edges, etf, model_output, phase, step
 MODEL = readout.ROOT / "build/model/yamber_phase_model"
 
 # steps of the filter's input, in series with its tpp thermopile
-# The ring settles to 0.25 % of a step 6 time constants after it (about 60 ns with the
-# 10 ns group delay of the gm stage), so each line is fitted from 70 ns after its step to
-# the next, 20 cycles at 250 MHz. 0.3 mV moves the ring about 45 MHz, small beside the
+# The ring settles to 0.5 % of a step 5 time constants after it (about 50 ns with the
+# 9 to 10 ns group delay of the gm stage), so each line is fitted from 50 ns after its step
+# to the next, 12 cycles at 250 MHz. 0.3 mV moves the ring 20 to 40 MHz, small beside the
 # filter's own 0.65 mV, so the lines give the small-signal gain at the trimmed code.
 STEP_LEVELS = [0.0, 0.3e-3, -0.3e-3, 0.0]
-LEVEL_TIME = 0.15e-6
+LEVEL_TIME = 0.1e-6
 FIRST_LEVEL = 0.07e-6
-STEP_SETTLE = 70e-9
+STEP_SETTLE = 50e-9
 
 # filter periods on transistors, read from half a period after the drive starts
+# The filter model settles from its mean to the periodic state in the drive's first period.
+# At typical a quarter period of settling read the delay 0.072 deg below half a period's
+# (3.615 against 3.688 deg), half the agreement's limit, so the reading waits half a period,
+# as core_response does. The model's record, settled over eight periods, is read over the
+# same stretch of the period. The record ends 20 ns past the last period, which a ring
+# above 50 MHz crosses with an edge.
 PERIODS = 3
 SETTLE_PERIODS = 0.5
-TAIL = 50e-9
+TAIL = 20e-9
 
 # thermopiles: two of 8 kOhm in the differential input
 THERMOPILE_OHMS = 2 * 8e3

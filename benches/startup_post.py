@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import edges, settle  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
-ENABLE = 0.6e-6
+ENABLE = 0.4e-6
 FINAL_WINDOW = 0.8e-6
 AFTER = 1e-6
 FREQUENCY_TOLERANCE = 0.02
