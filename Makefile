@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIG := signoff/yamber_phase.toml
 PYTHON ?= python3
 
-.PHONY: all rtl cosim synth power model test test-python test-rtl demo plots blocks time-core signoff cost pending clean
+.PHONY: all rtl cosim synth power model trim-hold test test-python test-rtl demo plots blocks time-core signoff cost pending clean
 
 all: rtl
 
@@ -89,6 +89,11 @@ time-core: build/blocks/.spiceinit
 signoff: rtl model extract
 	signoff run signoff/yamber_phase_core.toml
 	signoff run $(CONFIG)
+
+# sweep outside the sign-off: the trim code held over a 5 K change, over 8 mismatch samples
+# at typical (design review case 14); results recorded in doc/sweeps.md
+trim-hold: extract
+	signoff sim sweeps/trim_hold.toml trim_hold --corner typical
 
 # transistor-microseconds of the last sign-off run, by bench
 COST_DIR ?= build/signoff/yamber_phase
