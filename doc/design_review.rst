@@ -150,11 +150,12 @@ test or run that covers it. The last column says whether that test or run is bui
        it every period; even 1 mV moves the frequency by more than 30 MHz. The trim rows
        search afresh at each corner and pass.
      - The trim search, followed by a calibration conversion, runs at start-up and after
-       every 5 K change of the die temperature (datasheet, operation). A mismatch bench
-       that holds one trim code over that change is still to be built.
-     - Mismatch bench with the trim code held over 5 K (to come; listed in
-       signoff/pending).
-     - no
+       every 5 K change of the die temperature (datasheet, operation). Over 8 mismatch
+       samples at typical, the code trimmed at 25 C held at 20 and 30 C reads 238.7 to
+       260.9 MHz, inside 250 +/- 30 MHz (sweep of commit 591753d, doc/sweeps.md).
+     - make trim-hold, a sweep outside the sign-off (typical only; the slow and fast
+       corners not run).
+     - yes, at typical
    * - 15
      - serious
      - In TRIM, freq_count must read up to 1.2 GHz while the clk_cco domain is timed at
