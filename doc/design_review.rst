@@ -152,7 +152,7 @@ test or run that covers it. The last column says whether that test or run is bui
      - The trim search, followed by a calibration conversion, runs at start-up and after
        every 5 K change of the die temperature (datasheet, operation). Over 8 mismatch
        samples at typical, the code trimmed at 25 C held at 20 and 30 C reads 238.7 to
-       260.9 MHz, inside 250 +/- 30 MHz (sweep of commit 591753d, doc/sweeps.md).
+       260.9 MHz, inside 250 +/- 30 MHz (sweep of commit 591753d; "Sweeps outside the sign-off", Trim held over a 5 K change).
      - make trim-hold, a sweep outside the sign-off (typical only; the slow and fast
        corners not run).
      - yes, at typical
