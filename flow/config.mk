@@ -24,9 +24,15 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.0
 
 # Liberty's fanout limit of 8 binds the clock tree: clusters of 8 sinks at most,
-# and a buffer distance for the root
-export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+# and a buffer distance for the root. No insertion delay: by default the tree
+# counts the latency below each clock gate and delays the ungated flops to match
+# the gated ones, which puts every clock gate's clock pin that much ahead of the
+# flops that launch its enable. Without it each gate's clock pin and the flops on
+# the same clock net arrive together; the counter's pairs are chained so that each
+# gate's enable comes from the flops on its own clock net (rtl/yamber_phase_counter.sv).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -distance_between_buffers 100 -sink_clustering_size 8 \
+                  -no_insertion_delay
 
 # the clock tree's timing repair runs after the SDC is read again with propagated clocks
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -42,6 +48,8 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # two threads at most
 export NUM_CORES = 2
 
-# no repair after global routing: OpenROAD's repair_timing stops on the divided TRIM
-# clocks, which are defined again from clock tree synthesis on (flow/post_cts.tcl)
-export SKIP_INCREMENTAL_REPAIR = 1
+# repair after global routing, with the whole constraints (divided TRIM clocks
+# included): it runs to its end in this version, and it is the first repair that
+# sees the quarter-rate TRIM domain, whose tree without insertion delay needs a few
+# hold buffers at the fast corner
+export SKIP_INCREMENTAL_REPAIR = 0

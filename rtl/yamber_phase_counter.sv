@@ -16,7 +16,8 @@ module yamber_phase_counter (
   logic       reference_sync;
   logic       reference_last;
   wire  [7:0] count;
-  logic [3:0] pair_carry;
+  wire  [3:0] pair_clk;
+  logic [3:0] pair_end;
 
   yamber_phase_reset_sync reset_sync (
     .clk          (clk_cco),
@@ -40,27 +41,38 @@ module yamber_phase_counter (
   );
 
   // count up while F_DEM is high, two bits at a time
-  // A pair loads only when every pair below it carries, so each pair's logic
-  // stays a few gates deep at 450 MHz and the upper pairs can be clock-gated.
-  assign pair_carry[0] = 1'b1;
-
-  for (genvar i = 1; i < 4; i++) begin : carries
-    assign pair_carry[i] = pair_carry[i - 1]
-                         & (demodulate_sync ? &count[2 * i - 1 -: 2] : ~|count[2 * i - 1 -: 2]);
-  end
+  // Each pair steps by one on every edge of its own clock. The lowest pair runs
+  // on clk_cco; pair i's clock gate sits on pair i-1's clock and opens when pair
+  // i-1 is at its end in the count's direction (3 up, 0 down), so pair i steps
+  // exactly when every pair below it is at its end: the count of a plain 8-bit
+  // up/down counter. Chained this way, each gate's clock pin sits at the depth
+  // of the pair whose end it reads, so its enable, two gates from that pair's
+  // flops, is timed between about equal clock arrivals at 450 MHz (a gate on the
+  // domain clock saw the upper pairs' flops 0.3 to 0.4 ns after its own clock).
+  // The upper gates also see fewer edges: pair i's gate clocks once in 4^(i-1).
+  assign pair_clk[0] = clk_cco;
 
   for (genvar i = 0; i < 4; i++) begin : pairs
     logic [1:0] value;
 
-    always_ff @(posedge clk_cco or negedge local_reset_n)
+    always_ff @(posedge pair_clk[i] or negedge local_reset_n)
       if (!local_reset_n)
         value <= 2'd0;
-      else if (pair_carry[i] && demodulate_sync)
+      else if (demodulate_sync)
         value <= value + 2'd1;
-      else if (pair_carry[i])
+      else
         value <= value - 2'd1;
 
+    assign pair_end[i]           = demodulate_sync ? &value : ~|value;
     assign count[2 * i + 1 -: 2] = value;
+  end
+
+  for (genvar i = 1; i < 4; i++) begin : pair_gates
+    yamber_phase_clock_gate gate (
+      .clk       (pair_clk[i - 1]),
+      .enable    (pair_end[i - 1]),
+      .gated_clk (pair_clk[i])
+    );
   end
 
   always_ff @(posedge clk_cco or negedge local_reset_n)

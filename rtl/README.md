@@ -126,9 +126,9 @@ A start in TRIM needs no valid p. It raises `busy`, and `done` rises once `freq_
 | counter | `clk_cco`, gated by the conversion's run enable | two synchronizers (F_DEM, reference), 8-bit counter, sample and toggle |
 | TRIM | `clk_cco`, gated by TRIM, then divided by 4 | divide-by-4, reference synchronizer, window counter, result and toggle |
 
-Only single-bit synchronizers cross between the domains: F_DEM and the reference into the counter domain, the reference into the TRIM domain, and the two toggles back into `clk`. The sample and TRIM result buses are read only after their toggle has passed its synchronizer, and they stay still for a whole period. Every clk_cco flop has an asynchronously asserted reset that is released by its own reset synchronizer. The clock gates' enables come straight from `clk` registers, which is safe because each gated domain is held in reset whenever its enable changes.
+Only single-bit synchronizers cross between the domains: F_DEM and the reference into the counter domain, the reference into the TRIM domain, and the two toggles back into `clk`. The sample and TRIM result buses are read only after their toggle has passed its synchronizer, and they stay still for a whole period. Every clk_cco flop has an asynchronously asserted reset that is released by its own reset synchronizer. The domains' clock gates take their enables straight from `clk` registers, which is safe because each gated domain is held in reset whenever its enable changes.
 
-In the counter domain the counter is split into 2-bit groups that load only on a carry from below. This keeps its logic short enough for the 1.8 ns budget of the counter domain. Only the two divider flops run at 1.2 GHz.
+In the counter domain the 8-bit counter is split into four 2-bit pairs, each stepping by one (up while F_DEM is high, down while it is low) on every edge of its own clock. The lowest pair runs on the domain's clock. Each pair above it runs behind a clock gate that sits on the clock of the pair below and opens when that pair is at its end in the count's direction (3 counting up, 0 counting down), so a pair steps exactly when every pair below it is at its end, as in a plain 8-bit up/down counter: the count is exact at every edge and the sample reads it as before. Each pair's logic is two gates deep, short enough for the counter domain's 1.8 ns budget, and each gate's enable comes from the flops of the pair on the gate's own clock, so the tree puts the gate's clock pin and those flops at about one arrival (section Flow). The upper gates see fewer edges as well: the gate of pair i clocks on one ring edge in 4^(i-1). Only the two divider flops run at 1.2 GHz.
 
 ## Power
 
