@@ -203,7 +203,7 @@ The real-number model and its bench are not built yet, so these rows hold no fig
 | Logic area after routing | | TBD (flow) | | µm² | flow |
 | Logic power after routing | typical | TBD (flow) | | mW | flow |
 
-Until the flow runs, the logic's synthesis gives 1674 cells (243 flip-flops, 23 clock gates) in 26,506 µm², and a gate-level simulation of one 16-period conversion gives 0.405 mW as a Liberty estimate from OpenSTA (logic README, section Power). The logic bench's miss is the case "gain 0.75 45 deg N 16", which reads 46.54 degrees against 45 ± 1.46 degrees because its noiseless front end locks the loop into a repeating code pattern.
+Until the flow runs, the logic's synthesis gives 1674 cells (243 flip-flops, 23 clock gates) in 26,506 µm², and a gate-level simulation of one 16-period conversion gives 0.405 mW as a Liberty estimate from OpenSTA (logic README, section Power). With the counter's pair gates chained (logic README, section Clock domains) the synthesis gives 1650 cells in 26,393 µm² and the estimate 0.3945 mW; the readout power row above was not run again with it. The logic bench's miss is the case "gain 0.75 45 deg N 16", which reads 46.54 degrees against 45 ± 1.46 degrees because its noiseless front end locks the loop into a repeating code pattern.
 
 ### Limits not met and open items
 

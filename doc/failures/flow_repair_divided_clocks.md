@@ -10,4 +10,6 @@ Two things met there. With the divided clocks defined on the toggle flops' own o
 
 ## Fix
 
-After the tree is built the flow puts one root buffer after each toggle flop (`yp_trim_half_root`, `yp_trim_quarter_root`, kept from removal) and defines the divided clocks on them, so the toggle paths are ordinary data of the clock before them. The repair after the tree runs with the constraints read without the divided clocks and with them deleted from the session; the constraints are then read whole for routing and the final reports. The repair after global routing is off (SKIP_INCREMENTAL_REPAIR), since it would meet the same stop. The quarter-rate domain is thus left as the tree built it: the final reports time it at both corners with the divided clocks, and it meets setup and hold there. The port delays count from the clock's arrival at the cal_p register once the tree is built (`-reference_pin`), which took the ports' false hold misses away.
+After the tree is built the flow puts one root buffer after each toggle flop (`yp_trim_half_root`, `yp_trim_quarter_root`, kept from removal) and defines the divided clocks on them, so the toggle paths are ordinary data of the clock before them. The repair after the tree runs with the constraints read without the divided clocks and with them deleted from the session; the constraints are then read whole for routing and the final reports. The repair after global routing is off (SKIP_INCREMENTAL_REPAIR), since it would meet the same stop. The quarter-rate domain is thus left as the tree built it: the final reports time it at both corners with the divided clocks, and it meets setup and hold there.
+
+Later the repair after global routing was tried with the whole constraints, divided clocks included, and it ran to its end (failure note "Counter clock gate 69 ps short at the slow corner"). It is now on (SKIP_INCREMENTAL_REPAIR = 0), and it is the one repair that sees the quarter-rate domain, which needs a few hold buffers at the fast corner once the tree is built without insertion delay. Its session holds both corners, where a divided clock's latency mixes them, so its own figures for the divided domains are not the flow's; the final reports, one corner a session, are. The port delays count from the clock's arrival at the cal_p register once the tree is built (`-reference_pin`), which took the ports' false hold misses away.
