@@ -30,8 +30,12 @@ test or run that covers it. The last column says whether that test or run is bui
        the fast and cold corners: Kvco is about 176 MHz/mV at typical (core sweep with
        ideal bias pins, -1 to +1 mV), and at fast_cold the calibration source's 1.3 mVpp
        swings the ring from about 19 to 458 MHz (core_response, fast_cold).
-     - Model bench, kvco_mhz_per_mv at every corner (project row).
-     - no: the model comes later
+     - Model bench, kvco_mhz_per_mv at every corner (project row kvco): 107.8 MHz/mV at
+       typical, 110.2 at slow_cold, 66.0 at slow_hot, 169.9 at fast_cold and 101.9 at
+       fast_hot (CI run of commit 3f4f9be). The replica-mirrored source of case 14 holds
+       the ring's share of the second stage's current fixed, so Kvco falls at the hot
+       corners; the row misses at three corners and is listed (kvco).
+     - yes; missed
    * - 2
      - serious
      - The delay budget left out the Miller capacitance that a first-stage gain of 20 or
@@ -141,8 +145,12 @@ test or run that covers it. The last column says whether that test or run is bui
      - Resolution from typical G and a chord slope, over 64 conversions, can flip past
        0.6 °C.
      - Budget at 125 C with the local slope of 0.151 °/K, over 256 conversions.
-     - Model bench (locked row resolution).
-     - no: the model comes later
+     - Model bench (locked row resolution), 256 conversions at the law's local slope at
+       each corner's temperature: 0.51 to 0.55 °C at typical and the cold corners, 0.675
+       at fast_hot and 0.765 at slow_hot (CI run of commit 3f4f9be). The readout's 14.2
+       nV/√Hz against the budget's 12.6, and G of 0.41 count/° at slow_hot against 0.68,
+       take it past 0.6 (failure note "Resolution past 0.6 °C at the hot corners").
+     - yes; missed at the hot corners
    * - 14
      - serious
      - A trim made at 25 C does not hold at another temperature. A -3 mV offset trimmed
@@ -165,9 +173,10 @@ test or run that covers it. The last column says whether that test or run is bui
      - A separate ÷4 of two flops counts clk_cco, the TRIM counter runs from its output,
        and the rest of the clk_cco logic is held in TRIM. The ÷4 is timed at 0.8 ns in
        the flow.
-     - Logic bench case at 1 GHz; freq_count at 1.2 GHz on the timed netlist (to come
-       with the flow; listed in signoff/pending).
-     - bench yes; timed netlist no
+     - Logic bench case at 1 GHz; the flow bench: freq_count reads 255 at 1.2 GHz on the
+       routed netlist (cells' functional models, no SDF), and OpenSTA's pulse width and
+       period checks of the ÷4 at 1.2 GHz meet at both corners.
+     - bench yes; routed netlist yes, without SDF timing (listed)
    * - 16
      - serious
      - The ring's current was the difference of the second stage's sink (63 to 72 µA) and a
@@ -293,8 +302,10 @@ What it found, and what became of it:
        a search starting at code 32 reads 859 MHz.
      - Open. A search reads freq_count, which saturates at 255, so a ring past 1.2 GHz still
        counts as fast, but only if the ÷4 toggles correctly there.
-     - freq_count at 1.4 GHz on the timed netlist, with the flow (listed in
-       signoff/pending).
+     - Flow bench: freq_count reads 255 at 1.34 GHz on the routed netlist (functional
+       models, no SDF), and the ÷4's pulse width and period checks at 1.34 GHz and duty
+       cycles of 0.36 and 0.64 meet at both corners (least slack 0.033 ns); a timed
+       simulation is not run (listed, trim_count_timed_netlist).
    * - R2
      - moderate
      - The impedance at tpcm rises from 2.5 kΩ at 10 kHz to 25 kΩ near 14 MHz at slow_cold,
@@ -439,7 +450,10 @@ as PWL sources with 100 ps edges through 200 Ω). What it found, and what became
        0.09 ns. The gates that the block had before showed the same error at 40 ps.
      - Open: the skew between cal_p and cal_n at the block's pins is a constraint for the
        logic's flow (under about 10 ps), or a break-before-make pair of edges.
-     - With the flow (signoff/pending, cal_switch_skew).
+     - Flow bench, cal_switch_skew_ps: 19.8 ps at the slow corner, 5.8 at the fast one, on
+       the routed logic's ports (project row, at most 40 ps); above the 10 ps that the
+       budget's share wants, and the wires to the switches are not drawn (listed,
+       cal_switch_skew).
    * - R11
      - low
      - The counter's clock-load buffer in the readout benches was wired backwards
