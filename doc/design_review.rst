@@ -451,9 +451,9 @@ as PWL sources with 100 ps edges through 200 Ω). What it found, and what became
      - Open: the skew between cal_p and cal_n at the block's pins is a constraint for the
        logic's flow (under about 10 ps), or a break-before-make pair of edges.
      - Flow bench, cal_switch_skew_ps: 19.8 ps at the slow corner, 5.8 at the fast one, on
-       the routed logic's ports (project row, at most 40 ps); above the 10 ps that the
-       budget's share wants, and the wires to the switches are not drawn (listed,
-       cal_switch_skew).
+       the routed logic's ports (project row cal_switch_skew, at most 10 ps, the budget's
+       share): missed, since the flow reports the skew but does not yet constrain it, and
+       the wires to the switches are not drawn (listed).
    * - R11
      - low
      - The counter's clock-load buffer in the readout benches was wired backwards
