@@ -53,3 +53,11 @@ export NUM_CORES = 2
 # sees the quarter-rate TRIM domain, whose tree without insertion delay needs a few
 # hold buffers at the fast corner
 export SKIP_INCREMENTAL_REPAIR = 0
+
+# the calibration source's switch drivers (cal_p, cal_n, cal_dump) built as three
+# copies of one register, buffer and port, side by side on the bottom edge, so the
+# skew between cal_p's and cal_n's edges stays within the 10 ps of design review
+# case R10 (flow/cal_switches.tcl): the ports before the pin placer runs, the
+# registers and port buffers once global placement has put the buffers in
+export PRE_IO_PLACEMENT_TCL  = $(YP_FLOW_DIR)/cal_switches.tcl
+export POST_GLOBAL_PLACE_TCL = $(YP_FLOW_DIR)/cal_switches.tcl
