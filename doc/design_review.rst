@@ -448,12 +448,15 @@ as PWL sources with 100 ps edges through 200 Ω). What it found, and what became
        (ss, -40 C) and 0.33° at -80 ps (ff, 125 C), against the 0.03° that the residual
        budget gives switch timing. A gap with both off moved at most the equivalent of
        0.09 ns. The gates that the block had before showed the same error at 40 ps.
-     - Open: the skew between cal_p and cal_n at the block's pins is a constraint for the
-       logic's flow (under about 10 ps), or a break-before-make pair of edges.
-     - Flow bench, cal_switch_skew_ps: 19.8 ps at the slow corner, 5.8 at the fast one, on
+     - Held at the logic's ports: the flow builds cal_p, cal_n and cal_dump as three
+       copies of one register (sg13g2_dfrbpq_2), port buffer (sg13g2_buf_2) and port,
+       side by side one register width apart on the bottom edge, the cell pair with the
+       least rise/fall difference into the port's load (failure note "cal_p to cal_n skew
+       19.8 ps at the slow corner"). The wires from the ports to the switches are not
+       drawn yet.
+     - Flow bench, cal_switch_skew_ps: 0.5 ps at the slow corner, 1.3 at the fast one, on
        the routed logic's ports (project row cal_switch_skew, at most 10 ps, the budget's
-       share): missed, since the flow reports the skew but does not yet constrain it, and
-       the wires to the switches are not drawn (listed).
+       share; 19.8 and 5.8 ps before).
    * - R11
      - low
      - The counter's clock-load buffer in the readout benches was wired backwards

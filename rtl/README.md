@@ -159,7 +159,7 @@ The 15 flops that run at clk_cco during a conversion take about half of it, so t
 `bash flow/run.sh [BUILD]` takes the logic through the stock OpenROAD flow in `$FLOW_HOME`, platform ihp-sg13g2, to a routed layout. Everything it writes goes under `BUILD` (default `build/flow`).
 
 1. `make -C rtl synth`: the project's own synthesis, whose clock gates are `sg13g2_lgcp_1` cells (the platform keeps that cell out of its own synthesis). The flow takes the netlist as `SYNTH_NETLIST_FILES`.
-2. The stock flow with `flow/config.mk` and `flow/constraint.sdc`, floorplan to final report: CORNERS = slow fast (1.08 V 125 C and 1.32 V -40 C Liberty), hold repaired with a 50 ps margin, clock-tree clusters of 8 sinks and a 100 um buffer distance (Liberty's fanout limit of 8) and no insertion delay (each clock gate's clock pin arrives with the flops on the same clock net, which the counter's chained pair gates need), tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a global-routing layer adjustment of 0.3, fillers without decaps, two threads. After the tree is built, `flow/post_cts.tcl` reads the constraints again with propagated clocks and repairs timing; timing is repaired again after global routing, with the whole constraints.
+2. The stock flow with `flow/config.mk` and `flow/constraint.sdc`, floorplan to final report: CORNERS = slow fast (1.08 V 125 C and 1.32 V -40 C Liberty), hold repaired with a 50 ps margin, clock-tree clusters of 8 sinks and a 100 um buffer distance (Liberty's fanout limit of 8) and no insertion delay (each clock gate's clock pin arrives with the flops on the same clock net, which the counter's chained pair gates need), tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a global-routing layer adjustment of 0.3, fillers without decaps, two threads. Before the pins are placed and again after global placement, `flow/cal_switches.tcl` builds cal_p, cal_n and cal_dump as three copies of one register (sg13g2_dfrbpq_2), port buffer (sg13g2_buf_2, kept from the repair) and port, side by side one register width (13.44 um) apart on the bottom edge, so the two switch drives have the same wires and loads (design review case R10; failure note "cal_p to cal_n skew 19.8 ps at the slow corner"). After the tree is built, `flow/post_cts.tcl` reads the constraints again with propagated clocks and repairs timing; timing is repaired again after global routing, with the whole constraints.
 3. `flow/report.tcl`: the final database with its extracted parasitics, one Liberty corner a session (slow, then fast), the constraints with propagated clocks and the 5% derate. It writes `yp_timing_slow.rpt` and `yp_timing_fast.rpt` beside the flow's own reports: worst setup and hold slack over every check, check_setup, the cal_p/cal_n skew and the TRIM divider's pulse width and period checks.
 
 `benches/flow.sh` runs it and prints the figures below as the command bench `flow` (`signoff sim signoff/yamber_phase.toml flow`); a missing report or a line it cannot parse stops it with a non-zero exit.
@@ -186,30 +186,30 @@ Every crossing is listed; a path between the domains that is not listed is timed
 
 ### Figures
 
-From `signoff sim signoff/yamber_phase.toml flow` on commit 3cecb45 (chained counter pair gates, tree without insertion delay, repair after global routing), as printed by `benches/flow.sh`:
+From `signoff sim signoff/yamber_phase.toml flow` on commit 6f71baa (chained counter pair gates, tree without insertion delay, repair after global routing, the switch drives built side by side), as printed by `benches/flow.sh`:
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Printed |
 |---|---|---|---|
-| setup slack, all checks | 0.063 ns | 0.468 ns | `setup_slack_ns = 0.0633` |
-| hold slack, all checks | 0.178 ns | 0.046 ns | `hold_slack_ns = 0.0462` |
+| setup slack, all checks | 0.091 ns | 0.477 ns | `setup_slack_ns = 0.091` |
+| hold slack, all checks | 0.178 ns | 0.046 ns | `hold_slack_ns = 0.0461` |
 | routing violations | | | `route_violations = 0` |
-| cal_p to cal_n skew | 19.8 ps | 5.8 ps | `cal_switch_skew_ps = 19.8` |
-| TRIM divider pulse width / period slack, 1.2 GHz | 0.064 ns | 0.218 ns | `trim_pulse_slack_1200mhz_ns = 0.0643` |
-| TRIM divider pulse width / period slack, 1.34 GHz | 0.033 ns | 0.187 ns | `trim_pulse_slack_1340mhz_ns = 0.033` |
+| cal_p to cal_n skew | 0.5 ps | 1.3 ps | `cal_switch_skew_ps = 1.3` |
+| TRIM divider pulse width / period slack, 1.2 GHz | 0.066 ns | 0.219 ns | `trim_pulse_slack_1200mhz_ns = 0.0658` |
+| TRIM divider pulse width / period slack, 1.34 GHz | 0.034 ns | 0.187 ns | `trim_pulse_slack_1340mhz_ns = 0.0344` |
 | freq_count of the routed netlist, 1.2 GHz | | | `trim_count_1200mhz = 255` |
 | freq_count of the routed netlist, 1.34 GHz | | | `trim_count_1340mhz = 255` |
 
-The run before it, on commit 9cf651f with the pairs' gates on the domain's clock and the tree's default insertion delay, read -0.0685 ns setup at the slow corner at one pair gate (failure note "Counter clock gate 69 ps short at the slow corner"), 0.0465 ns hold, 10.7 ps skew and 0.0676 and 0.0363 ns TRIM slack. The flow's own multi-corner final report (`6_report.json`, both corners in one session) now reads 0.063 ns setup and -0.186 ns hold (-0.270 and -0.035 ns before); in one session a divided clock's latency mixes the corners, so the figures above come from one corner a session.
+The run before it, on commit 3cecb45 with the switch drives where the placer put them (sg13g2_dfrbpq_1 and sg13g2_buf_1), read the same but for 0.063 ns setup at the slow corner, 19.8 ps skew at the slow corner and 5.8 at the fast, and 0.064 and 0.033 ns TRIM slack. The one before that, on commit 9cf651f with the pairs' gates on the domain's clock and the tree's default insertion delay, read -0.0685 ns setup at the slow corner at one pair gate (failure note "Counter clock gate 69 ps short at the slow corner"), 0.0465 ns hold, 10.7 ps skew and 0.0676 and 0.0363 ns TRIM slack. The flow's own multi-corner final report (`6_report.json`, both corners in one session) now reads 0.063 ns setup and -0.186 ns hold (-0.270 and -0.035 ns before); in one session a divided clock's latency mixes the corners, so the figures above come from one corner a session.
 
-The skew is the larger difference between the arrivals of cal_p and cal_n at the ports, cal_p rising against cal_n falling and cal_p falling against cal_n rising, late against late and early against early (`flow/report.tcl`). At about 0.1 degree for 40 ps, 19.8 ps is about 0.05 degree.
+The skew is the larger difference between the arrivals of cal_p and cal_n at the ports, cal_p rising against cal_n falling and cal_p falling against cal_n rising, late against late and early against early (`flow/report.tcl`). At about 0.1 degree for 40 ps, 1.3 ps is about 0.003 degree. The two paths are copies of one another, so what is left is each cell pair's own rise/fall difference into the port's 10 fF, which dfrbpq_2 with buf_2 keeps within about 1 ps at both corners (failure note "cal_p to cal_n skew 19.8 ps at the slow corner").
 
 The TRIM checks redefine clk_cco and the TRIM clock at 1.2 and 1.34 GHz with a high time of 0.36 and of 0.64 of the period (the ring's duty cycle reads 0.38 to 0.64 on the extracted core) and read every pulse width and period check on the TRIM clock gate, the two divider flops and the TRIM reset synchronizer; the worst is the first divider flop's low time at duty 0.64. The count itself is a run of the routed netlist (`6_final.v`) on the cells' functional models with 100 ps register delays (`tb/yamber_phase_trim_gate_tb.sv`), at 250, 600 and 1100 MHz as well while the bench was written: 53, 128 and 235. It is not timed: Icarus cannot read the cells' specify blocks, so the flow's SDF cannot be annotated, and OpenSTA's pulse width and period checks stand in for the timing.
 
 | Figure | Value |
 |---|---|
-| cells after routing | 1957 (243 flip-flops, 23 clock gates, 109 clock buffers, 21 clock inverters, 183 repair buffers), fillers aside |
+| cells after routing (run on commit 3cecb45) | 1957 (243 flip-flops, 23 clock gates, 109 clock buffers, 21 clock inverters, 183 repair buffers), fillers aside |
 | cell area after routing | 30731 um^2 in a core of 64916 um^2 (die 85191 um^2) |
-| wall time of the stock flow, floorplan to final report, two threads | 319 s (the synthesis takes 2 s, each corner's report 2 s); 324.5 s for the whole script in the `signoff sim` run (`flow_seconds`) |
+| wall time of the stock flow, floorplan to final report, two threads | 319 s on commit 3cecb45 (the synthesis takes 2 s, each corner's report 2 s); 334 s for the whole script in the `signoff sim` run on commit 6f71baa (`flow_seconds`) |
 
 Not run: the flow's `make lvs` (fails as installed), its DRC, a timed simulation with SDF, and the power of the routed netlist.
 
