@@ -46,8 +46,8 @@ about 3.3 times the ring's current against the plan's 7 (power). The readout
 noise has its own four attempts (signoff/pending, margin_input_noise).
 
 With the model at slow_hot's parameters (f0 248.6 MHz, τ 9.36 ns, 23.5 nV/√Hz, 256
-conversions, seed 20261221, the model bench's binary run by hand while the bench was
-built), the resolution is 0.69 °C at the design's Kvco of 65.9 MHz/mV, 0.70 at 1.43 times
+conversions, seed 20261221, the model bench's binary run on its own, with the parameters
+of a signoff sim of the model bench at slow_hot while the bench was built), the resolution is 0.69 °C at the design's Kvco of 65.9 MHz/mV, 0.70 at 1.43 times
 it, 0.65 at 1.7 times and 0.63 at twice it; with the readout's own noise removed (thermopiles
 only, 18.75 nV/√Hz) it is 0.67 at the design's Kvco and 0.54 at 1.7 times. The row needs
 both about 1.7 times the Kvco at the hot corners and less readout noise. More Kvco from the
