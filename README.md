@@ -81,6 +81,14 @@ Draw the core and extract it before any simulation that uses the core (`make ext
 
 `make demo` also runs the same conversion with the filter's amplitude at 0, which must set no_signal, beside the first, since `signoff sim` runs every case of the bench's rows.
 
+Build the real-number model of the readout with the logic (Verilator; the model bench runs it five times a sign-off, about a minute a corner for 256 conversions of 1024 periods):
+
+    make model
+
+Run the sweep that holds a trim code over a 5 K change of the die temperature on 8 mismatch samples (outside the sign-off; about 15 minutes on 8 cores; its results are recorded in doc/sweeps.md):
+
+    make trim-hold
+
 Draw the datasheet's plots in doc/plots from a sign-off run folder, naming the run's commit in each plot (`SKIP=histogram` for a run without the model bench):
 
     make plots RUN=build/signoff/yamber_phase COMMIT=<commit>
@@ -104,7 +112,7 @@ Trim the ring after start-up and after every 5 K change of the die temperature, 
 | phase[15:0] | out | degrees × 256 |
 | freq_count[7:0] | out | ring frequency in TRIM, clk_cco / 4 over a drive period, saturating at 255 |
 
-The logic is described in `rtl/README.md`.
+The logic, its bench and its flow are described in the logic's own README (rtl/, "Conversion control logic"), and the real-number model in model/'s ("Real-number model of the readout").
 
 ## Simulation time
 
@@ -120,10 +128,12 @@ That CI run (`.ci/run` in a fresh clone with an empty home, from install through
 |---|---|
 | analog/ | SPICE subcircuits: gm_stage, cco, level_shifter, core, trim_dac, cal_source |
 | layout/ | Magic Tcl script of the core, the finger-merging generator of its simulated netlist, and the layout plot |
-| rtl/, tb/, syn/ | conversion control logic, its bench and reset test, synthesis and power estimate |
+| rtl/, tb/, syn/ | conversion control logic, its bench (on the real-number model) and reset test, synthesis and power estimate |
+| flow/ | the logic through the kit's stock OpenROAD flow: configuration, constraints and reports (benches/flow.sh runs it) |
 | model/ | real-number model of the readout and the model bench with the logic, built by Verilator (`make model`) |
 | benches/ | ngspice decks and command benches of the sign-off configuration; benches/blocks/ has block benches |
-| measure/ | measurement code: edge times, demodulated phase, trim search, settling |
+| sweeps/ | configurations of sweeps outside the sign-off (`make trim-hold`), recorded in doc/sweeps.md |
+| measure/ | measurement code: edge times, demodulated phase, trim search, settling, step response, the model's output |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs written here |
 | signoff/ | configurations of the readout and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet and its plots (doc/plots.py), design review table and failure notes |
