@@ -17,23 +17,13 @@ import math
 import numpy as np
 
 from .errors import MeasureError
+from .phase import _check_edges
 
 # edges a line needs: the fit must see several cycles of the ring
 FEWEST_EDGES = 8
 
 Line = namedtuple("Line", "frequency intercept edges")
 Steps = namedtuple("Steps", "lines delays gain free_running")
-
-
-def _check_edges(edges):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 2:
-        raise MeasureError("fewer than two edges")
-    if not np.all(np.isfinite(edges)):
-        raise MeasureError("edge time not finite")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasureError("edges not in increasing order")
-    return edges
 
 
 def cycle_line(edges, start, stop):

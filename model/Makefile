@@ -13,14 +13,7 @@ CXX       ?= g++
 IVERILOG  ?= iverilog
 VVP       ?= vvp
 
-RTL := $(addprefix $(RTL_DIR)/, \
-  yamber_phase_sync.sv \
-  yamber_phase_reset_sync.sv \
-  yamber_phase_clock_gate.sv \
-  yamber_phase_counter.sv \
-  yamber_phase_trim_counter.sv \
-  yamber_phase_divider.sv \
-  yamber_phase_ctrl.sv)
+include $(RTL_DIR)/files.mk
 
 SOURCES := $(RTL) $(MODEL_DIR)/yamber_phase_readout_model.sv $(MODEL_DIR)/yamber_phase_model_tb.sv
 BIN     := $(BUILD)/yamber_phase_model

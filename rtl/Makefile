@@ -22,14 +22,7 @@ STDCELL      ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY      ?= $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_VERILOG ?= $(STDCELL)/verilog
 
-RTL := $(addprefix $(RTL_DIR)/, \
-  yamber_phase_sync.sv \
-  yamber_phase_reset_sync.sv \
-  yamber_phase_clock_gate.sv \
-  yamber_phase_counter.sv \
-  yamber_phase_trim_counter.sv \
-  yamber_phase_divider.sv \
-  yamber_phase_ctrl.sv)
+include $(RTL_DIR)/files.mk
 
 IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
 
