@@ -61,29 +61,8 @@ module yamber_phase_ctrl_tb;
 
   always #(CLK_HALF_NS) clk = !clk;
 
-  yamber_phase_ctrl dut (
-    .clk          (clk),
-    .rst_n        (rst_n),
-    .clk_cco      (clk_cco),
-    .start        (start),
-    .cal_mode     (cal_mode),
-    .trim_mode    (trim_mode),
-    .log2_periods (log2_periods),
-    .trim         (trim_code),
-    .drive        (drive),
-    .cal_p        (cal_p),
-    .cal_n        (cal_n),
-    .cal_dump     (cal_dump),
-    .busy         (busy),
-    .done         (done),
-    .over         (over),
-    .no_signal    (no_signal),
-    .bad_setting  (bad_setting),
-    .phase        (phase),
-    .freq_count   (freq_count),
-    .code         (code),
-    .code_n       (code_n)
-  );
+  // every other port to the signal of its name
+  yamber_phase_ctrl dut (.trim(trim_code), .*);
 
   yamber_phase_readout_model model (
     .drive   (drive),
