@@ -134,7 +134,7 @@ in degrees × 256, where theta is this conversion's raw phase. Before any calibr
 
 ### When to trim and calibrate
 
-Run the trim search, then a calibration conversion, at start-up and after every change of the die temperature of 5 K or more. A code found at one temperature does not hold at another: the gm stage's offset stays in volts while Kvco falls with temperature, so a code found at 25 °C can leave the ring far from 250 MHz at -40 °C, where the filter's signal can stall it every period (design review, case 14). The readout's delay also moves with temperature, and the calibration conversion takes it out again. A bench that holds one trim code over a 5 K change with mismatch is not built yet, so the 5 K step is the design review's figure and has not been simulated.
+Run the trim search, then a calibration conversion, at start-up and after every change of the die temperature of 5 K or more. A code found at one temperature does not hold at another: the gm stage's offset stays in volts while Kvco falls with temperature, so a code found at 25 °C can leave the ring far from 250 MHz at -40 °C, where the filter's signal can stall it every period (design review, case 14). The readout's delay also moves with temperature, and the calibration conversion takes it out again. Over 8 mismatch samples at typical, a code trimmed at 25 °C and held at 20 and 30 °C keeps the ring at 238.7 to 260.9 MHz, inside 250 ± 30 MHz, the largest move 6.7 MHz for 5 K (sweep `make trim-hold` on commit 591753d, extracted core; "Sweeps outside the sign-off"). The slow and fast corners were not run for it.
 
 ## Electrical characteristics
 
