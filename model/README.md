@@ -44,14 +44,14 @@ All are real variables of the model, written by a bench (the model bench takes t
 
 | Setting | Plusarg | Meaning | Source of the value |
 |---|---|---|---|
-| `f0_hz` | `+f0_hz` | free-running frequency at the trimmed code, the filter's offset included | the trim search's trimmed frequency at the corner |
-| `kvco_hz_per_v` | `+kvco_hz_per_v` | differential input to frequency | the core's Kvco at the corner; the architecture plans 110 to 220 MHz/mV |
-| `tau_s` | `+tau_s` | lag of the gm stage and the input network | tan(delay)/(2 pi f_drive) from the core's readout phase delay at 1.17 MHz |
-| `noise_v_rthz` | `+noise_v_rthz` | one-sided input-referred white noise, readout and thermopiles | the .noise density at 1.17 MHz with the thermopiles |
+| `f0_hz` | `+f0_hz` | free-running frequency at the trimmed code, the filter's offset included | the model bench (benches/model.py): the line through clk_cco's edges at the trimmed code with the input at rest, in the transient that follows the trim search |
+| `kvco_hz_per_v` | `+kvco_hz_per_v` | differential input to frequency | the model bench: the slope of the ring's frequency over input steps of ±0.3 mV through the thermopile resistance (the architecture plans 110 to 220 MHz/mV) |
+| `tau_s` | `+tau_s` | lag of the gm stage and the input network | the model bench: the mean of the steps' group delays, where the lines through clk_cco's edges before and after each step cross |
+| `noise_v_rthz` | `+noise_v_rthz` | one-sided input-referred white noise, readout and thermopiles | the model bench: .noise at 1.17 MHz at the trimmed code, thermopiles noiseless, with 4kT of their 16 kOhm at the corner's temperature added |
 | `seed` | `+seed` | noise sequence | fixed by the bench |
 | `filter_phase_deg` | `+phase_deg` | filter phase phi at f_drive, 0 to 270 | the temperature law, 35 deg at -40 C to 60 deg at 125 C |
 | `filter_amplitude_vpp` | `+filter_amplitude_vpp` | fundamental of the differential emf, peak to peak | 1.3 mVpp, the filter's specification |
-| `cal_amplitude_v` | `+cal_amplitude_v` | the calibration source's square wave at the input, each way | 80 nA into 8 kOhm, 0.64 mV; the transistor source's own figure at the corner |
+| `cal_amplitude_v` | `+cal_amplitude_v` | the calibration source's square wave at the input, each way | 80 nA into 8 kOhm, 0.64 mV, the source's nominal current (its phase, not its amplitude, sets the calibration) |
 
 The logic bench maps its loop gain G (counts per degree) to Kvco by G = Kvco A (2/pi) T pi/180 with A = 0.65 mV, the architecture's figure, and forces a ring (TRIM at 0 Hz to 1.2 GHz, a stopped ring) with `kvco_hz_per_v` = 0 and `f0_hz` the wanted frequency.
 
@@ -103,6 +103,6 @@ Verilator's `--timing` scheduler costs about 145 ns an event before any logic (a
 - Kvco is linear: the ring's curvature and the gm stage's compression over the input's +-1.5 mV are not modelled.
 - The noise is white at the density given, the .noise figure at 1.17 MHz; the gm stage's 1/f noise, which rises below its corner, is not shaped in.
 - The calibration source is an ideal square wave: the switches' charge injection, the current's settling at each edge and the tpcm loop are left out, as is the source's amplitude error (a bench sets `cal_amplitude_v`).
-- The gm stage is one pole: the input network, the first stage, the ccol node, the ring and the level shifter are lumped into tau, which matches their phase at 1.17 MHz but not their response at the filter's harmonics or at the calibration source's edges.
+- The gm stage is one pole: the input network, the first stage, the ccol node, the ring and the level shifter are lumped into tau, their group delay read from input steps, which gives their phase at 1.17 MHz within the model bench's delay_error_deg but not their response at the filter's harmonics or at the calibration source's edges.
 - The filter's offset (0.3 mV in the bench model) is part of f0, and its slow self-heating term is not modelled; the heater's duty is 0.5 in every mode.
 - The ring's duty is 50 %, and it starts and stops at once, with no start-up.
