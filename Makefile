@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIG := signoff/yamber_phase.toml
 PYTHON ?= python3
 
-.PHONY: all rtl cosim synth power model trim-hold test test-python test-rtl demo plots blocks time-core signoff cost pending clean
+.PHONY: all rtl cosim synth power model trim-hold drift test test-python test-rtl demo plots blocks time-core signoff cost pending clean
 
 all: rtl
 
@@ -94,6 +94,11 @@ signoff: rtl model extract
 # at typical (design review case 14); results recorded in doc/sweeps.md
 trim-hold: extract
 	signoff sim sweeps/trim_hold.toml trim_hold --corner typical
+
+# sweep outside the sign-off: the readout's phase error at -40, 25 and 125 C after one
+# calibration at 25 C, typical die (stretch row drift); results recorded in doc/sweeps.md
+drift: extract
+	signoff sim sweeps/drift.toml drift --corner typical
 
 # transistor-microseconds of the last sign-off run, by bench
 COST_DIR ?= build/signoff/yamber_phase

@@ -13,7 +13,7 @@ PERIODS = 2
 TAIL = 20e-9
 
 
-def response(name, code, drive, cal, filter_phase, vdd, devices=None):
+def response(name, code, drive, cal, filter_phase, vdd, devices=None, extra=""):
     """Reading of the ring's clk_cco over PERIODS drive periods after settling.
 
     The drive's rising edges fall on whole periods from 0; a reading that starts
@@ -21,12 +21,13 @@ def response(name, code, drive, cal, filter_phase, vdd, devices=None):
     The record runs 20 ns past the last period, so a ring slowed to 50 MHz still has an
     edge after it; the ring's least frequency through the filter's signal is held above
     55 MHz by the offset bench's row. With devices, the gm stage's headroom is recorded and averaged over the
-    same periods, and its margins printed.
+    same periods, and its margins printed. extra holds more deck lines, such as a .temp
+    card.
     """
     reference = SETTLE_PERIODS * readout.PERIOD
     end = reference + PERIODS * readout.PERIOD
     stop = end + TAIL
-    body = readout.readout(code, drive, cal, filter_phase, 1.3e-3, vdd) + readout.kick() + ".save v(clk_cco)\n"
+    body = readout.readout(code, drive, cal, filter_phase, 1.3e-3, vdd) + readout.kick() + ".save v(clk_cco)\n" + extra
     control = f"tran {readout.STEP:.3e} {stop:.4e}\nwrdata clk.txt v(clk_cco)"
     if devices:
         vectors = headroom.saved(devices)
@@ -59,4 +60,5 @@ def bench():
     print(f"residual_deg = {abs(delays.residual):.4f}")
 
 
-readout.main(bench)
+if __name__ == "__main__":
+    readout.main(bench)

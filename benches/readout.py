@@ -331,7 +331,7 @@ class Session:
         return False
 
 
-def trim_search(phase, amplitude, vdd, offset=None, name="trim", then=None, then_time=0.0):
+def trim_search(phase, amplitude, vdd, offset=None, name="trim", then=None, then_time=0.0, extra=""):
     """The 7-step trim search in one transient; prints each step.
 
     The search starts at the MSB's code; each later step moves the code pins with real
@@ -342,14 +342,15 @@ def trim_search(phase, amplitude, vdd, offset=None, name="trim", then=None, then
     With then, the run goes on in the same transient: then(session, result, code, time)
     gets the search's result, the code on the pins and the time the search ended, and
     the search returns (result, what then returned). The transient's end lies then_time
-    past the search's longest run, since a run can't resume past its end.
+    past the search's longest run, since a run can't resume past its end. extra holds
+    more deck lines, such as a .temp card that sets the die's temperature.
     """
     with Session(name) as spice:
         state = {"code": None, "time": 0.0}
 
         def measure(code):
             if state["code"] is None:
-                body = readout(code, "fast", None, phase, amplitude, vdd, offset=offset) + kick()
+                body = readout(code, "fast", None, phase, amplitude, vdd, offset=offset) + kick() + extra
                 spice.load(deck(f"trim search at {vdd} V", body + ".save v(clk_cco)\n", None))
                 start, stop = 0.0, TRIM_FIRST
                 spice.command(f"stop when time > {stop:.6e}")
