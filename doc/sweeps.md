@@ -34,3 +34,31 @@ listed as trim_after_stall).
 
 Not run: the slow and fast corners (the sign-off's mismatch samples run at typical only), and
 the clk_cco extremes through the filter's signal at the held code.
+
+## Drift after one calibration at 25 C (`make drift`)
+
+The specification's stretch row: the readout's phase error from -40 to 125 C after one
+calibration at 25 C. The sweep (sweeps/drift.toml, bench benches/drift.py) runs one die at the
+typical process and 1.2 V at -40, 25 and 125 C (a .temp card in each deck): at each the trim
+search runs afresh, as the trim rule asks, and core_response's reading of the filter at the
+temperature law's phase gives the filter's delay; at 25 C the calibration source is read too.
+A conversion at T after that one calibration reads the filter's delay at T less the
+calibration's delay at 25 C. Extracted core, schematic trim DAC and calibration source.
+
+Run: `signoff sim sweeps/drift.toml drift --corner typical` on the bench of commit 2ea59ab,
+2026-12-21 (the bench's last edit before that commit only gathered its arithmetic into one line).
+
+| Temperature | Filter phase | Filter delay | Error after the 25 C calibration |
+|---|---|---|---|
+| -40 C | 35.00 | 3.2374 | -0.3815 |
+| 25 C | 44.88 | 3.6861 | +0.0672 |
+| 125 C | 60.00 | 3.9430 | +0.3240 |
+
+All in degrees; the calibration's delay at 25 C is 3.6189 degrees. The error moves by 0.4487
+degrees from its value at 25 C (drift_deg, within the stretch row's 0.5 at this die), and is
+at most 0.38 degrees. The readout's delay rises with temperature, about 0.0043 degrees a kelvin,
+so a die calibrated once reads low when cold and high when hot; the trim rule's calibration
+after every 5 K takes it out.
+
+Not run: the slow and fast corners, whose process and supply would each need their own three
+temperatures (the sign-off's corners pair each process with -40 and 125 C only), and mismatch.
