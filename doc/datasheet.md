@@ -138,7 +138,7 @@ Run the trim search, then a calibration conversion, at start-up and after every 
 
 ## Electrical characteristics
 
-Unless a row says otherwise, every figure comes from the signoff run of commit 3128f03 (configuration yamber_phase, CI run, the same table as the run of commit 74d3909), over five corners:
+Unless a row says otherwise, every figure comes from the signoff run of commit 845d0ae (configuration yamber_phase, CI run of 2026-12-21 in a fresh clone), over five corners:
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -154,93 +154,109 @@ The filter is a bench model with 8 kΩ thermopiles and 1.3 mVpp at 35 or 60 degr
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
-| Phase delay at 1.17 MHz, before calibration | every corner, 35 and 60 deg | 3.496 | 3.680, 3.719 | 3.968 (slow_hot, 60 deg) | at most 4 | deg | readout |
-| Residual phase error after calibration | every corner, 35 and 60 deg | 0.0005 | 0.054, 0.094 | 0.115 (fast_cold, 60 deg) | at most 0.3 | deg | readout |
-| Residual phase error after calibration, mismatch | typical, 35 deg, 4 samples | 0.006 | | 0.073 | at most 0.3 | deg | readout |
+| Phase delay at 1.17 MHz, before calibration | every corner, 35 and 60 deg | 3.496 | 3.677, 3.717 | 3.959 (slow_hot, 60 deg) | at most 4 | deg | readout |
+| Residual phase error after calibration | every corner, 35 and 60 deg | 0.003 | 0.050, 0.090 | 0.114 (fast_cold, 60 deg) | at most 0.3 | deg | readout |
+| Residual phase error after calibration, mismatch | typical, 35 deg, 4 samples | 0.010 | | 0.100 | at most 0.3 | deg | readout |
 | Input noise at 1.17 MHz, thermopile excluded, a .noise estimate | every corner, 125 °C | 12.40 | 13.27 | 14.23 (slow corners) | at most 15 | nV/√Hz | readout |
-| Input noise of the core alone, a .noise estimate | every corner, 125 °C | 12.45 | 13.23 | 14.07 (slow corners) | at most 15 | nV/√Hz | extracted core (configuration yamber_phase_core, same run) |
 | Trimmed oscillator frequency | every corner | 238.1 (fast_cold) | 247.8 | 249.0 | 220 to 280 | MHz | readout |
-| Trimmed oscillator frequency, mismatch | typical, 8 samples | 241.3 | | 255.9 | 220 to 280 | MHz | readout |
+| Trimmed oscillator frequency, mismatch | typical, 8 samples | 243.8 | | 258.6 | 220 to 280 | MHz | readout |
 | Trimmed frequency with a -3 σ or +3 σ input offset, the lower of the two | every corner | 147.9 (slow_cold) | 243.4 | 250.0 | 220 to 280 | MHz | readout, **missed** |
-| Trimmed frequency with a -3 σ or +3 σ input offset, the higher of the two | every corner | 246.0 | 246.0 | 316.2 (fast_cold) | 220 to 280 | MHz | readout, **missed** |
-| Least clk_cco through the filter's signal, trimmed with a 3 σ offset | every corner | 80.5 (slow_cold) | 183.7 | 213.6 | at least 55 | MHz | readout |
-| Greatest clk_cco through the filter's signal, trimmed with a 3 σ offset | every corner | 290.8 | 304.5 | 406.6 (fast_cold) | at most 555 | MHz | readout |
-| 4-period conversion less 4-period calibration, error against the filter's phase | every corner, 35 deg | 0.543 | 0.543 | 1.953 (slow_hot) | at most 3 | deg | readout and logic |
+| Trimmed frequency with a -3 σ or +3 σ input offset, the higher of the two | every corner | 246.0 | 246.0 | 316.1 (fast_cold) | 220 to 280 | MHz | readout, **missed** |
+| Least clk_cco through the filter's signal, trimmed with a 3 σ offset | every corner | 80.5 (slow_cold) | 183.6 | 213.6 | at least 55 | MHz | readout |
+| Greatest clk_cco through the filter's signal, trimmed with a 3 σ offset | every corner | 290.8 | 304.6 | 405.8 (fast_cold) | at most 555 | MHz | readout |
+| 4-period conversion less 4-period calibration, error against the filter's phase | every corner, 35 deg | 0.543 | 0.543 | 1.348 (fast_hot) | at most 3 | deg | readout and logic |
 | The same at 60 deg | typical, 60 deg | | 2.703 | | at most 3 | deg | readout and logic |
 | no_signal with the filter's amplitude at 0 | typical | | set | | set | | readout and logic |
-| Readout power, heater excluded | typical, 1.2 V | | 0.793 | | at most 0.8 | mW | readout on transistors, plus the logic's 0.405 mW, a Liberty estimate from OpenSTA on the synthesised netlist |
-| Bias and oscillator settling after supply ramp and enable | every corner | 0.413 | 0.737 | 1.203 (slow_cold) | at most 20 | µs | readout |
+| Readout power, heater excluded | typical, 1.2 V | | 0.783 | | at most 0.8 | mW | 0.388 mW on the transistors, plus the logic's 0.3945 mW, a Liberty estimate from OpenSTA on the synthesised netlist |
+| Bias and oscillator settling after a 0.3 µs supply ramp and enable | every corner | 0.413 | 0.737 | 1.138 (slow_cold) | at most 20 | µs | readout |
 | Phase margin of the loop that holds tpcm, least over the modes | every corner | 72.8 (slow_cold) | 77.1 | 81.8 | at least 45 | deg | readout |
 | Input pair drain-source voltage above saturation | every corner, 35 deg | 0.228 (slow_cold) | 0.282 | 0.347 | at least 0.1 | V | readout |
 | Tail source drain-source voltage above saturation | every corner, 35 deg | 0.115 (slow_hot) | 0.265 | 0.405 | at least 0.1 | V | readout |
 | Second-stage device drain-source voltage above saturation | every corner, 35 deg | 0.1005 (slow_hot) | 0.203 | 0.291 | at least 0.1 | V | readout |
 | Second-stage cascode drain-source voltage above saturation | every corner, 35 deg | 0.103 (slow_hot) | 0.184 | 0.279 | at least 0.1 | V | readout |
 
+The drawn core's own configuration (yamber_phase_core, same run) reads the core's input noise at 125 °C at 12.45 to 14.07 nV/√Hz and passes DRC and LVS; the core is 20,756 µm².
+
 ### Model
 
-The real-number model and its bench are not built yet, so these rows hold no figure. They will be filled from the final sign-off run.
+The real-number model (model/, SystemVerilog, run with the logic in Verilator) takes its parameters at each corner from one transient of the three blocks: after the trim search, the filter's input steps by ±0.3 mV through its thermopile resistance, and the lines through clk_cco's edges before and after each step give the free-running frequency f0, Kvco and the readout's group delay τ; .noise at the trimmed code gives the readout's input noise, to which the thermopiles' 4kT·16 kΩ at the corner's temperature is added as a seeded white sequence. The same transient then drives the filter at 1.17 MHz for three periods, the phase delay the model is held to. The model runs with the logic for one calibration and 256 conversions of N = 1024 periods (1 kSa/s) with the filter at the temperature law's phase for the corner's temperature.
 
-| Parameter | Conditions | Value | Limit | Unit | From |
-|---|---|---|---|---|---|
-| Resolution at 1 kSa/s, thermopile noise included (resolution_c) | worst corner, 256 conversions | TBD (model bench) | at most 0.6 (stretch 0.5) | °C rms | model |
-| Model against transistor readout phase delay (delay error) | every corner | TBD (model bench) | at most 0.15 | deg | model and readout |
-| Kvco | typical | TBD (model bench) | | MHz/mV | model bench |
-| Kvco | slow_cold | TBD (model bench) | | MHz/mV | model bench |
-| Kvco | slow_hot | TBD (model bench) | | MHz/mV | model bench |
-| Kvco | fast_cold | TBD (model bench) | | MHz/mV | model bench |
-| Kvco | fast_hot | TBD (model bench) | | MHz/mV | model bench |
-| Readout phase error drift from -40 to 125 °C after one calibration at 25 °C | stretch row | TBD (drift bench) | at most 0.5 | deg | readout |
+| Parameter | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Unit | From |
+|---|---|---|---|---|---|---|---|---|
+| Filter phase (law) | 44.88 | 35 | 60 | 35 | 60 | | deg | bench |
+| Kvco at the trimmed code | 107.8 | 110.2 | 66.0 | 169.9 | 101.9 | 110 to 220 (plan; **missed** at three corners) | MHz/mV | readout, input steps |
+| Group delay τ | 8.63 | 8.67 | 9.37 | 8.24 | 8.66 | | ns | readout, input steps |
+| Readout input noise at the corner's temperature | 10.71 | 9.39 | 14.23 | 8.47 | 12.40 | | nV/√Hz | readout, .noise estimate |
+| Thermopile noise, 4kT·16 kΩ | 16.23 | 14.35 | 18.76 | 14.35 | 18.76 | | nV/√Hz | calculated |
+| Phase delay, three periods of the filter | 3.689 | 3.678 | 3.949 | 3.492 | 3.678 | at most 4 | deg | readout |
+| Phase delay of the model | 3.637 | 3.656 | 3.934 | 3.476 | 3.638 | at most 4 (typical) | deg | model |
+| Model against transistors | 0.052 | 0.022 | 0.014 | 0.017 | 0.039 | at most 0.15 | deg | model and readout |
+| Resolution, rms of 256 conversions at 1 kSa/s | 0.551 | 0.514 | **0.765** | 0.517 | **0.675** | at most 0.6 (**missed** at the hot corners; stretch 0.5) | °C rms | model |
+| Conversions that ended with a flag, of 256 | 0 | **1** | **7** | 0 | 0 | 0 (**missed** at the slow corners) | | model |
+
+The resolution is the conversions' rms over the temperature law's local slope (0.1508 to 0.1524 °/K). At 125 °C the thermopiles' and the readout's noise alone take 0.52 °C, and the re-clocking of F_DEM to ring edges adds 0.82/(G√N) degrees, which the low Kvco at slow_hot makes 0.063 degrees; the analysis and what was tried are in the failure note "Resolution past 0.6 °C at the hot corners". The flagged conversions end with no_signal: at slow_hot the probes' split is about 9 counts against the 5-count threshold.
+
+The drift of the readout's phase error from -40 to 125 °C after one calibration at 25 °C (stretch row, at most 0.5 degrees) is not in the sign-off, since it needs the readout's delay at three temperatures of one die. The sweep `make drift` (commit 2ea59ab, extracted core) reads it on a typical die: the error after the 25 °C calibration is -0.38 degrees at -40 °C, +0.07 at 25 °C and +0.32 at 125 °C, a drift of 0.449 degrees; the slow and fast dies were not run.
 
 ### Logic
 
 | Parameter | Conditions | Value | Limit | Unit | From |
 |---|---|---|---|---|---|
-| Failed checks of the self-checking logic bench | Icarus, no corner | 1, a listed miss | at most 0 | | logic |
-| Outputs unknown after reset | Icarus, clk_cco held still | 0 | at most 0 | | logic |
-| Setup slack after routing, slow and fast corners, 5 % derate | | TBD (flow) | at least 0 | ns | flow |
-| Hold slack after routing, slow and fast corners, 5 % derate | | TBD (flow) | at least 0 | ns | flow |
-| Routing violations | | TBD (flow) | at most 0 | | flow |
-| Logic area after routing | | TBD (flow) | | µm² | flow |
-| Logic power after routing | typical | TBD (flow) | | mW | flow |
+| Failed checks of the self-checking logic bench | Icarus, the model as front end | 0 (71 cases passed) | at most 0 | | logic |
+| Outputs unknown after reset | Icarus, clk_cco held still | 0 of 45 output bits | at most 0 | | logic |
+| Setup slack after routing | slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners, 5 % derate | 0.091 (slow corner; 0.48 fast) | at least 0 | ns | flow |
+| Hold slack after routing | the same | 0.046 (fast corner; 0.18 slow) | at least 0 | ns | flow |
+| Routing violations | | 0 | at most 0 | | flow |
+| Skew between cal_p and cal_n at their ports | the same | 1.3 (0.5 slow, 1.3 fast) | at most 10 (design review R10) | ps | flow |
+| freq_count with clk_cco at 1.2 and 1.34 GHz | routed netlist, the cells' functional models | 255 at both | 255 | | flow |
+| TRIM divider's pulse width and period slack at 1.2 and 1.34 GHz | both corners, duty cycles 0.36 and 0.64 | 0.066 at 1.2 GHz, 0.034 at 1.34 GHz | at least 0 | ns | flow |
+| Logic cells and area after routing | | 30,760 (design area after routing, 47 % of the core area) | | µm² | flow |
+| Logic power, one 16-period conversion | typical Liberty, 1.2 V, 25 °C | 0.3945 | | mW | logic, a Liberty estimate from OpenSTA |
 
-Until the flow runs, the logic's synthesis gives 1674 cells (243 flip-flops, 23 clock gates) in 26,506 µm², and a gate-level simulation of one 16-period conversion gives 0.405 mW as a Liberty estimate from OpenSTA (logic README, section Power). With the counter's pair gates chained (logic README, section Clock domains) the synthesis gives 1650 cells in 26,393 µm² and the estimate 0.3945 mW; the readout power row above was not run again with it. The logic bench's miss is the case "gain 0.75 45 deg N 16", which reads 46.54 degrees against 45 ± 1.46 degrees because its noiseless front end locks the loop into a repeating code pattern.
+The logic's flow is flow/run.sh through the kit's stock OpenROAD flow (platform ihp-sg13g2): the clk_cco counter domain timed at 1.8 ns, the TRIM divide-by-4 at 0.8 ns, clk at 13.33 ns, every crossing a single-bit synchronizer or a bus read after its toggle has crossed. Beside the analog core, the logic takes 30,760 µm² against the drawn core's 20,756 µm² (the trim DAC and the calibration source are not drawn), and 0.3945 mW against the transistors' 0.388 mW at typical: the clk_cco counter domain's flops, which must see every ring edge, are its largest share (0.18 mW of the 0.405 mW before the counter's pair gates were chained).
 
 ### Limits not met and open items
 
-These stand on the sign-off's pending list. No limit has been relaxed for them.
+These stand on the sign-off's pending list, with their reasons and what was tried. No limit has been relaxed for them.
 
 | Item | Figure | Limit or aim | State |
 |---|---|---|---|
-| Trimmed frequency with a -3 σ input offset at slow_cold | 147.9 MHz at code 63 | 220 to 280 MHz | missed: needs about code 70. The DAC's LSB follows the bias current, which falls at the cold corners while the pair's gm does not, so the range in millivolts is short there (about 0.13 mV a code at slow_cold against 0.25 mV at fast_hot), and the centre moves with process (code 36 at slow_cold, 19 at fast_hot) |
-| Trimmed frequency with a +3 σ input offset at fast_cold | 316.2 MHz at code 0 | 220 to 280 MHz | missed: needs about two codes below 0, same cause |
-| Phase delay margin before drawing | 3.968 deg at slow_hot, 60 deg | 3.5 deg | not kept; the limit of 4 deg is met with 0.03 deg to spare |
+| Resolution at the hot corners | 0.765 °C rms at slow_hot, 0.675 at fast_hot (model) | 0.6 °C rms | missed: the thermopiles' and readout's noise alone give 0.52 °C at 125 °C, and the low Kvco at slow_hot adds the count's quantization; needs about 1.7 times the Kvco and less readout noise |
+| Kvco | 66.0 MHz/mV at slow_hot, 101.9 at fast_hot, 107.8 at typical | 110 to 220 MHz/mV (plan) | missed at three corners: the ring's share of the second stage's current is held fixed over temperature |
+| Conversions ending with no_signal | 7 of 256 at slow_hot, 1 at slow_cold (model) | none | missed: at slow_hot the probes' split is about 9 counts against the 5-count threshold |
+| Trimmed frequency with a -3 σ input offset at slow_cold | 147.9 MHz at code 63 | 220 to 280 MHz | missed: needs about code 70. The DAC's LSB follows the bias current, which falls at the cold corners while the pair's gm does not, so the range in millivolts is short there, and the centre moves with process |
+| Trimmed frequency with a +3 σ input offset at fast_cold | 316.1 MHz at code 0 | 220 to 280 MHz | missed: needs about two codes below 0, same cause |
+| Phase delay margin before drawing | 3.959 deg at slow_hot, 60 deg | 3.5 deg | not kept; the limit of 4 deg is met |
 | Input noise margin before drawing | 14.23 nV/√Hz at the slow corners | 14 nV/√Hz | not kept; the limit of 15 is met |
 | Calibration switch charge at fast_cold | 0.031 fC net a switch edge (block bench) | 0.02 fC budget | over its budget; the residual rows are met all the same |
 | Calibration current with resistor and transistor corners crossed | 54.8 to 109.5 nA | 80 nA ± 15 % | outside, at crossings outside the locked corners; the residual at 35 deg still reads 0.098 and 0.029 deg at both -40 °C extremes |
-| clk_cco duty cycle at the trimmed code | 0.38 at fast_hot, 0.64 at slow_cold | 40 to 60 % | outside; the counter's minimum pulse width is to be checked in the flow |
-| Trim after a step that stops the ring | up to 11.7 MHz high at slow_cold | within 250 ± 30 MHz | within the limit, but the search can keep a code one off |
-| Skew between cal_p and cal_n | 0.055 to 0.126 deg of calibration phase at 40 ps | 0.03 deg of the residual budget | a constraint of the logic's flow, not written yet |
-| 4-period conversions | 0.54 to 1.95 deg at 35 deg, 2.70 at 60 deg | 3 deg | met, but the decimation, not the transistors, sets the error: clk_cco's demodulated phase reads within 0.06 deg of the filter model after calibration |
-| Trim code held over 5 K, freq_count at 1.2 GHz on the timed netlist | | | benches not built |
+| clk_cco duty cycle at the trimmed code | 0.38 at fast_hot, 0.64 at slow_cold | 40 to 60 % | outside; the TRIM divider's pulse widths meet at duty cycles of 0.36 and 0.64 in the flow |
+| Trim after a step that stops the ring | readings up to 11.7 MHz high at ss, -40 °C; 7.5 MHz low at code 48 in the trim-hold sweep | within 250 ± 30 MHz | within the limit, but the search can keep a code one off |
+| 4-period conversions | 0.54 to 1.35 deg at 35 deg, 2.70 deg at 60 deg | 3 deg | met; the count's quantization sets the error, 0.60 deg rms a 4-period conversion in the model, noiseless (the model binary of commit aba2a34 run on its own at typical's parameters, 200 conversions) |
+| freq_count at 1.2 and 1.34 GHz | 255 on the routed netlist's functional models | | no SDF timing simulation; OpenSTA's pulse width and period checks stand in |
+| Drift from -40 to 125 °C after one calibration at 25 °C | 0.449 deg on a typical die (sweep `make drift`) | 0.5 deg (stretch) | outside the sign-off's budget; the slow and fast dies not run |
+| CI on the standard 2-core machine | 15,041 s of CPU for the CI run of commit 845d0ae (41 minutes on 8 cores): at least 125 minutes on 2 cores | 120 minutes | does not fit with room |
 
 ## Plots
 
 ![Phase delay and residual](plots/phase.png)
 
-*Phase delay before calibration and residual after it, at every corner with the filter at 35 and 60 degrees. Signoff run of commit 3128f03, extracted core with the schematic trim DAC and calibration source.*
+*Phase delay before calibration and residual after it, at every corner with the filter at 35 and 60 degrees. Signoff run of commit 845d0ae, extracted core with the schematic trim DAC and calibration source.*
 
 ![Input noise sources](plots/noise.png)
 
-*Largest input noise sources at the worst corner, 125 °C, with their flicker parts, as the noise bench lists them. Signoff run of commit 3128f03, extracted core with the schematic trim DAC, a .noise estimate.*
+*Largest input noise sources at the worst corner, 125 °C, with their flicker parts, as the noise bench lists them. Signoff run of commit 845d0ae, extracted core with the schematic trim DAC, a .noise estimate.*
 
 ![Trim search](plots/trim.png)
 
-*Codes measured by the trim search at each corner, and the code kept. Signoff run of commit 3128f03, extracted core with the schematic trim DAC and calibration source.*
+*Codes measured by the trim search at each corner, and the code kept. Signoff run of commit 845d0ae, extracted core with the schematic trim DAC and calibration source.*
 
 ![Headroom](plots/headroom.png)
 
-*Drain-source voltage above saturation of the gm stage's pair, tail, second stage and cascode, over whole drive periods of the running ring. Signoff run of commit 3128f03, extracted core.*
+*Drain-source voltage above saturation of the gm stage's pair, tail, second stage and cascode, over whole drive periods of the running ring. Signoff run of commit 845d0ae, extracted core.*
 
-The conversion histogram at the model's worst corner (plots/histogram.png) is drawn once the model bench is in the sign-off.
+![Conversion histogram](plots/histogram.png)
+
+*The model's 256 conversions of N = 1024 at 1 kSa/s at its worst corner, slow_hot, with the thermopiles' and the readout's noise; the 7 that ended with no_signal give no result. Signoff run of commit 845d0ae, the model with the logic, its parameters from the extracted core.*
 
 Each plot is made by `make plots RUN=<run folder> COMMIT=<commit>` and names its run and commit in its footer and in its PNG text. With `SKIP=histogram` the script leaves out the model's histogram for a run that has no model bench. A run that lacks a row or holds a line that the script cannot read makes it fail, and no plot is drawn from it.
