@@ -23,41 +23,55 @@ The core (gm stage, ring and level shifter) is drawn by layout/core.tcl from the
 
 ## Results
 
-The table is the one that `signoff run signoff/yamber_phase.toml` wrote in `.ci/run` on commit 74d3909, run on 2026-12-20 in a fresh clone with an empty home (8 cores). Every row that lists the core simulates its extracted netlist (Magic's extraction of layout/core.tcl, parallel fingers merged); the trim DAC and the calibration source are schematic, and the table's status column says "schematic" for that reason. The worst of all corners and samples is shown. The power row adds the logic's 0.405 mW, a Liberty estimate from OpenSTA on the synthesised netlist, to the power simulated on the transistors. The drawn core's own configuration, `signoff run signoff/yamber_phase_core.toml`, ended SIGNOFF PASS in the same run (DRC clean, LVS matched, core input noise at most 14.07 nV/rtHz at slow_cold and 125 C, the planted layout fault caught).
-
-The readout's run ended SIGNOFF OPEN: every transistor row is met at every corner, and what failed is on the pending list: the rows of the model and the flow, which are not built yet, the logic bench's listed miss, and the two offset rows. With a 3-sigma input offset the trim range falls short at the cold corners (147.9 MHz at code 63 with -3 sigma at slow_cold, 316.2 MHz at code 0 with +3 sigma at fast_cold); the search itself now tells a ring past the level shifter from a stopped one, so the +3 sigma case at slow_cold, which stopped the search before, trims to 247.1 MHz. The planted pair-width fault was caught. The thinnest rows are the phase delay at slow_hot (3.968 of 4 degrees), the second stage's headroom at slow_hot (0.1005 of 0.1 V), the readout power (0.7932 of 0.8 mW) and the 4-period conversion at 60 degrees (2.70 of 3 degrees; a pair of 4-period conversions reads within about a degree or two of the filter's phase, and which way falls differently with each change of the circuit: 0.15 degrees in the run of commit aa27e05).
+The table is the one that `signoff run signoff/yamber_phase.toml` wrote in `.ci/run` on commit 845d0ae, run on 2026-12-21 in a fresh clone with an empty home (8 cores). Every row that lists the core simulates its extracted netlist (Magic's extraction of layout/core.tcl, parallel fingers merged, the layout's shorted dummies left out); the trim DAC and the calibration source are schematic, and the table's status column says "schematic" for that reason. The model's rows come from the real-number model with the logic, its parameters taken at each corner from the same transistors. The worst of all corners and samples is shown. The power row adds the logic's 0.3945 mW, a Liberty estimate from OpenSTA on the synthesised netlist, to the 0.388 mW simulated on the transistors. The drawn core's own configuration, `signoff run signoff/yamber_phase_core.toml`, ended SIGNOFF PASS in the same run (DRC clean, LVS matched, core input noise at most 14.07 nV/rtHz at slow_cold and 125 C, the planted layout fault caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Readout phase delay at 1.17 MHz, before calibration | at most 4 | 3.9677 | deg | slow_hot phase=60 | 3.4964 | 3.9677 | met on the schematic |
-| Residual phase error after calibration, filter model against calibration source | at most 0.3 | 0.1146 | deg | fast_cold phase=60 | 0.0005 | 0.1146 | met on the schematic |
-| Residual phase error after calibration over mismatch samples, filter model at 35 degrees | at most 0.3 | 0.0728 | deg | typical phase=35 sample 1 | 0.0058 | 0.0728 | met on the schematic |
+| Readout phase delay at 1.17 MHz, before calibration | at most 4 | 3.9592 | deg | slow_hot phase=60 | 3.4955 | 3.9592 | met on the schematic |
+| Residual phase error after calibration, filter model against calibration source | at most 0.3 | 0.1144 | deg | fast_cold phase=60 | 0.003 | 0.1144 | met on the schematic |
+| Residual phase error after calibration over mismatch samples, filter model at 35 degrees | at most 0.3 | 0.1004 | deg | typical phase=35 sample 2 | 0.0097 | 0.1004 | met on the schematic |
 | Input noise at 1.17 MHz, thermopile excluded, 125 C (a .noise estimate) | at most 15 | 14.234 | nV/rtHz | slow_cold temp=125 | 12.402 | 14.234 | met on the schematic |
-| Trimmed oscillator frequency | at least 220, at most 280 | 238.12 | MHz | fast_cold | 238.12 | 249.03 | met on the schematic |
-| Trimmed oscillator frequency over mismatch samples | at least 220, at most 280 | 241.32 | MHz | typical sample 5 | 241.32 | 255.91 | met on the schematic |
-| 4-period conversion less 4-period calibration conversion, error against the filter model's 35 degrees | at most 3 | 1.9531 | deg | slow_hot phase=35 | 0.543 | 1.9531 | met on the schematic |
+| Trimmed oscillator frequency | at least 220, at most 280 | 238.12 | MHz | fast_cold | 238.12 | 249.01 | met on the schematic |
+| Trimmed oscillator frequency over mismatch samples | at least 220, at most 280 | 258.56 | MHz | typical sample 5 | 243.76 | 258.56 | met on the schematic |
+| 4-period conversion less 4-period calibration conversion, error against the filter model's 35 degrees | at most 3 | 1.3477 | deg | fast_hot phase=35 | 0.543 | 1.3477 | met on the schematic |
 | 4-period conversion less 4-period calibration conversion, error against the filter model's 60 degrees | at most 3 | 2.7031 | deg | typical phase=60 | 2.7031 | 2.7031 | met on the schematic |
-| Resolution at 1 kSa/s, thermopile noise included (model) | at most 0.6 |  | C rms |  |  |  | not measured |
-| Resolution at 1 kSa/s, stretch goal (model) | at most 0.5 |  | C rms |  |  |  | not measured (stretch) |
-| Model against transistor readout phase delay | at most 0.15 |  | deg |  |  |  | not measured |
+| Resolution at 1 kSa/s, thermopile noise included (model) | at most 0.6 | 0.765 | C rms | slow_hot | 0.5137 | 0.765 | missed on the schematic |
+| Resolution at 1 kSa/s, stretch goal (model) | at most 0.5 | 0.765 | C rms | slow_hot | 0.5137 | 0.765 | missed on the schematic (stretch) |
+| Model against transistor readout phase delay | at most 0.15 | 0.052 | deg | typical | 0.0143 | 0.052 | met on the schematic |
 | Readout phase error drift from -40 to 125 C after one calibration at 25 C | at most 0.5 |  | deg |  |  |  | not measured (stretch) |
-| Readout power, heater excluded | at most 0.8 | 0.7932 | mW | typical | 0.7932 | 0.7932 | met on the schematic |
-| Bias and oscillator settle after supply ramp and enable | at most 20 | 1.2031 | us | slow_cold | 0.4131 | 1.2031 | met on the schematic |
+| Readout power, heater excluded | at most 0.8 | 0.7828 | mW | typical | 0.7828 | 0.7828 | met on the schematic |
+| Bias and oscillator settle after supply ramp and enable | at most 20 | 1.1383 | us | slow_cold | 0.4132 | 1.1383 | met on the schematic |
 | Phase margin of the loop that holds the thermopile common mode, least over the modes | at least 45 | 72.799 | deg | slow_cold | 72.799 | 81.844 | met on the schematic |
-| Self-checking logic bench around the model: failed checks | at most 0 | 1 |  | typical | 1 | 1 | missed |
+| Self-checking logic bench around the model: failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Setup slack after routing, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack after routing, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the logic | at most 0 |  |  |  |  |  | not measured |
+| Setup slack after routing, slow and fast corners, 5% derate | at least 0 | 0.091 | ns | typical | 0.091 | 0.091 | met |
+| Hold slack after routing, slow and fast corners, 5% derate | at least 0 | 0.0461 | ns | typical | 0.0461 | 0.0461 | met |
+| Routing violations of the logic | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Input pair drain-source voltage above saturation | at least 0.1 | 0.22791 | V | slow_cold phase=35 | 0.22791 | 0.3471 | met on the schematic |
 | Tail source drain-source voltage above saturation | at least 0.1 | 0.11488 | V | slow_hot phase=35 | 0.11488 | 0.40523 | met on the schematic |
 | Second-stage device drain-source voltage above saturation | at least 0.1 | 0.10049 | V | slow_hot phase=35 | 0.10049 | 0.29102 | met on the schematic |
 | Second-stage cascode drain-source voltage above saturation | at least 0.1 | 0.10347 | V | slow_hot phase=35 | 0.10347 | 0.27928 | met on the schematic |
-| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the lower | at least 220, at most 280 | 147.86 | MHz | slow_cold | 147.86 | 249.98 | missed on the schematic |
-| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the higher | at least 220, at most 280 | 316.18 | MHz | fast_cold | 245.99 | 316.18 | missed on the schematic |
-| Least clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset | at least 55 | 80.534 | MHz | slow_cold | 80.534 | 213.58 | met on the schematic |
-| Greatest clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset (counter timed at 1.8 ns) | at most 555 | 406.6 | MHz | fast_cold | 290.77 | 406.6 | met on the schematic |
+| Kvco at the trimmed code, from input steps on the transistors (model parameter) | at least 110, at most 220 | 65.974 | MHz/mV | slow_hot | 65.974 | 169.94 | missed on the schematic |
+| Readout phase delay of the real-number model at the corner's filter phase, before calibration | at most 4 | 3.6365 | deg | typical | 3.6365 | 3.6365 | met on the schematic |
+| Conversions that end with a flag among 256 at 1 kSa/s with the thermopiles' noise (model) | at most 0 | 7 |  | slow_hot | 0 | 7 | missed on the schematic |
+| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the lower | at least 220, at most 280 | 147.86 | MHz | slow_cold | 147.86 | 250.05 | missed on the schematic |
+| Trimmed oscillator frequency with a -3 or +3 sigma input offset, the higher | at least 220, at most 280 | 316.11 | MHz | fast_cold | 245.99 | 316.11 | missed on the schematic |
+| Least clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset | at least 55 | 80.534 | MHz | slow_cold | 80.534 | 213.57 | met on the schematic |
+| Greatest clk_cco frequency through the filter's signal, trimmed with a 3 sigma input offset (counter timed at 1.8 ns) | at most 555 | 405.78 | MHz | fast_cold | 290.75 | 405.78 | met on the schematic |
 | Conversion with the filter's amplitude at 0 sets no_signal | at least 1 | 1 |  | typical amplitude=0 phase=35 | 1 | 1 | met on the schematic |
+| freq_count of the routed netlist in TRIM with clk_cco at 1.2 GHz (saturating count) | at least 255, at most 255 | 255 |  | typical | 255 | 255 | met |
+| freq_count of the routed netlist in TRIM with clk_cco at 1.34 GHz (code 63 at fast_hot) | at least 255, at most 255 | 255 |  | typical | 255 | 255 | met |
+| Pulse width and period slack of the TRIM divider with clk_cco at 1.2 GHz, duty cycle 0.36 to 0.64, slow and fast corners | at least 0 | 0.0658 | ns | typical | 0.0658 | 0.0658 | met |
+| Pulse width and period slack of the TRIM divider with clk_cco at 1.34 GHz, duty cycle 0.36 to 0.64, slow and fast corners | at least 0 | 0.0344 | ns | typical | 0.0344 | 0.0344 | met |
+| Skew between the cal_p and cal_n output ports after routing, the larger over the slow and fast corners (design review case R10: 10 ps keeps the calibration phase within the 0.03 degree that the residual budget gives switch timing) | at most 10 | 1.3 | ps | typical | 1.3 | 1.3 | met |
+
+The readout's run ended SIGNOFF OPEN. Every transistor row of the specification is met at every corner, and so are the model's agreement with the transistors (at most 0.052 degrees), the logic's bench (71 cases) and reset test, and the flow's slack (0.091 ns setup, 0.046 ns hold), routing (no violation) and the calibration switches' skew (1.3 ps). The three planted faults of this configuration were caught: the first stage's output shunt at a tenth of its width by the model's phase delay at typical, the trim DAC's MSB source at ten times its width by the readout power, and freq_count left out of its register's reset by the reset test. What failed is on the pending list, with its reasons and what was tried:
+
+- the resolution at the hot corners, 0.765 °C rms at slow_hot and 0.675 at fast_hot against 0.6: at 125 °C the thermopiles' and the readout's noise alone give 0.52 °C, and Kvco, 66 MHz/mV at slow_hot against the plan's 110 to 220, adds the count's quantization (failure note "Resolution past 0.6 °C at the hot corners");
+- Kvco at typical, slow_hot and fast_hot (107.8, 66.0 and 101.9 MHz/mV), and the model's conversions that end with no_signal (7 of 256 at slow_hot, 1 at slow_cold);
+- the two offset rows: with a 3-sigma input offset the trim range falls short at the cold corners (147.9 MHz at code 63 with -3 sigma at slow_cold, 316.1 MHz at code 0 with +3 sigma at fast_cold).
+
+The thinnest rows met are the phase delay at slow_hot (3.959 of 4 degrees), the second stage's headroom at slow_hot (0.1005 of 0.1 V), the 4-period conversion at 60 degrees (2.70 of 3 degrees) and the readout power (0.783 of 0.8 mW). The stretch rows: the resolution's 0.5 °C is missed at every corner (0.514 at best), and the drift is not in the sign-off; the sweep `make drift` reads 0.449 degrees on a typical die against its 0.5 ("Sweeps outside the sign-off", in doc/).
 
 Rows not yet met and parts not yet built are listed, with their reasons, in `signoff/pending`, which CI prints after every run.
 
@@ -85,9 +99,10 @@ Build the real-number model of the readout with the logic (Verilator; the model 
 
     make model
 
-Run the sweep that holds a trim code over a 5 K change of the die temperature on 8 mismatch samples (outside the sign-off; about 15 minutes on 8 cores; its results are recorded in doc/sweeps.md):
+Run the sweep that holds a trim code over a 5 K change of the die temperature on 8 mismatch samples (outside the sign-off; about 15 minutes on 8 cores; its results are recorded in "Sweeps outside the sign-off", in doc/), and the one that reads the readout's phase error at -40, 25 and 125 °C after one calibration at 25 °C on a typical die (about 15 minutes):
 
     make trim-hold
+    make drift
 
 Draw the datasheet's plots in doc/plots from a sign-off run folder, naming the run's commit in each plot (`SKIP=histogram` for a run without the model bench):
 
@@ -116,11 +131,11 @@ The logic, its bench and its flow are described in the logic's own README (rtl/,
 
 ## Simulation time
 
-The budget is counted in transistor-microseconds: every transient's simulated time times the MOS devices in its netlist, summed over the sign-off, with a run through d_cosim counted 1.67 times. That factor is the CPU time of the 15.04 µs conversion at typical through d_cosim against a plain transient of the same netlist whose PWL sources replay the logic's pins, both run side by side with nothing else on the 8-core machine (1,306 s against 780 s); ngspice takes about 1.55 times the timepoints once any event-driven instance is in a circuit. `make cost` prints the count from the run folders of the last `signoff run`, and `.ci/run` prints it after the sign-off.
+The budget is counted in transistor-microseconds: every transient's simulated time times the MOS devices in its netlist, summed over the sign-off, the planted faults' runs included, with a run through d_cosim counted 1.67 times. That factor is the CPU time of the 15.04 µs conversion at typical through d_cosim against a plain transient of the same netlist whose PWL sources replay the logic's pins, both run side by side with nothing else on the 8-core machine (1,306 s against 780 s); ngspice takes about 1.55 times the timepoints once any event-driven instance is in a circuit. `make cost` prints the count from the run folders of the last `signoff run`, and `.ci/run` prints it after the sign-off.
 
-For the CI run of commit 74d3909 it printed 28,929, inside the budget of 30,000 but not the 20,000 aimed at: conversion 16,167, core_response 7,093, startup 2,000, offset 1,868, trim 920, noise 700 (the planted fault's runs included), power 181. A readout netlist holds 100 MOS devices, 60 of them in the extracted core, 24 in the trim DAC and 16 in the calibration source. The run of commit aa27e05 had counted 49,220 with 136 devices a netlist; the cut came from moving the analog blocks' gates into the logic and the clock-load buffer to a capacitor (136 to 100 devices), reading the headroom rows in core_response's filter run, core_response over two periods in place of three, trim steps of 0.1 µs with a first step of 0.2 µs, and a start-up record of 4 µs.
+For the CI run of commit 845d0ae it printed 28,156 against the budget of 30,000 (and the 20,000 aimed at): conversion 14,874, core_response 6,449, model 2,316 (five corners and the planted fault's run at typical), offset 1,719, startup 1,288, trim 846, power 342 (with its planted fault's run), noise 322. A readout netlist holds 92 MOS devices: 52 in the extracted core, whose 8 dummies with all four terminals on one rail are left out of the simulated netlist (layout/merge_fingers.py), 24 in the trim DAC and 16 in the calibration source. The previous CI run, of commit 74d3909, counted 28,929 without the model; the room for the model's 2,316 came from those dummies (8 of 100 devices), a start-up record of 2.8 µs after a 0.3 µs supply ramp (4 µs before), and records that end 20 ns past their last period (50 ns before). The real-number model's own runs add CPU but no transistors: about a minute a corner for 256 conversions of 1,024 periods.
 
-That CI run (`.ci/run` in a fresh clone with an empty home, from install through the tests) took 1,993 s on 8 cores, 1,898 s of it the readout's sign-off, and 14,296 s of CPU. The longest single runs are the six conversions through the logic. On a machine with 2 cores the same CPU time alone takes at least 119 minutes, against the 120 that CI allows, so the sign-off does not yet fit the standard machine with room (signoff/pending).
+That CI run (`.ci/run` in a fresh clone with an empty home, from install through the tests) took 2,470 s on 8 cores, 2,404 s of it the two sign-offs, and 15,041 s of CPU; a sweep (`make drift`) ran beside it for its first 12 minutes. The logic's flow takes about 6 minutes of it (364 s in that run), on two threads. On a machine with 2 cores the same CPU time alone takes at least 125 minutes, against the 120 that CI allows, so the sign-off does not fit the standard machine (signoff/pending).
 
 ## Layout of the repository
 
