@@ -32,7 +32,7 @@ test or run that covers it. The last column says whether that test or run is bui
        swings the ring from about 19 to 458 MHz (core_response, fast_cold).
      - Model bench, kvco_mhz_per_mv at every corner (project row kvco): 107.8 MHz/mV at
        typical, 110.2 at slow_cold, 66.0 at slow_hot, 169.9 at fast_cold and 101.9 at
-       fast_hot (CI run of commit 3f4f9be). The replica-mirrored source of case 14 holds
+       fast_hot (CI runs of commits 3f4f9be and 845d0ae). The replica-mirrored source of case 14 holds
        the ring's share of the second stage's current fixed, so Kvco falls at the hot
        corners; the row misses at three corners and is listed (kvco).
      - yes; missed
@@ -147,7 +147,7 @@ test or run that covers it. The last column says whether that test or run is bui
      - Budget at 125 C with the local slope of 0.151 °/K, over 256 conversions.
      - Model bench (locked row resolution), 256 conversions at the law's local slope at
        each corner's temperature: 0.51 to 0.55 °C at typical and the cold corners, 0.675
-       at fast_hot and 0.765 at slow_hot (CI run of commit 3f4f9be). The readout's 14.2
+       at fast_hot and 0.765 at slow_hot (CI runs of commits 3f4f9be and 845d0ae). The readout's 14.2
        nV/√Hz against the budget's 12.6, and G of 0.41 count/° at slow_hot against 0.68,
        take it past 0.6 (failure note "Resolution past 0.6 °C at the hot corners").
      - yes; missed at the hot corners

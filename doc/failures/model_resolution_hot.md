@@ -2,7 +2,7 @@
 
 ## Failure
 
-The model bench's first sign-off run (CI run of commit 3f4f9be) reads the resolution over
+The model bench's first sign-off run (CI run of commit 3f4f9be; the same figures in that of commit 845d0ae) reads the resolution over
 256 conversions of N = 1024 at 1 kSa/s, thermopile noise included, at 0.551 °C rms at
 typical, 0.514 at slow_cold and 0.517 at fast_cold, but 0.675 at fast_hot and 0.765 at
 slow_hot, against 0.6. At slow_hot 7 of the 256 conversions and at slow_cold 1 ended with
