@@ -237,7 +237,7 @@ The logic bench's front end is the real-number readout model (model/README.md): 
 
 The expected reading of a case is what an ideal decimation reads from the model's input: the falling zero of the count difference from the heater's odd harmonics through the three sections and the lag, less 90 degrees, as the filter model's ideal reading does without the lag. The filter's harmonics move it from the phase plus the delay by 0.09 degrees at 20 degrees, 0.79 at 45 and 1.49 at 80, and the calibration source's square wave reads 25.00 degrees for 22.5 plus 2.5. A calibrated case expects its raw reading less the calibration's, plus 22.5. A case passes within 0.3 degrees plus three times the architecture's quantization figure, 0.82/(G sqrt(N)) a conversion, and the seeded noise cases add 2.4 degrees rms a period, the architecture's input noise at 125 C. The bench also recomputes every completed conversion from the design's own per-period data and checks the result to two LSBs. At every clock it checks that `cal_dump` is the only switch on outside CAL_MODE, in TRIM and in reset, and off in CAL_MODE, and it checks `code` and `code_n` against six trim codes.
 
-The bench currently prints `71 passed, 0 failed` and lists no miss (about 28 s in Icarus). "gain 0.75 45 deg N 16", a miss with the former sine front end, reads 46.41 degrees against 45.79 +- 1.46 with the model (failure note "Idle pattern in a noiseless conversion"). The power bench's 16-period conversion at 45 degrees reads 48.81 degrees against the model's 48.29, and `make -C rtl power` still prints 0.405 mW.
+The bench currently prints `71 passed, 0 failed` and lists no miss (about 28 s in Icarus). "gain 0.75 45 deg N 16", a miss with the former sine front end, reads 46.41 degrees against 45.79 +- 1.46 with the model (failure note "Idle pattern in a noiseless conversion"). The power bench's 16-period conversion at 45 degrees reads 48.81 degrees against the model's 48.29, and `make -C rtl power` printed 0.405 mW with the counter of that time, 0.3945 mW once the pairs' gates were chained.
 
 ## Co-simulation in ngspice
 
