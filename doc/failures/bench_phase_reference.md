@@ -10,4 +10,4 @@ The bench passed 1 us as the drive's reference edge to the demodulated-phase mea
 
 ## Fix
 
-The bench now reads from a drive edge, after one whole drive period of settling (853.3 ns). The same record, fitted by hand to a sinusoid, had read 37.8 degrees for the fundamental, which agreed once the reference was right.
+The bench now reads from a drive edge, after one whole drive period of settling (853.3 ns). The same record, fitted to a sinusoid outside the bench, had read 37.8 degrees for the fundamental, which agreed once the reference was right.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The CI run of commit 70727f3 ended its sign-off SIGNOFF OPEN, and `make cost` then failed: `missing netlist file /var/tmp/signoff-k4kcvgxn/main/benches/etf_model.spice`, so `.ci/run` exited with 2 before the tests. Earlier counts had been taken by hand after failed sign-offs, with that path pointed at the clone.
+The CI run of commit 70727f3 ended its sign-off SIGNOFF OPEN, and `make cost` then failed: `missing netlist file /var/tmp/signoff-k4kcvgxn/main/benches/etf_model.spice`, so `.ci/run` exited with 2 before the tests. Earlier counts had been taken outside CI after failed sign-offs, with that path pointed at the clone.
 
 ## Cause
 
