@@ -25,9 +25,13 @@ Two parts, each near the limit on its own at 125 °C:
   the part is 0.063 degrees; the plan took G = 0.68 (0.038 degrees).
 
 Together 0.100 degrees, 0.66 °C at slow_hot, and the model reads 0.104 to 0.115 over
-its seeds and runs. The same small G leaves the probes' split D = 22.5·G at about 9 counts
-at slow_hot, with about 1.8 counts of noise, so a conversion now and then reads |D| < 5 and
-ends with no_signal.
+its seeds and runs. The same small G leaves the probes' split small at slow_hot, and a
+conversion now and then reads |D| < 5 and ends with no_signal. A copy of the model bench
+that prints the logic's split (not in the project; 160 conversions with the CI run's
+parameters) reads it at 7.7 counts with 1.9 rms at slow_hot (6 below 5) and 12.6 with 2.4
+rms at slow_cold (least 4, the one flagged there): about 17 % below 22.5·G, since the
+filter's harmonics flatten the count's slope between the probes, which G's formula, taken
+from the fundamental alone, leaves out.
 
 Kvco falls as the ring's current at 250 MHz rises: with the second stage's gm held by the
 constant-gm bias, Kvco goes as the first-stage gain times gm2 over the ring's current. The
