@@ -194,7 +194,7 @@ The real-number model (model/, SystemVerilog, run with the logic in Verilator) t
 | Resolution, rms of 256 conversions at 1 kSa/s | 0.551 | 0.514 | **0.765** | 0.517 | **0.675** | at most 0.6 (**missed** at the hot corners; stretch 0.5) | °C rms | model |
 | Conversions that ended with a flag, of 256 | 0 | **1** | **7** | 0 | 0 | 0 (**missed** at the slow corners) | | model |
 
-The resolution is the conversions' rms over the temperature law's local slope (0.1508 to 0.1524 °/K). At 125 °C the thermopiles' and the readout's noise alone take 0.52 °C, and the re-clocking of F_DEM to ring edges adds 0.82/(G√N) degrees, which the low Kvco at slow_hot makes 0.063 degrees; the analysis and what was tried are in the failure note "Resolution past 0.6 °C at the hot corners". The flagged conversions end with no_signal: at slow_hot the probes' split is about 9 counts against the 5-count threshold.
+The resolution is the conversions' rms over the temperature law's local slope (0.1508 to 0.1524 °/K). At 125 °C the thermopiles' and the readout's noise alone take 0.52 °C, and the re-clocking of F_DEM to ring edges adds 0.82/(G√N) degrees, which the low Kvco at slow_hot makes 0.063 degrees; the analysis and what was tried are in the failure note "Resolution past 0.6 °C at the hot corners". The flagged conversions end with no_signal: the probes' split averages 7.7 counts at slow_hot against the 5-count threshold.
 
 The drift of the readout's phase error from -40 to 125 °C after one calibration at 25 °C (stretch row, at most 0.5 degrees) is not in the sign-off, since it needs the readout's delay at three temperatures of one die. The sweep `make drift` (commit 2ea59ab, extracted core) reads it on a typical die: the error after the 25 °C calibration is -0.38 degrees at -40 °C, +0.07 at 25 °C and +0.32 at 125 °C, a drift of 0.449 degrees; the slow and fast dies were not run.
 
@@ -223,7 +223,7 @@ These stand on the sign-off's pending list, with their reasons and what was trie
 |---|---|---|---|
 | Resolution at the hot corners | 0.765 °C rms at slow_hot, 0.675 at fast_hot (model) | 0.6 °C rms | missed: the thermopiles' and readout's noise alone give 0.52 °C at 125 °C, and the low Kvco at slow_hot adds the count's quantization; needs about 1.7 times the Kvco and less readout noise |
 | Kvco | 66.0 MHz/mV at slow_hot, 101.9 at fast_hot, 107.8 at typical | 110 to 220 MHz/mV (plan) | missed at three corners: the ring's share of the second stage's current is held fixed over temperature |
-| Conversions ending with no_signal | 7 of 256 at slow_hot, 1 at slow_cold (model) | none | missed: at slow_hot the probes' split is about 9 counts against the 5-count threshold |
+| Conversions ending with no_signal | 7 of 256 at slow_hot, 1 at slow_cold (model) | none | missed: the probes' split averages 7.7 counts (1.9 rms) at slow_hot and 12.6 (2.4 rms) at slow_cold against the 5-count threshold, 17 % below 22.5 G because the filter's harmonics flatten the count's slope |
 | Trimmed frequency with a -3 σ input offset at slow_cold | 147.9 MHz at code 63 | 220 to 280 MHz | missed: needs about code 70. The DAC's LSB follows the bias current, which falls at the cold corners while the pair's gm does not, so the range in millivolts is short there, and the centre moves with process |
 | Trimmed frequency with a +3 σ input offset at fast_cold | 316.1 MHz at code 0 | 220 to 280 MHz | missed: needs about two codes below 0, same cause |
 | Phase delay margin before drawing | 3.959 deg at slow_hot, 60 deg | 3.5 deg | not kept; the limit of 4 deg is met |
