@@ -85,12 +85,21 @@ end
 if abs(fall_n_fc) > edge_charge_fc
   let edge_charge_fc = abs(fall_n_fc)
 end
+* what moves the calibration phase is the charge into tpp less the charge into tpn at the same
+* edge: at the edge where cal_p rises cal_n falls, and the reverse; a charge common to both
+* goes to tpcm's loop
+let diff_p_rising_fc = rise_p_fc - fall_n_fc
+let diff_p_falling_fc = fall_p_fc - rise_n_fc
+let diff_edge_charge_fc = abs(diff_p_rising_fc)
+if abs(diff_p_falling_fc) > diff_edge_charge_fc
+  let diff_edge_charge_fc = abs(diff_p_falling_fc)
+end
 let cal_p_na = ion_p * 1e9
 let cal_n_na = ion_n * 1e9
 let square_high_mv = vhigh * 1e3
 let square_low_mv = vlow * 1e3
 let square_amplitude_mv = (vhigh - vlow) / 2 * 1e3
-print cal_p_na cal_n_na rise_p_fc fall_p_fc rise_n_fc fall_n_fc cycle_p_fc cycle_n_fc edge_charge_fc square_high_mv square_low_mv square_amplitude_mv
+print cal_p_na cal_n_na rise_p_fc fall_p_fc rise_n_fc fall_n_fc cycle_p_fc cycle_n_fc edge_charge_fc diff_p_rising_fc diff_p_falling_fc diff_edge_charge_fc square_high_mv square_low_mv square_amplitude_mv
 .endc
 
 .end
