@@ -73,9 +73,11 @@ test or run that covers it. The last column says whether that test or run is bui
        θ_cal read 0.4 to 0.8° late.
      - The 80 nA is steered by NMOS switches into tpp, tpn or tpcm, with half-width
        antiphase dummies on tpp and tpn (the steering node stays within a millivolt of
-       tpcm, so it needs no cascode). The block bench reads 0.017 to 0.019 fC per edge at
-       typical and the slow corners, and 0.028 and 0.032 fC at the fast corners (listed
-       in signoff/pending); the residual row is met at every corner.
+       tpcm, so it needs no cascode). The block bench reads up to 0.031 fC into one side at
+       fast_cold, most of it common to tpp and tpn; their difference, which moves the
+       calibration phase, is at most 0.0066 fC at any edge and corner (failure note
+       "Calibration source: switch charge into tpp and tpn"); the residual row is met at
+       every corner.
      - core_response residual with the transistor calibration source and real
        cal_p/cal_n edges (locked row).
      - yes

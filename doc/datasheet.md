@@ -228,7 +228,6 @@ These stand on the sign-off's pending list, with their reasons and what was trie
 | Trimmed frequency with a +3 σ input offset at fast_cold | 316.1 MHz at code 0 | 220 to 280 MHz | missed: needs about two codes below 0, same cause |
 | Phase delay margin before drawing | 3.959 deg at slow_hot, 60 deg | 3.5 deg | not kept; the limit of 4 deg is met |
 | Input noise margin before drawing | 14.23 nV/√Hz at the slow corners | 14 nV/√Hz | not kept; the limit of 15 is met |
-| Calibration switch charge at fast_cold | 0.031 fC net a switch edge (block bench) | 0.02 fC budget | over its budget; the residual rows are met all the same |
 | Calibration current with resistor and transistor corners crossed | 54.8 to 109.5 nA | 80 nA ± 15 % | outside, at crossings outside the locked corners; the residual at 35 deg still reads 0.098 and 0.029 deg at both -40 °C extremes |
 | clk_cco duty cycle at the trimmed code | 0.38 at fast_hot, 0.64 at slow_cold | 40 to 60 % | outside; the TRIM divider's pulse widths meet at duty cycles of 0.36 and 0.64 in the flow |
 | Trim after a step that stops the ring | readings up to 11.7 MHz high at ss, -40 °C; 7.5 MHz low at code 48 in the trim-hold sweep | within 250 ± 30 MHz | within the limit, but the search can keep a code one off |
