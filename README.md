@@ -89,7 +89,7 @@ Run the tests of the project's own code (measurement code, logic bench and reset
 
     make test
 
-Draw the core and extract it before any simulation that uses the core (`make extract`: Magic writes build/layout/core.gds, and layout/merge_fingers.py merges the extraction's parallel fingers into build/layout/core_extracted.spice, which the benches simulate):
+Draw the core and extract it before any simulation that uses the core (`make extract`: Magic writes build/layout/core.gds, and layout/merge_fingers.py merges the extraction's parallel fingers and leaves out its dummies, whose four terminals share one rail, in build/layout/core_extracted.spice, which the benches simulate):
 
     make extract
 
@@ -107,7 +107,8 @@ Run the sweep that holds a trim code over a 5 K change of the die temperature on
 Draw the datasheet's plots in doc/plots from a sign-off run folder, naming the run's commit in each plot (`SKIP=histogram` for a run without the model bench):
 
     make plots RUN=build/signoff/yamber_phase COMMIT=<commit>
- `make signoff` runs the whole check, as CI does (`.ci/run`), and `make cost` then counts its transistor-microseconds.
+
+`make signoff` runs the whole check, as CI does (`.ci/run`), and `make cost` then counts its transistor-microseconds.
 
 ## Operation
 
