@@ -12,7 +12,6 @@ are the delay the model is held to.
 """
 
 import math
-import os
 import subprocess
 
 import numpy as np
@@ -63,29 +62,15 @@ def stepped(spice, result, code, start, vdd):
     if code != result.code:
         for line in readout.code_step(code, result.code, vdd, start):
             spice.command(line)
-    bounds = [start + FIRST_LEVEL]
-    time = start + FIRST_LEVEL + LEVEL_TIME
-    for _ in STEP_LEVELS[1:]:
-        bounds.append(time)
-        time += LEVEL_TIME
-
-    def run_to(stop):
-        spice.command("delete all")
-        spice.command(f"stop when time > {stop:.6e}")
-        spice.command("resume")
-        reached = spice.last_time()
-        if reached < stop - readout.STEP:
-            raise readout.BenchError(f"the run stopped at {reached:.4e} s, short of {stop:.4e} s")
-        return reached
 
     # each step starts where the run stopped, with a real edge
-    reached = run_to(bounds[1])
-    for index in range(1, len(STEP_LEVELS)):
-        old, new = STEP_LEVELS[index - 1], STEP_LEVELS[index]
-        bounds[index] = reached
+    bounds = [start + FIRST_LEVEL]
+    reached = spice.resume_to(bounds[0] + LEVEL_TIME)
+    for old, new in zip(STEP_LEVELS, STEP_LEVELS[1:]):
+        bounds.append(reached)
         spice.command(f"alter @voffset[pulse] = [ {old:.6e} {new:.6e} {reached:.6e} "
                       f"{readout.EDGE:.3e} {readout.EDGE:.3e} 1 2 ]")
-        reached = run_to(reached + LEVEL_TIME)
+        reached = spice.resume_to(reached + LEVEL_TIME)
     bounds.append(reached)
     print(f"input steps of {STEP_LEVELS[1] * 1e3:.2f} mV from {bounds[1] * 1e6:.3f} us", flush=True)
 
@@ -96,28 +81,25 @@ def stepped(spice, result, code, start, vdd):
     spice.command(f"alter @vdrive[pulse] = [ 0 {vdd} {drive_edge:.6e} {readout.EDGE:.3e} "
                   f"{readout.EDGE:.3e} {high:.6e} {readout.PERIOD:.6e} ]")
     end = drive_edge + (SETTLE_PERIODS + PERIODS) * readout.PERIOD
-    run_to(end + TAIL)
+    spice.resume_to(end + TAIL)
     print(f"filter driven at 1.17 MHz from {drive_edge * 1e6:.3f} us", flush=True)
     return bounds, drive_edge
 
 
 def transistor_run(filter_phase, vdd):
     """Trim search, steps and the filter's periods in one transient; returns the ring's edges."""
-    holder = {}
-
     def then(spice, result, code, start):
-        holder["bounds"], holder["drive_edge"] = stepped(spice, result, code, start, vdd)
+        bounds, drive_edge = stepped(spice, result, code, start, vdd)
         spice.command(f"wrdata {spice.where / 'clk.txt'} v(clk_cco)")
-        holder["where"] = spice.where
-        return result
+        return bounds, drive_edge, spice.where
 
     offset = f"pulse(0 0 1 {readout.EDGE:.3e} {readout.EDGE:.3e} 1 2)"
     longest = (FIRST_LEVEL + len(STEP_LEVELS) * LEVEL_TIME + 2 * readout.FAST_PERIOD
                + (SETTLE_PERIODS + PERIODS) * readout.PERIOD + 2 * TAIL)
-    result, _ = readout.trim_search(filter_phase, 1.3e-3, vdd, offset=offset, name="transistors", then=then,
-                                    then_time=longest)
-    found = edges.edge_times(holder["where"] / "clk.txt", vdd)
-    return result, found, holder["bounds"], holder["drive_edge"]
+    result, (bounds, drive_edge, where) = readout.trim_search(filter_phase, 1.3e-3, vdd, offset=offset,
+                                                              name="transistors", then=then, then_time=longest)
+    found = edges.edge_times(where / "clk.txt", vdd)
+    return result, found, bounds, drive_edge
 
 
 def filter_delay(found, drive_edge, filter_phase):

@@ -316,6 +316,20 @@ class Session:
             raise BenchError(f"{self.name}: no simulated time to read")
         return found["reached"]
 
+    def reached(self, stop):
+        """The time the run reached; a run that stopped short of stop raises."""
+        reached = self.last_time()
+        if reached < stop - STEP:
+            raise BenchError(f"{self.name}: the run stopped at {reached:.4e} s, short of {stop:.4e} s")
+        return reached
+
+    def resume_to(self, stop):
+        """Resume the stopped transient until just past stop; returns the time reached."""
+        self.command("delete all")
+        self.command(f"stop when time > {stop:.6e}")
+        self.command("resume")
+        return self.reached(stop)
+
     def close(self):
         try:
             Session.library.ngSpice_Command(b"remcirc")
@@ -357,17 +371,13 @@ def trim_search(phase, amplitude, vdd, offset=None, name="trim", then=None, then
                 # run past the last step, whose stop has gathered each step's overshoot
                 spice.command(f"tran {STEP:.3e} "
                               f"{TRIM_FIRST + (trim.MOST_STEPS - 1) * TRIM_STEP + 10 * STEP + then_time:.6e}")
+                reached = spice.reached(stop)
             else:
                 start = state["time"]
                 stop = start + TRIM_STEP
                 for line in code_step(state["code"], code, vdd, start):
                     spice.command(line)
-                spice.command("delete all")
-                spice.command(f"stop when time > {stop:.6e}")
-                spice.command("resume")
-            reached = spice.last_time()
-            if reached < stop - STEP:
-                raise BenchError(f"{name}: the run stopped at {reached:.4e} s, short of {stop:.4e} s")
+                reached = spice.resume_to(stop)
             spice.command(f"wrdata {spice.where / 'clk.txt'} v(clk_cco)")
             found = edges.edge_times(spice.where / "clk.txt", vdd)
             frequency = edges.frequency(found, start + (TRIM_SETTLE if start > 0 else TRIM_START), reached)

@@ -80,15 +80,12 @@ def step_response(edges, bounds, levels, settle):
         raise MeasureError("two following levels are equal: no step between them")
 
     lines = []
-    for index, level in enumerate(levels):
+    for index in range(len(levels)):
         start = bounds[index] + (settle if index > 0 else 0.0)
         lines.append(cycle_line(edges, start, bounds[index + 1]))
     delays = [crossing(before, after) - bounds[index + 1]
               for index, (before, after) in enumerate(zip(lines, lines[1:]))]
 
     frequencies = np.array([line.frequency for line in lines])
-    values = np.array(levels)
-    if np.ptp(values) == 0:
-        raise MeasureError("one level only: no gain")
-    gain, free_running = np.polyfit(values, frequencies, 1)
+    gain, free_running = np.polyfit(np.array(levels), frequencies, 1)
     return Steps(lines, delays, float(gain), float(free_running))
