@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIG := signoff/yamber_phase.toml
 PYTHON ?= python3
 
-.PHONY: all rtl cosim synth power model trim-hold drift test test-python test-rtl demo plots blocks time-core signoff cost pending clean
+.PHONY: all rtl cosim synth power model trim-hold drift conversion-starts test test-python test-rtl demo plots blocks time-core signoff cost pending clean
 
 all: rtl
 
@@ -99,6 +99,12 @@ trim-hold: extract
 # calibration at 25 C, typical die (stretch row drift); results recorded in doc/sweeps.md
 drift: extract
 	signoff sim sweeps/drift.toml drift --corner typical
+
+# sweep outside the sign-off: the 4-period conversion pair on transistors from six starting
+# points, at 60 degrees at typical and 35 degrees at slow_hot; results recorded in doc/sweeps.md
+conversion-starts: cosim extract
+	signoff sim sweeps/conversion_starts.toml conversion --corner typical --samples 0 --at phase=60
+	signoff sim sweeps/conversion_starts.toml conversion --corner slow_hot --samples 0 --at phase=35
 
 # transistor-microseconds of the last sign-off run, by bench
 COST_DIR ?= build/signoff/yamber_phase

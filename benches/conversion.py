@@ -11,14 +11,15 @@ START_WIDTH = 2 / CLOCK_HZ
 LOG2_PERIODS = 2
 BITS = 16
 
-# A calibration started at CAL_START runs from the drive edge at 0.89 us and raises done at
-# 7.36 us, so the filter's conversion, started at CONVERSION_START, begins at the next drive
-# edge (7.72 us) and raises done at 15.04 us. The run stops once done rises again, and a run
-# that reaches its limit has failed.
-CONVERSION_START = 7.6e-6
-CONVERSION_LIMIT = 15.4e-6
+# A calibration started at CAL_START runs from the drive edge at 0.92 us and raises done at
+# 7.63 us (two clocks later for each code above 1 in its last period), so the filter's
+# conversion, started at CONVERSION_START with CAL_MODE left two clocks before, begins at the
+# drive edge at 8.60 us and raises done at 15.33 to 15.41 us. The run stops once done rises
+# again, and a run that reaches its limit has failed.
+CONVERSION_START = 7.75e-6
+CONVERSION_LIMIT = 15.7e-6
 
-# With no signal the probes end the filter's conversion, started at CAL_START, at 3.63 us.
+# With no signal the probes end the filter's conversion, started at CAL_START, at 3.93 us.
 FLAGGED_LIMIT = 4.5e-6
 
 # logic inputs, in the order of the wrapper's input vector
@@ -50,11 +51,13 @@ rcaldump cal_dump_logic cal_dump 200
 """
 
 
-def input_vectors(calibrate, stop):
+def input_vectors(calibrate, stop, delay=0.0):
     """d_source lines for the logic's inputs: the 75 MHz clock, reset, mode and start.
 
     With calibrate, a calibration conversion starts at CAL_START and the filter's
     conversion at CONVERSION_START; without, the filter's conversion starts at CAL_START.
+    delay moves reset, starts and modes later by that time: the logic's drive edges then
+    fall at another phase of the ring, which starts at time 0.
     """
     changes = {}
 
@@ -70,16 +73,16 @@ def input_vectors(calibrate, stop):
         level(edge * half, 0, 1 - edge % 2)
         edge += 1
     level(0, 1, 0)
-    level(RESET, 1, 1)
+    level(RESET + delay, 1, 1)
     for column in range(2, len(INPUTS)):
         level(0, column, 0)
     starts = [CAL_START, CONVERSION_START] if calibrate else [CAL_START]
     for time in starts:
-        level(time, 2, 1)
-        level(time + START_WIDTH, 2, 0)
+        level(time + delay, 2, 1)
+        level(time + delay + START_WIDTH, 2, 0)
     if calibrate:
         level(0, 3, 1)
-        level(CONVERSION_START - 2 / CLOCK_HZ, 3, 0)
+        level(CONVERSION_START + delay - 2 / CLOCK_HZ, 3, 0)
     for bit in range(4):
         level(0, 5 + bit, LOG2_PERIODS >> (3 - bit) & 1)
 
@@ -114,17 +117,18 @@ def bench():
     vdd = readout.supply()
     filter_phase = float(readout.setting("phase", "35"))
     amplitude = float(readout.setting("amplitude", "1.3e-3"))
+    delay = int(readout.setting("start_clocks", "0")) / CLOCK_HZ
     print(f"trim search on the filter model at {filter_phase:g} degrees", flush=True)
     code = readout.trim_search(filter_phase, amplitude, vdd).code
 
     # a calibration conversion, then the filter's; with no signal the filter's alone
     calibrate = amplitude > 0
-    start = CONVERSION_START if calibrate else CAL_START
-    limit = CONVERSION_LIMIT if calibrate else FLAGGED_LIMIT
+    start = (CONVERSION_START if calibrate else CAL_START) + delay
+    limit = (CONVERSION_LIMIT if calibrate else FLAGGED_LIMIT) + delay
     where = readout.folder() / "conversion"
     where.mkdir(parents=True, exist_ok=True)
     inputs = where / "inputs.txt"
-    inputs.write_text(input_vectors(calibrate, limit))
+    inputs.write_text(input_vectors(calibrate, limit, delay))
 
     body = readout_with_logic(code, filter_phase, amplitude, vdd, inputs) + readout.kick()
     body += ".save clk_cco drive cal_p cal_n cal_dump\n"
@@ -134,11 +138,11 @@ def bench():
                "print reached",
                "eprint " + " ".join(STATUS + PHASE)]
     if calibrate:
-        print(f"calibration conversion (CAL_MODE, 22.5 deg) from {CAL_START * 1e6:.3f} us, then the "
-              f"{2 ** LOG2_PERIODS}-period conversion from {CONVERSION_START * 1e6:.3f} us, "
+        print(f"calibration conversion (CAL_MODE, 22.5 deg) from {(CAL_START + delay) * 1e6:.3f} us, then the "
+              f"{2 ** LOG2_PERIODS}-period conversion from {start * 1e6:.3f} us, "
               f"in one transient through the logic up to {limit * 1e6:.2f} us", flush=True)
     else:
-        print(f"{2 ** LOG2_PERIODS}-period conversion from {CAL_START * 1e6:.3f} us, "
+        print(f"{2 ** LOG2_PERIODS}-period conversion from {start * 1e6:.3f} us, "
               f"in one transient through the logic up to {limit * 1e6:.2f} us", flush=True)
     figures, where = readout.run("conversion", readout.deck("conversion", body, "\n".join(control)),
                                  minutes=70)
@@ -147,7 +151,7 @@ def bench():
     if "reached" not in figures:
         raise readout.BenchError("the run printed no end time")
     table = logic.event_table((where / "run.log").read_text())
-    finished = [time for time in logic.rises(table, "d_done") if time > CAL_START]
+    finished = [time for time in logic.rises(table, "d_done") if time > CAL_START + delay]
     expected = 2 if calibrate else 1
     if len(finished) != expected:
         raise readout.BenchError(f"{len(finished)} conversions finished, not {expected}, "

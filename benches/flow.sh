@@ -7,6 +7,7 @@
 #   route_violations                the detailed router's violation count
 #   cal_switch_skew_<corner>_ps     cal_p against cal_n at the output ports (flow/report.tcl)
 #   trim_pulse_slack_<f>_ns         pulse width and period checks of the TRIM divider
+#   counter_duty_setup_slack_ns     setup slack with clk_cco's duty cycle at 0.36 and 0.64
 #   trim_count_<f>                  freq_count of the routed netlist in TRIM (Icarus, no SDF)
 # Any missing report or line that does not parse stops it with a non-zero exit.
 set -euo pipefail
@@ -73,6 +74,9 @@ echo "cal_switch_skew_ps = $(larger "$skew_slow" "$skew_fast")"
 for f in 1200mhz 1340mhz; do
   echo "trim_pulse_slack_${f}_ns = $(smaller "$(figure "$slow" "trim_pulse_slack_${f}_ns")" "$(figure "$fast" "trim_pulse_slack_${f}_ns")")"
 done
+
+# the counter domain with the ring's duty cycle at 0.36 and 0.64, worst over both corners
+echo "counter_duty_setup_slack_ns = $(smaller "$(figure "$slow" counter_duty_setup_slack_ns)" "$(figure "$fast" counter_duty_setup_slack_ns)")"
 
 # freq_count of the routed netlist at 1.2 and 1.34 GHz, on the cells' functional models
 gate="$build/gate"

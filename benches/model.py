@@ -7,7 +7,9 @@ the model's free-running frequency, Kvco and delay; .noise at the trimmed code g
 input noise, to which the thermopiles' own noise at the corner's temperature is added.
 The model, run with the logic, then reads the same filter for its own phase delay, and
 converts 256 times at 1 kSa/s for the resolution, taken over the conversions that give a
-result; those that end with a flag are counted. The three periods of the transistors
+result; those that end with a flag are counted. It then runs 300 noiseless pairs of a
+4-period calibration and a 4-period conversion at 35 and at 60 degrees, each pair from its
+own starting point, for the largest error of a 4-period conversion. The three periods of the transistors
 are the delay the model is held to.
 """
 
@@ -52,6 +54,14 @@ CONVERSIONS = 256
 SEED = 20261221
 CAL_CURRENT = 80e-9
 MODEL_MINUTES = 20
+
+# 4-period pairs, noiseless: a calibration conversion and a conversion, each started after
+# 0 to 63 clocks drawn by the model bench, with the ring's f0 moved by up to 5 MHz each pair,
+# at 35 and 60 degrees; the largest error against the filter's phase is the figure
+PAIRS = 300
+PAIR_LOG2_PERIODS = 2
+PAIR_SPREAD_HZ = 5e6
+PAIR_PHASES = (35, 60)
 
 
 def stepped(spice, result, code, start, vdd):
@@ -176,6 +186,22 @@ def bench():
     (readout.folder() / "conversions.txt").write_text("".join(f"{value:.6f}\n" for value in results))
     spread = float(np.std(results, ddof=1))
 
+    # 4-period pairs from many starting points, noiseless
+    pair_errors, pairs_flagged = {}, 0
+    for pair_phase in PAIR_PHASES:
+        printed, _ = run_model(f"model_pairs_{pair_phase}", {
+            **settings, "phase_deg": f"{pair_phase:.6f}", "noise_v_rthz": "0", "seed": SEED,
+            "pairs": PAIRS, "log2_periods": PAIR_LOG2_PERIODS, "f0_spread_hz": f"{PAIR_SPREAD_HZ:.6e}"})
+        readings, pair_flagged = model_output.pairs(printed, PAIRS)
+        if len(readings) == 0:
+            raise readout.BenchError(f"every pair at {pair_phase} degrees was flagged")
+        error, worst = model_output.worst_error(readings[:, 1], pair_phase)
+        print(f"{len(readings)} pairs at {pair_phase} deg: calibrations {readings[:, 0].min():.3f} to "
+              f"{readings[:, 0].max():.3f} deg, conversions {readings[:, 1].min():.3f} to "
+              f"{readings[:, 1].max():.3f} deg, worst {worst:.3f}; {len(pair_flagged)} flagged", flush=True)
+        pair_errors[pair_phase] = error
+        pairs_flagged += len(pair_flagged)
+
     print(f"f0_mhz = {steps.free_running / 1e6:.4f}")
     print(f"kvco_mhz_per_mv = {abs(steps.gain) / 1e9:.3f}")
     print(f"tau_ns = {tau * 1e9:.4f}")
@@ -188,6 +214,9 @@ def bench():
     print(f"conversion_rms_deg = {spread:.5f}")
     print(f"flagged_conversions = {len(flagged)}")
     print(f"resolution_c = {spread / etf.law_slope(temperature):.4f}")
+    for pair_phase, error in pair_errors.items():
+        print(f"pair_error_{pair_phase}_deg = {error:.4f}")
+    print(f"pairs_flagged = {pairs_flagged}")
 
 
 readout.main(bench)

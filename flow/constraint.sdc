@@ -40,8 +40,15 @@ set cco_period  1.8
 # saturating count, 1.34 GHz code 63 at fast_hot, the latter checked on its own)
 set trim_period 0.8
 
+# clk_cco's high time: half the period, unless report.tcl sets yp_cco_duty to time the
+# counter domain at the ring's duty-cycle extremes
+if {[info exists ::yp_cco_duty]} {
+  set cco_high [expr {$cco_period * $::yp_cco_duty}]
+} else {
+  set cco_high [expr {$cco_period / 2.0}]
+}
 create_clock -name clk     -period $clk_period [get_ports clk]
-create_clock -name clk_cco -period $cco_period [get_ports clk_cco]
+create_clock -name clk_cco -period $cco_period -waveform [list 0 $cco_high] [get_ports clk_cco]
 
 # The TRIM clock gate's output, a clock of its own at TRIM's highest frequency; defined
 # on the gate, it stops clk_cco there, so the TRIM flops are timed at 0.8 ns only.
@@ -117,14 +124,15 @@ set_false_path -hold -from [get_ports rst_n]
 # Every crossing between clk and the ring's domains is listed here; a path between
 # them that is not listed is timed as if the clocks were related, and fails.
 
-# 1. Single-bit two-flop synchronizers. F_DEM and the reference (the drive edge)
-#    go into the counter domain, the reference into the TRIM domain, and the two
-#    toggles back into clk. Each is bounded to one counter period, data path only,
-#    so the F_DEM and reference synchronizers see their edges within one count of
-#    each other; their hold check has no meaning between unrelated clocks.
+# 1. Single-bit two-flop synchronizers. The count window (on both ring edges) and the
+#    direction go into the counter domain, the reference into the TRIM domain, and
+#    the two toggles back into clk. Each is bounded to one counter period, data path
+#    only, so the window's and the direction's synchronizers see their edges within
+#    one count of each other; their hold check has no meaning between unrelated clocks.
 set sync_first_d [concat \
-  [yp_sync_d counter.demodulate_sync_stage.meta] \
-  [yp_sync_d counter.reference_sync_stage.meta] \
+  [yp_sync_d counter.enable_meta] \
+  [yp_sync_d counter.up_meta] \
+  [yp_sync_d counter.enable_fall_meta] \
   [yp_sync_d trim_counter.reference_sync_stage.meta] \
   [yp_sync_d sample_toggle_stage.meta] \
   [yp_sync_d trim_toggle_stage.meta]]
@@ -143,12 +151,25 @@ set_false_path -hold -from $handover_regs -to [get_clocks clk]
 # 3. Enables and resets of the gated ring domains. cco_run and trim_run switch the
 #    clock gates and, through the domain's reset, hold the domain in reset whenever
 #    they change; reset_n asserts the domains' resets asynchronously. Each domain
-#    releases its reset through its own two-flop reset synchronizer. Bounded to one
-#    counter period, data path only, like the synchronizers; no hold check.
+#    releases its reset through its own two-flop reset synchronizer. sync_window
+#    opens the counter domain's synchronizer clock one clk period ahead of each change
+#    of its lines and closes it three after, while every flop behind that gate holds
+#    its input. Bounded to one clk period, data path only; no hold check.
 set domain_controls [concat [yp_driver_cells cco_run] [yp_driver_cells trim_run] \
-                            [yp_driver_cells clk_reset_sync.sync_reset_n]]
+                            [yp_driver_cells clk_reset_sync.sync_reset_n] \
+                            [yp_driver_cells counter.sync_window]]
 set_max_delay $clk_period -ignore_clock_latency -from $domain_controls -to [get_clocks {clk_cco clk_trim}]
 set_false_path -hold -from $domain_controls -to [get_clocks {clk_cco clk_trim}]
+
+# The counter domain's reset is released on a rising ring edge and reaches the window's
+#    falling-edge synchronizer half a ring cycle later, behind the synchronizers' clock
+#    gate. Those two flops sample an unsynchronized line in any case, and the domain's
+#    first sample follows the release by many ring cycles, so a release that misses a
+#    falling edge only delays their first sample by a cycle: no recovery or removal
+#    check there.
+set counter_release [yp_driver_cells counter.local_reset_n]
+set falling_stages [concat [yp_driver_cells counter.enable_fall_meta] [yp_driver_cells counter.enable_fall_sync]]
+set_false_path -from $counter_release -to [get_pins -of_objects $falling_stages -filter "name == RESET_B"]
 
 # 4. The TRIM reset's release into the divided clocks. The divide-by-4's flops are held
 #    in the same reset, so the divided clocks stand still until the first TRIM clock

@@ -147,4 +147,22 @@ foreach {label mhz} {1200mhz 1200.0 1340mhz 1340.0} {
   emit trim_pulse_slack_${label}_ns [format %.4f $worst]
 }
 
+# the counter domain at 1.8 ns with the ring's duty cycle at 0.36 and 0.64: the one
+# path from a falling-edge flop (the window's falling-edge synchronizer) to a
+# rising-edge flop gets the ring's shorter half; the constraints are read again with
+# that waveform, so every exception holds on the new clock
+set worst ""
+foreach duty {0.36 0.64} {
+  set ::yp_cco_duty $duty
+  source $::env(YP_SDC)
+  set slack [expr {[sta::worst_slack_cmd max] * 1e9}]
+  puts [format "clk_cco at duty %.2f: worst setup slack %.4f ns" $duty $slack]
+  report_checks -path_delay max -group_path_count 1 -format full_clock_expanded
+  if {$worst eq "" || $slack < $worst} {
+    set worst $slack
+  }
+}
+unset ::yp_cco_duty
+emit counter_duty_setup_slack_ns [format %.4f $worst]
+
 close $out

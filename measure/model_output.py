@@ -8,6 +8,9 @@ import numpy as np
 from .errors import MeasureError
 
 CONVERSION = re.compile(r"^conversion (\d+) (?:= (\S+)|failed: over ([01]) no_signal ([01]))\s*$", re.M)
+PAIR_LINE = re.compile(r"^pair .*$", re.M)
+PAIR = re.compile(r"^pair (\d+) (?:= (\S+) (\S+) f0 offset -?\d+ Hz|failed: f0 offset -?\d+ Hz calibration over "
+                  r"([01]) no_signal ([01]) conversion over ([01]) no_signal ([01]))\s*$")
 
 
 def read_times(path):
@@ -68,3 +71,44 @@ def calibration(text):
     if not math.isfinite(value):
         raise MeasureError("the calibration result is not finite")
     return value
+
+
+def pairs(text, expected):
+    """Results of 'pair i = calibration conversion' lines, numbered 1 to expected, and the flagged.
+
+    A pair whose calibration or conversion ended with a flag prints 'pair i failed: ...'
+    with both conversions' over and no_signal; it gives no result. Returns (results,
+    flagged): results an array of (calibration, conversion) rows in degrees, flagged the
+    numbers of the flagged pairs.
+    """
+    lines = PAIR_LINE.findall(text)
+    if len(lines) != expected:
+        raise MeasureError(f"{len(lines)} pair lines where {expected} were asked for")
+    readings, flagged = [], []
+    for count, line in enumerate(lines, start=1):
+        found = PAIR.match(line)
+        if not found:
+            raise MeasureError(f"unreadable pair line: {line!r}")
+        number, calibration_value, conversion_value = found.group(1, 2, 3)
+        if int(number) != count:
+            raise MeasureError("pair lines are not numbered 1 to the count in order")
+        if calibration_value is None:
+            flagged.append(count)
+            continue
+        try:
+            reading = (float(calibration_value), float(conversion_value))
+        except ValueError as error:
+            raise MeasureError(f"pair {number}: a result is not a number: {line!r}") from error
+        if not all(math.isfinite(value) for value in reading):
+            raise MeasureError(f"pair {number}: a result is not finite")
+        readings.append(reading)
+    return np.array(readings).reshape(-1, 2), flagged
+
+
+def worst_error(values, target):
+    """The largest distance of a value from target, and the value."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or not math.isfinite(target):
+        raise MeasureError("no finite values to compare")
+    index = int(np.argmax(np.abs(values - target)))
+    return float(abs(values[index] - target)), float(values[index])

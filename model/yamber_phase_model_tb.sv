@@ -126,6 +126,8 @@ module yamber_phase_model_tb;
   int    periods_log2 = 10;
   int    edge_periods = 3;
   string edges_file = "";
+  int    pairs = 0;
+  real   f0_spread_hz = 0.0;
 
   task automatic read_settings();
     string text;
@@ -148,6 +150,8 @@ module yamber_phase_model_tb;
     if ($value$plusargs("log2_periods=%s", text)) periods_log2 = $rtoi(number("log2_periods", text));
     if ($value$plusargs("edge_periods=%s", text)) edge_periods = $rtoi(number("edge_periods", text));
     if ($value$plusargs("edges_file=%s", text)) edges_file = text;
+    if ($value$plusargs("pairs=%s", text)) pairs = $rtoi(number("pairs", text));
+    if ($value$plusargs("f0_spread_hz=%s", text)) f0_spread_hz = number("f0_spread_hz", text);
 
     if (!(f0_hz > 0.0 && kvco_hz_per_v >= 0.0 && tau_s >= 0.0 && noise_v_rthz >= 0.0
           && phase_deg > 0.0 && phase_deg < 270.0 && cal_amplitude_v >= 0.0
@@ -160,8 +164,10 @@ module yamber_phase_model_tb;
       $fatal(1, "edge_periods %0d below 1", edge_periods);
     if (conversions < 0 || (have_conversions && conversions == 0))
       $fatal(1, "conversions %0d: give at least 1", conversions);
-    if (edges_file == "" && conversions == 0)
-      $fatal(1, "nothing to do: give +edges_file=path, +conversions=K or both");
+    if (pairs < 0 || f0_spread_hz < 0.0 || f0_spread_hz >= f0_hz)
+      $fatal(1, "pairs %0d or f0_spread_hz %g out of range", pairs, f0_spread_hz);
+    if (edges_file == "" && conversions == 0 && pairs == 0)
+      $fatal(1, "nothing to do: give +edges_file=path, +conversions=K, +pairs=K or a mix");
 
     model.f0_hz = f0_hz;
     model.kvco_hz_per_v = kvco_hz_per_v;
@@ -273,6 +279,58 @@ module yamber_phase_model_tb;
     $display("failed_conversions = %0d", failed_conversions);
   endtask
 
+  // pairs: a calibration and a conversion, each started after a wait of 0 to 63 clocks
+  // drawn here, with the ring's f0 moved by up to f0_spread_hz each pair; the draws
+  // are xorshift32 from the seed, the same in every simulator
+  bit [31:0] wait_rng = 32'd0;
+
+  function automatic int unsigned draw();
+    wait_rng = wait_rng ^ (wait_rng << 13);
+    wait_rng = wait_rng ^ (wait_rng >> 17);
+    wait_rng = wait_rng ^ (wait_rng << 5);
+    return wait_rng;
+  endfunction
+
+  task automatic run_pairs();
+    bit  cal_flagged;
+    bit  flagged;
+    bit  cal_over;
+    bit  cal_no_signal;
+    real cal_reading;
+    real offset_hz;
+    wait_rng = 32'h2545F491 ^ seed;
+    if (wait_rng == 32'd0)
+      wait_rng = 32'd1;
+    @(negedge clk);
+    log2_periods = periods_log2[3:0];
+    for (int i = 1; i <= pairs; i++) begin
+      offset_hz = f0_spread_hz * (2.0 * $itor(draw() % 1001) / 1000.0 - 1.0);
+      model.f0_hz = f0_hz + offset_hz;
+      trim_mode = 1'b0;
+      cal_mode = 1'b1;
+      repeat (MODE_PERIODS) @(posedge drive);
+      repeat (draw() % 64) @(negedge clk);
+      convert(cal_flagged);
+      cal_reading = $itor($signed(phase)) / 256.0;
+      cal_over = over;
+      cal_no_signal = no_signal;
+      @(negedge clk);
+      cal_mode = 1'b0;
+      repeat (MODE_PERIODS) @(posedge drive);
+      repeat (draw() % 64) @(negedge clk);
+      convert(flagged);
+      if (cal_flagged || flagged)
+        $display("pair %0d failed: f0 offset %.0f Hz calibration over %0b no_signal %0b conversion over %0b no_signal %0b",
+                 i, offset_hz, cal_over, cal_no_signal, over, no_signal);
+      else
+        $display("pair %0d = %.8f %.8f f0 offset %.0f Hz", i, cal_reading,
+                 $itor($signed(phase)) / 256.0, offset_hz);
+      @(negedge clk);
+    end
+    model.f0_hz = f0_hz;
+    $display("pairs_run = %0d", pairs);
+  endtask
+
   initial begin
     read_settings();
     #(10.0 * CLK_NS);
@@ -281,6 +339,8 @@ module yamber_phase_model_tb;
       write_edges();
     if (conversions > 0)
       run_conversions();
+    if (pairs > 0)
+      run_pairs();
     // a flagged conversion is a result of the readout, not a failure of the run: it is
     // printed in its place, and the model bench counts it
     $finish;

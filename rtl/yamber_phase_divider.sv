@@ -8,9 +8,9 @@ module yamber_phase_divider (
   input  logic        load,
   input  logic [4:0]  steps,
   input  logic [7:0]  remainder_start,
-  input  logic [20:0] dividend,
+  input  logic [23:0] dividend,
   input  logic [7:0]  divisor,
-  output logic [20:0] quotient,
+  output logic [23:0] quotient,
   output logic [7:0]  remainder,
   output logic        busy
 );
@@ -21,7 +21,7 @@ module yamber_phase_divider (
   logic [7:0] reduced;
 
   // remainder_start must be below divisor, so the remainder fits 8 bits
-  assign shifted    = {remainder, quotient[20]};
+  assign shifted    = {remainder, quotient[23]};
   assign fits    = shifted >= {1'b0, divisor};
   assign reduced = shifted[7:0] - divisor;
   assign busy       = remaining != 5'd0;
@@ -31,7 +31,7 @@ module yamber_phase_divider (
     if (!reset_n) begin
       remaining <= 5'd0;
       remainder <= 8'd0;
-      quotient  <= 21'd0;
+      quotient  <= 24'd0;
     end else if (load) begin
       remaining <= steps;
       remainder <= remainder_start;
@@ -40,10 +40,10 @@ module yamber_phase_divider (
       remaining <= remaining - 5'd1;
       if (fits) begin
         remainder <= reduced;
-        quotient  <= {quotient[19:0], 1'b1};
+        quotient  <= {quotient[22:0], 1'b1};
       end else begin
         remainder <= shifted[7:0];
-        quotient  <= {quotient[19:0], 1'b0};
+        quotient  <= {quotient[22:0], 1'b0};
       end
     end
 

@@ -20,7 +20,7 @@ hierarchy -top yamber_phase_ctrl
 synth -top yamber_phase_ctrl -flatten
 
 # gate registers that load only at drive-period events
-clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK -min_net_size 2
+clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK -min_net_size 1
 
 # map to cells
 dfflibmap -liberty $liberty

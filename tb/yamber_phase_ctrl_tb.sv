@@ -20,14 +20,21 @@ module yamber_phase_ctrl_tb;
   // loop gain per unit of Kvco: G = Kvco A (2/pi) T pi/180 counts per degree
   localparam real GAIN_PER_KVCO = AMPLITUDE_V * (2.0 / PI) / DRIVE_HZ * PI / 180.0;
 
-  // tolerance: 3 sigma of the quantization budget, 0.82/(G sqrt(N)) a conversion, plus 0.3 deg
-  localparam real QUANT_DEG = 0.82;
+  // tolerance: 3 sigma of the quantization budget, 0.33/(G sqrt(N)) a conversion, plus
+  // 0.3 deg. Each of the count's four window edges a period is resolved to half a ring
+  // cycle, 0.5/sqrt(12) count rms, so a period carries 0.29 count rms, against a slope of
+  // G cos(28.125 deg) counts a degree for the filter's fundamental.
+  localparam real QUANT_DEG = 0.33;
   localparam real RESIDUAL_DEG = 0.3;
+
+  // the count holds 5 clocks on either side of each F_DEM edge
+  localparam real HOLD_DEG = 5.0 * 5.625;
 
   // input noise at 125 C, 0.075 deg over 572 Hz, is 2.4 deg rms a drive period. White
   // noise of one-sided density S, demodulated by a +-1 square over a period T, gives
   // Kvco^2 S T / 2 counts^2, so 2.4 deg takes sqrt(S) = 2.4 A (2/pi) pi/180 sqrt(2 T),
-  // 22.6 nV/rtHz, whatever the gain
+  // 22.6 nV/rtHz, whatever the gain. The three-level count, counting 44 clocks of 64 at
+  // cos(28.125 deg) of the slope, reads that density as 0.94 times the 2.4 deg.
   localparam real NOISE_DEG = 2.4;
   localparam real NOISE_V_RTHZ = NOISE_DEG * AMPLITUDE_V * (2.0 / PI) * PI / 180.0 * $sqrt(2.0 / DRIVE_HZ);
 
@@ -88,12 +95,12 @@ module yamber_phase_ctrl_tb;
     end
     if (dut.at_sample && dut.fresh) begin
       if (dut.period == 2)
-        reference_probe_a = $signed(dut.delta);
+        reference_probe_a = $signed(dut.delta_halves);
       if (dut.period == 3)
-        reference_probe_b = $signed(dut.delta);
+        reference_probe_b = $signed(dut.delta_halves);
       if (dut.period >= 4) begin
-        reference_code_sum += dut.phase_code;
-        reference_residue += $signed(dut.delta);
+        reference_code_sum += dut.previous_code;
+        reference_residue += $signed(dut.delta_halves);
       end
     end
     if (dut.state == dut.FINISH) begin
@@ -200,9 +207,9 @@ module yamber_phase_ctrl_tb;
   // Reading of an ideal decimation of the model's input: where the count difference
   // falls through zero, less 90 degrees. A square wave's odd harmonics, 1/n, pass the
   // three filter sections (none for the calibration source, which starts 22.5 degrees
-  // after the drive) and the lag, and the count difference weighs harmonic n by 1/n.
-  // The filter's harmonics move the reading from phase + delay, by 0.8 deg at 45 deg
-  // (the filter model's ideal reading, with the lag).
+  // after the drive) and the lag, and the three-level count weighs harmonic n by
+  // cos(n HOLD_DEG)/n. The filter's harmonics move the reading from phase + delay, by
+  // 0.44 deg at 45 deg (the filter model's ideal reading with the logic's hold, and the lag).
   real reading_weight[HARMONICS];
   real reading_shift[HARMONICS];
 
@@ -221,7 +228,7 @@ module yamber_phase_ctrl_tb;
     start_deg = calibration ? 22.5 : 0.0;
     for (int k = 0; k < HARMONICS; k++) begin
       n = 2 * k + 1;
-      reading_weight[k] = 1.0 / ($sqrt(1.0 + (n * lag) ** 2) * n * n);
+      reading_weight[k] = $cos(n * HOLD_DEG * PI / 180.0) / ($sqrt(1.0 + (n * lag) ** 2) * n * n);
       reading_shift[k] = -$atan(n * lag) - n * start_deg * PI / 180.0;
       if (!calibration) begin
         reading_weight[k] = reading_weight[k] / (1.0 + (n * section) ** 2) ** 1.5;
@@ -344,6 +351,82 @@ module yamber_phase_ctrl_tb;
     #(2.0 * PERIOD_NS);
     check({name, " continuous"}, freq_count >= low && freq_count <= high,
           $sformatf("freq_count %0d two periods later", freq_count));
+  endtask
+
+  // Steady ring, codes forced in turn through every pair that the loop allows (a
+  // code falls by 3 at most): with no signal each period's increment is 0 within
+  // one half count, whatever code came before. The probes run on the model's signal,
+  // then the ring is held at a fixed frequency from the closed loop on; the reads
+  // from period 6 on cover whole intervals of the held ring.
+  bit pairs_active = 1'b0;
+  int pairs_checked;
+  int pairs_worst;
+
+  always @(posedge clk)
+    if (pairs_active && dut.at_sample && dut.period >= 11'd6) begin
+      pairs_checked++;
+      if ($signed(dut.delta_halves) > pairs_worst || -$signed(dut.delta_halves) > pairs_worst)
+        pairs_worst = $signed(dut.delta_halves) < 0 ? -$signed(dut.delta_halves) : $signed(dut.delta_halves);
+    end
+
+  // hold the code for the next period, set between its load and the period's end;
+  // the force follows forced_code
+  logic [2:0] forced_code;
+
+  task automatic next_code_forced(input int code);
+    wait (dut.tick == 6'd63);
+    @(negedge clk);
+    forced_code = code[2:0];
+    wait (dut.tick == 6'd0);
+  endtask
+
+  task automatic code_pairs(input string name, input real hz);
+    int current;
+    int steps;
+    set_model(45.0, 0.93);
+    @(negedge clk);
+    trim_mode = 1'b0;
+    cal_mode = 1'b0;
+    log2_periods = 4'd8;
+    #(2.0 * PERIOD_NS);
+    pulse_start();
+    wait (dut.period == 11'd4);
+    force_ring(hz);
+    current = dut.phase_code;
+    forced_code = dut.phase_code;
+    force dut.phase_code = forced_code;
+    pairs_active = 1'b1;
+    steps = 0;
+    pairs_checked = 0;
+    pairs_worst = 0;
+    for (int from = 0; from < 8; from++)
+      for (int to = 0; to < 8; to++)
+        if (to >= from - 3) begin
+          // walk down to the pair's first code 3 at a time, then take the pair
+          while (current - from > 3) begin
+            current -= 3;
+            next_code_forced(current);
+            steps++;
+          end
+          current = from;
+          next_code_forced(current);
+          current = to;
+          next_code_forced(current);
+          steps += 2;
+        end
+    repeat (2) next_code_forced(current);
+    pairs_active = 1'b0;
+    check(name, busy && !done && pairs_checked >= steps && pairs_worst <= 1,
+          $sformatf("%0d codes forced, %0d increments read, worst %0d half counts, %s",
+                    steps, pairs_checked, pairs_worst, flags()));
+    release dut.phase_code;
+    // end the conversion by a change of mode
+    @(negedge clk);
+    cal_mode = 1'b1;
+    #(4.0 * CLK_NS);
+    @(negedge clk);
+    cal_mode = 1'b0;
+    #(2.0 * PERIOD_NS);
   endtask
 
   // pin timing of each mode
@@ -471,6 +554,10 @@ module yamber_phase_ctrl_tb;
       measure($sformatf("noisy gain %.2f 45 deg N 64", noisy_gains[i]), 1'b0, 6, expected_calibrated(45.0),
               noisy_tolerance(noisy_gains[i], 64, 2));
     end
+
+    $display("case group: code pairs on a steady ring");
+    code_pairs("code pairs at 250 MHz", 250.0e6);
+    code_pairs("code pairs at 55 MHz", 55.0e6);
 
     $display("case group: TRIM");
     trim("trim 0 Hz", 0.0, 0, 0);

@@ -72,9 +72,9 @@ module yamber_phase_power_tb;
     $dumpoff;
     $display("window %.1f ns, done %0b, over %0b, no_signal %0b, phase %.3f deg",
              $realtime - window_start, done, over, no_signal, $itor($signed(phase)) / 256.0);
-    // the netlist must convert like the RTL: 45 deg, the 2.5 deg lag and 0.79 deg from
-    // the filter's harmonics read 48.29 deg
-    if (!done || over || no_signal || $abs($itor($signed(phase)) / 256.0 - 48.29) > 1.0)
+    // the netlist must convert like the RTL: 45 deg, the 2.5 deg lag and 0.44 deg from
+    // the filter's harmonics in the three-level count read 47.94 deg
+    if (!done || over || no_signal || $abs($itor($signed(phase)) / 256.0 - 47.94) > 1.0)
       $fatal(1, "power window did not end in a valid conversion");
     $display("power window done");
     $finish;

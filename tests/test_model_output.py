@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError  # noqa: E402
-from measure.model_output import calibration, conversions, read_times  # noqa: E402
+from measure.model_output import calibration, conversions, pairs, read_times, worst_error  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 
@@ -72,3 +72,40 @@ def test_garbled_calibration_fails():
         calibration("no result here\n")
     with pytest.raises(MeasureError):
         calibration("calibration = 22.5\ncalibration = 23.0\n")
+
+
+def test_pairs_read_with_the_flagged_listed():
+    readings, flagged = pairs((CASES / "pairs.log").read_text(), 4)
+    assert readings.tolist() == [[26.25, 35.3125], [26.5625, 33.625], [25.9375, 36.875]]
+    assert flagged == [3]
+
+
+def test_pair_count_must_match():
+    text = (CASES / "pairs.log").read_text()
+    for count in (3, 5):
+        with pytest.raises(MeasureError):
+            pairs(text, count)
+
+
+@pytest.mark.parametrize("line", [
+    "pair 1 = 26.25 35.3x f0 offset 0 Hz",
+    "pair 1 = 26.25 f0 offset 0 Hz",
+    "pair 1 = 26.25 nan f0 offset 0 Hz",
+    "pair 1 failed: f0 offset 0 Hz calibration over 2 no_signal 0 conversion over 0 no_signal 0",
+    "pair 2 = 26.25 35.0 f0 offset 0 Hz",
+])
+def test_garbled_pair_line_fails(line):
+    with pytest.raises(MeasureError):
+        pairs(line + "\n", 1)
+
+
+def test_worst_error_either_side_and_order():
+    # 33.625 is 1.375 below 35 and 36.875 is 1.875 above it: the larger wins in both orders
+    assert worst_error([33.625, 36.875], 35.0) == (1.875, 36.875)
+    assert worst_error([36.875, 33.625], 35.0) == (1.875, 36.875)
+    assert worst_error([31.5, 36.0], 35.0) == (3.5, 31.5)
+    assert worst_error([36.0, 31.5], 35.0) == (3.5, 31.5)
+    with pytest.raises(MeasureError):
+        worst_error([], 35.0)
+    with pytest.raises(MeasureError):
+        worst_error([35.0, float("nan")], 35.0)

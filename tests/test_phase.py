@@ -9,8 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import (MeasureError, count_difference, demodulated_phase, ideal_reading, law_phase, law_slope,
-                     readout_delays)
+from measure import (LOGIC_HOLD_DEG, MeasureError, count_difference, demodulated_phase, ideal_reading, law_phase,
+                     law_slope, readout_delays)
 
 PERIOD = 1 / 1.171875e6
 REFERENCE = 37e-9
@@ -225,6 +225,61 @@ def test_ideal_reading_known_answers():
     assert ideal_reading(60.0, sections=3) == pytest.approx(61.2698, abs=1e-3)
     with pytest.raises(MeasureError):
         ideal_reading(0.0)
+
+
+def chain_output(phase, samples):
+    """The third section's periodic output over one drive period, marched exactly."""
+    tau = math.tan(math.radians(phase) / 3) / (2 * math.pi / PERIOD)
+    step = PERIOD / samples / tau
+    decay = math.exp(-step)
+    x = np.zeros(3)
+    out = np.empty(samples)
+    for _ in range(12):
+        for index in range(samples):
+            heat = 1.0 if index < samples // 2 else 0.0
+            d1, d2, d3 = x - heat
+            x = heat + np.array([d1, d2 + d1 * step, d3 + d2 * step + 0.5 * d1 * step ** 2]) * decay
+            out[index] = x[2]
+    return out - out.mean()
+
+
+def time_domain_reading(phase, hold, samples=7680):
+    """Zero of the three-level count of the chain's output, summed in time."""
+    # each step's output by the trapezoid of its two ends, at its midpoint
+    ends = chain_output(phase, samples)
+    output = 0.5 * (ends + np.roll(ends, 1))
+    angle = (np.arange(samples) + 0.5) * 360.0 / samples
+
+    def difference(theta):
+        offset = np.mod(angle - theta, 360.0)
+        weight = np.where((offset >= hold) & (offset < 180.0 - hold), 1.0,
+                          np.where((offset >= 180.0 + hold) & (offset < 360.0 - hold), -1.0, 0.0))
+        return float(np.sum(output * weight))
+
+    grid = np.arange(phase + 45.0, phase + 135.0, 0.25)
+    values = np.array([difference(theta) for theta in grid])
+    index = int(np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0][0])
+    fraction = values[index] / (values[index] - values[index + 1])
+    return grid[index] + 0.25 * fraction - 90.0
+
+
+@pytest.mark.parametrize("phase", [35.0, 60.0])
+@pytest.mark.parametrize("hold", [0.0, LOGIC_HOLD_DEG])
+def test_ideal_reading_matches_time_domain_count(phase, hold):
+    expected = time_domain_reading(phase, hold)
+    reading = ideal_reading(phase, hold=hold)
+    print(f"{phase} deg, hold {hold} deg: {reading:.4f}, time domain {expected:.4f}")
+    assert abs(reading - expected) < 0.02
+
+
+def test_ideal_reading_three_level_count():
+    # the logic's hold, 5 clocks: 0.32 and 0.45 deg above the fundamental's phase
+    assert LOGIC_HOLD_DEG == pytest.approx(28.125)
+    assert ideal_reading(35.0, hold=LOGIC_HOLD_DEG) == pytest.approx(35.3186, abs=1e-3)
+    assert ideal_reading(60.0, hold=LOGIC_HOLD_DEG) == pytest.approx(60.4493, abs=1e-3)
+    for hold in (-1.0, 90.0, float("nan")):
+        with pytest.raises(MeasureError):
+            ideal_reading(45.0, hold=hold)
 
 
 def test_law_slope_is_the_local_derivative():

@@ -60,9 +60,9 @@ The logic bench maps its loop gain G (counts per degree) to Kvco by G = Kvco A (
     make model
     build/model/yamber_phase_model +f0_hz=250e6 +kvco_hz_per_v=150e9 +tau_s=9.5e-9 +phase_deg=35 \
       [+noise_v_rthz=24e-9] [+seed=1] [+cal_amplitude_v=0.64e-3] [+filter_amplitude_vpp=1.3e-3] \
-      [+edges_file=path] [+edge_periods=3] [+conversions=K] [+log2_periods=10]
+      [+edges_file=path] [+edge_periods=3] [+conversions=K] [+log2_periods=10] [+pairs=K] [+f0_spread_hz=0]
 
-`+f0_hz`, `+kvco_hz_per_v`, `+tau_s` and `+phase_deg` are required, and at least one of `+edges_file` and `+conversions`; the others default to the values shown. Each value must be a whole number in decimal or exponent form. A missing required plusarg, a value that does not parse, a setting out of range, a file that cannot be written or a conversion that does not end within N + 8 periods of its start stops the run with a non-zero exit.
+`+f0_hz`, `+kvco_hz_per_v`, `+tau_s` and `+phase_deg` are required, and at least one of `+edges_file`, `+conversions` and `+pairs`; the others default to the values shown. Each value must be a whole number in decimal or exponent form. A missing required plusarg, a value that does not parse, a setting out of range, a file that cannot be written or a conversion that does not end within N + 8 periods of its start stops the run with a non-zero exit.
 
 Every run first prints its settings as `setting name = value`. The logic's clock is 75 MHz, `trim` is tied to 0, and reset is released after ten clocks.
 
@@ -83,6 +83,12 @@ with P = `edge_periods`. r1 is the reading's reference, a whole drive period aft
     failed_conversions = 0
 
 with `phase`/256 in degrees, `%.8f`, exact. A normal conversion shows theta - theta_cal + 22.5. A conversion that ends with `over` or `no_signal` prints `conversion i failed: over 1 no_signal 0` (or `calibration failed: ...`) in place of its value, and counts in `failed_conversions`; the run still ends with exit 0, since a flag is a result of the readout, which the model bench counts.
+
+**Pairs** (`+pairs=K`): K pairs of a calibration conversion and a normal conversion, each of N = 2^`log2_periods`, each pair from its own starting point. Before each pair the bench moves the ring's f0 by a draw within +-`f0_spread_hz`; it then enters CAL_MODE, waits two drive edges and 0 to 63 more clocks, converts, leaves CAL_MODE, waits two drive edges and 0 to 63 clocks, and converts again. The clocks waited decide where in the ring's cycle each conversion begins. The draws are xorshift32 seeded from `seed`, the same in every simulator, and the noise is as set (the model bench sets it to 0). Each pair prints
+
+    pair 1 = 26.25000000 35.31250000 f0 offset 1200 Hz
+
+the calibration and the conversion (theta - theta_cal + 22.5), or `pair i failed: f0 offset ... Hz calibration over o no_signal n conversion over o no_signal n` when either ended with a flag, then `pairs_run = K`.
 
 ## Speed
 

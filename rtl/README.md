@@ -1,16 +1,16 @@
 # Conversion control logic
 
-`yamber_phase_ctrl` runs the phase readout. It divides the 75 MHz clock by 64 into the 1.171875 MHz drive, generates F_DEM through a 3-bit phase DAC, counts the oscillator's edges up and down in the clk_cco domain, closes the first-order sigma-delta loop, and turns a conversion into a phase in degrees. It also provides CAL_MODE for the calibration conversion and TRIM for the oscillator frequency search.
+`yamber_phase_ctrl` runs the phase readout. It divides the 75 MHz clock by 64 into the 1.171875 MHz drive, generates F_DEM through a 3-bit phase DAC, counts the oscillator's edges up and down in the clk_cco domain with a hold around each F_DEM edge, closes the first-order sigma-delta loop, and turns a conversion into a phase in degrees. It also provides CAL_MODE for the calibration conversion and TRIM for the oscillator frequency search.
 
 ## Files
 
 | File | Contents |
 |---|---|
 | `yamber_phase_ctrl.sv` | top level: drive period timing, phase DAC, modes, sequencer, decimation |
-| `yamber_phase_counter.sv` | 8-bit up/down counter, its synchronizers and the sample hand-over (clk_cco domain) |
+| `yamber_phase_counter.sv` | 8-bit up/hold/down counter with its half-cycle count, its synchronizers and the sample hand-over (clk_cco domain) |
 | `yamber_phase_trim_counter.sv` | divide-by-4 and the saturating TRIM counter |
 | `yamber_phase_divider.sv` | sequential restoring divider for the preset and the residue |
-| `yamber_phase_sync.sv`, `yamber_phase_reset_sync.sv` | two-flop synchronizer, reset synchronizer |
+| `yamber_phase_sync.sv`, `yamber_phase_reset_sync.sv` | two-flop synchronizer, reset synchronizer (optionally clocked only until its release) |
 | `yamber_phase_clock_gate.sv` | latch-based clock gate, mapped to `sg13g2_lgcp_1` in synthesis |
 | `yamber_phase_cosim.sv` | one-vector wrapper for ngspice's d_cosim |
 | `Makefile` | `sim`, `reset`, `cosim`, `synth`, `power` |
@@ -36,7 +36,7 @@ The testbenches are in `tb/` and the synthesis and power scripts in `syn/`.
 | `busy` | out | 1 | high from the clock after an accepted start until the conversion ends or aborts |
 | `done` | out | 1 | high from the end of a conversion or TRIM measurement until the next start |
 | `over` | out | 1 | the last conversion left the DAC range or read outside 11.25 to 90 degrees |
-| `no_signal` | out | 1 | the probes differed by less than 5 counts, or a sample hand-over was missing |
+| `no_signal` | out | 1 | the probes differed by less than 5 counts (10 half counts), or a sample hand-over was missing |
 | `bad_setting` | out | 1 | the last start was refused because p was outside 2 to 10 |
 | `phase` | out | 16 | result in degrees x 256, two's complement |
 | `freq_count` | out | 8 | clk_cco / 4 counted over one drive period, saturating at 255; 0 for a stopped ring |
@@ -47,29 +47,36 @@ Every output except `code` and `code_n` comes straight from a register in the `c
 
 ## One drive period
 
-A 6-bit counter numbers the 64 clocks of the drive period (5.625 degrees a clock). Every pin and internal strobe below is a register, so all of them share one clock of latency and keep their relative timing.
+A 6-bit counter numbers the 64 clocks of the drive period (5.625 degrees a clock). Every pin and internal line below is a register, so all of them share one clock of latency and keep their relative timing. k is the period's phase DAC code and k' the previous period's.
 
 | Clocks | Event |
 |---|---|
 | 0 to 31 | drive (normal mode) and the internal reference high; the reference's rising edge is the drive edge |
 | 4 to 35 | `cal_p` high in CAL_MODE, `cal_n` low (22.5 degrees after the drive edge); `cal_dump` low throughout CAL_MODE |
-| about 1 to 5 | the counter is sampled in the clk_cco domain and its toggle reaches the `clk` domain (clock 2 at 250 MHz, clock 5 at 55 MHz) |
-| 10 | the period's increment dS = S(n) - S(n-1) is taken and the loop is updated |
-| 11 to 14 | preset division, in the third period of a conversion only |
-| 15 | running count preset, in the third period only |
-| 16 | phase DAC code loaded for this period |
-| 18 + 2k to 49 + 2k | F_DEM high for code k, a phase of 101.25 + 11.25k degrees |
+| 0 to 12 + 2k' | counting down, the end of the previous code's down span (from 2k' - 9 for k' of 5 or more, its hold wrapping past clock 63) |
+| 13 + 2k' to 22 + 2k | gap: the count holds, and the counter domain samples it once it has seen the gap open |
+| 18 + 2k | F_DEM rises for code k, a phase of 101.25 + 11.25k degrees |
+| 23 + 2k to 44 + 2k | counting up |
+| 45 + 2k to 54 + 2k | hold around F_DEM's falling edge at 50 + 2k |
+| 55 + 2k onwards | counting down, for 22 clocks, into the next period |
+| 25 + 2k' | the sample is read, the period's increment taken and the loop updated |
+| 50 | running count preset, in period 3 of a conversion only |
+| 62 | next period's code loaded |
 | 48 | `freq_count` updated in TRIM |
 
-F_DEM is low from clock 0 to clock 17 for every code, so the code may change at clock 16 and the high half never leaves the period. The counter counts up while F_DEM is high and down while it is low, so the free-running counts cancel between two samples.
+The count holds for 5 clocks (28.1 degrees) on either side of each F_DEM edge, and counts up for 22 clocks and down for 22 clocks, so between two samples the free-running counts cancel and each interval holds exactly one code's pattern, whatever code came before. The gap is the previous code's hold before F_DEM's rising edge, stretched or shortened to the new code's: it lasts 10 + 2(k - k') clocks. The next code may fall by 3 at most, which keeps the gap 4 clocks or longer. The sample is taken in the gap, where the count stands still, so the moment it is taken does not enter the count. The sample of one period reaches the `clk` domain after the next code has had to be chosen, so each period's code comes from the running count one period earlier: the loop has one period of delay, and its gain, 11.25 G/32 with G in whole counts a degree, must stay below 1. It is at most about 0.42, in the calibration at fast_cold (Kvco 170 MHz/mV) with 15 % more calibration current.
+
+The three-level count weighs the filter's harmonic n by cos(28.1 n degrees)/n² against the square count's 1/n²: the third harmonic falls to a tenth, and the reading lies 0.32 degrees above the filter's phase at 35 degrees and 0.45 above it at 60 degrees, where the square count read 0.44 and 1.27 above it (`measure.etf.ideal_reading` with `hold` = 28.125). The calibration source's square wave reads its own phase, with no share of this kind.
+
+Each edge of the count window is resolved to half a ring cycle: the window is sampled on both clk_cco edges, and where the falling-edge sample, taken half a cycle before the rising-edge one, differs from it, a 4-bit half count moves by one with the count's sign. The count in half cycles is twice the 8-bit count plus the half count, and the decimation uses it; the quantizer takes the whole count.
 
 ## Modes
 
 | Mode | `drive` | `cal_p`, `cal_n` | `cal_dump` | clk_cco logic |
 |---|---|---|---|---|
-| normal | 1.17 MHz, high for clocks 0 to 31 | both low | high | up/down counter while `busy`, otherwise gated off and reset |
+| normal | 1.17 MHz, high for clocks 0 to 31 | both low | high | up/hold/down counter while `busy`, otherwise gated off and reset |
 | CAL_MODE | 37.5 MHz, toggling every clock | square wave from clock 4, and its complement | low | as normal |
-| TRIM | 37.5 MHz | both low | high | divide-by-4 and TRIM counter only; the up/down counter is gated off and reset |
+| TRIM | 37.5 MHz | both low | high | divide-by-4 and TRIM counter only; the up/hold/down counter is gated off and reset |
 
 Exactly one of `cal_p`, `cal_n` and `cal_dump` is high at any time. The three are registered together, so they change on the same clock edge, and `cal_dump` is high in reset.
 
@@ -81,18 +88,20 @@ A start is accepted when `start` is high, `busy` is low and p is in range. The s
 
 | Period | Code | Use |
 |---|---|---|
-| 0 | first probe | settling |
-| 1 | first probe a | probe dS_a |
+| 0 | first probe a | settling; its gap gives the first sample |
+| 1 | a | probe dS_a |
 | 2 | a + 2 | probe dS_b |
-| 3 to N + 2 | closed loop, C[7:5] | N periods counted into the result |
+| 3 | a + 2 | closed loop, counted, while the preset is worked out |
+| 4 | the preset's code | closed loop, counted |
+| 5 to N + 2 | C[7:5] of the period before last, falling by 3 at most | closed loop, counted |
 
-The probe codes are 0 and 2 for a calibration and 2 and 4 otherwise. At clock 10 of period 3 the logic checks the probe split D = dS_a - dS_b. With |D| < 5 the conversion ends with `no_signal`, and with D <= -5 (the characteristic falls between the probes) it ends with `over`. Otherwise it divides 2 dS_a by D and presets the running count C to 32 (a + 1 + floor(2 dS_a / D)), the code boundary nearest the balance, clamped to the DAC range 0 to 224. Each closed-loop period adds its signed 8-bit increment to C (12 bits) and its code to the code sum. A C outside 0 to 255 ends the conversion with `over`.
+The probe codes are 0 and 2 for a calibration and 2 and 4 otherwise. Each period's increment is read in the next period, at clock 25 + 2k': dS in whole counts and dH in half counts. At the read of period 3 the logic checks the probe split D = dH_a - dH_b in half counts. With |D| < 10 the conversion ends with `no_signal`, and with D <= -10 (the characteristic falls between the probes) or D > 255 it ends with `over`. Otherwise it divides 2 dH_a by D and presets the running count C to 32 (a + 1 + floor(2 dH_a / D)), the code boundary nearest the balance, clamped to the DAC range 0 to 224; that code is period 4's. Each closed-loop period adds its signed 8-bit whole increment to C (12 bits), its half-count increment to the residue R (14 bits), and its code to the code sum. A C outside 0 to 255, or an R beyond +-2047 half counts, ends the conversion with `over`.
 
-After the last period the residue R = C(N) - C(0) is divided by D, and
+After the last period the residue R, the closed-loop periods' increments in half counts, is divided by D, and
 
 theta = 11.25 + (11.25 sum(k) + 22.5 R / D) / N degrees,
 
-which is the architecture's 11.25 + (11.25/32)(32 sum(k) + r R)/N with r = 32 / (11.25 G) and G = D / 22.5. A theta outside 11.25 to 90 degrees ends the conversion with `over`. Otherwise:
+which is the architecture's 11.25 + (11.25/32)(32 sum(k) + r R)/N with r = 32 / (11.25 G) and G = D / 22.5, G and R both in half counts. A theta outside 11.25 to 90 degrees ends the conversion with `over`. Otherwise:
 
 - a calibration stores theta_cal = theta and shows `phase` = theta_cal;
 - a normal conversion shows `phase` = theta - theta_cal + 22.5.
@@ -101,7 +110,7 @@ Before any calibration theta_cal is 22.5 degrees, so `phase` is the raw theta. A
 
 ### Timing of a conversion
 
-From the accepted start, a conversion takes up to 1.25 periods of arming, N + 3 periods, and 33 clocks for the last sample, the division and the result: up to 7.5 us for N = 4, 17.7 us for N = 16 and 878 us for N = 1024.
+From the accepted start, a conversion takes up to 1.25 periods of arming, N + 3 periods, and up to 66 clocks for the last read (clock 25 + 2k'), the division and the result: up to 7.9 us for N = 4, 18.2 us for N = 16 and 878 us for N = 1024.
 
 ### Misuse
 
@@ -110,7 +119,7 @@ From the accepted start, a conversion takes up to 1.25 periods of arming, N + 3 
 | `start` while `busy` | ignored |
 | p outside 2 to 10 | `bad_setting` rises, `busy` and `done` stay low, nothing else changes |
 | `cal_mode` or `trim_mode` changes while `busy` | abort: `busy` falls, `done` stays low, theta_cal and `phase` are kept |
-| no hand-over from the clk_cco domain by clock 10 of a period | `no_signal`, with `done` |
+| no hand-over from the clk_cco domain by clock 25 + 2k' of a period | `no_signal`, with `done`; a ring below about 40 MHz ends a conversion this way (the code pair cases run at 40 MHz and fail at 35 MHz) |
 
 ## TRIM
 
@@ -123,12 +132,14 @@ A start in TRIM needs no valid p. It raises `busy`, and `done` rises once `freq_
 | Domain | Clock | Contents |
 |---|---|---|
 | control | `clk` | everything except the blocks below |
-| counter | `clk_cco`, gated by the conversion's run enable | two synchronizers (F_DEM, reference), 8-bit counter, sample and toggle |
+| counter | `clk_cco`, gated by the conversion's run enable | synchronizers of the count window (on both edges) and the direction, 8-bit counter, half count, sample and toggle |
 | TRIM | `clk_cco`, gated by TRIM, then divided by 4 | divide-by-4, reference synchronizer, window counter, result and toggle |
 
-Only single-bit synchronizers cross between the domains: F_DEM and the reference into the counter domain, the reference into the TRIM domain, and the two toggles back into `clk`. The sample and TRIM result buses are read only after their toggle has passed its synchronizer, and they stay still for a whole period. Every clk_cco flop has an asynchronously asserted reset that is released by its own reset synchronizer. The domains' clock gates take their enables straight from `clk` registers, which is safe because each gated domain is held in reset whenever its enable changes.
+Only single-bit synchronizers cross between the domains: the count window (`count_enable`, on both ring edges) and the direction (`count_up`) into the counter domain, the reference into the TRIM domain, and the two toggles back into `clk`. The direction changes only inside the holds, one clock before the window opens and five clocks after it closes, so the two synchronizers never disagree while the count runs. The sample and TRIM result buses are read only after their toggle has passed its synchronizer, and they stay still for a whole period. Every clk_cco flop has an asynchronously asserted reset that is released by its own reset synchronizer. The domains' clock gates take their enables straight from `clk` registers, which is safe because each gated domain is held in reset whenever its enable changes.
 
-In the counter domain the 8-bit counter is split into four 2-bit pairs, each stepping by one (up while F_DEM is high, down while it is low) on every edge of its own clock. The lowest pair runs on the domain's clock. Each pair above it runs behind a clock gate that sits on the clock of the pair below and opens when that pair is at its end in the count's direction (3 counting up, 0 counting down), so a pair steps exactly when every pair below it is at its end, as in a plain 8-bit up/down counter: the count is exact at every edge and the sample reads it as before. Each pair's logic is two gates deep, short enough for the counter domain's 1.8 ns budget, and each gate's enable comes from the flops of the pair on the gate's own clock, so the tree puts the gate's clock pin and those flops at about one arrival (section Flow). The upper gates see fewer edges as well: the gate of pair i clocks on one ring edge in 4^(i-1). Only the two divider flops run at 1.2 GHz.
+The counter domain's synchronizers, half count and sample are clocked only around the changes of the two lines: a gate opens one `clk` period before each change (`sync_window`, a `clk` register that is not synchronized) and keeps open three periods after it, at least two ring cycles at 55 MHz, so the first flops take the new value inside it, and the domain's own `settling` term keeps it open until every stage and the half-count and sample logic hold the new value. While the window opens or closes, every flop behind that gate already holds its input, so a clipped clock pulse cannot change one. Its rising-edge flops then see about one ring edge in three. The reset synchronizers of the `clk` and counter domains are clocked only until their release has passed them.
+
+In the counter domain the 8-bit counter is split into four 2-bit pairs, each stepping by one (up while the direction is high, down while it is low) on every edge of its own clock. The lowest pair's clock is the domain's clock gated by the synchronized count window. Each pair above it runs behind a clock gate that sits on the clock of the pair below and opens when that pair is at its end in the count's direction (3 counting up, 0 counting down), so a pair steps exactly when every pair below it is at its end, as in a plain 8-bit up/down counter that holds outside the window: the count is exact at every edge and the sample reads it as before. Each pair's logic is two gates deep, short enough for the counter domain's 1.8 ns budget, and each gate's enable comes from the flops of the pair on the gate's own clock, so the tree puts the gate's clock pin and those flops at about one arrival (section Flow). The upper gates see fewer edges as well: the gate of pair i clocks on one ring edge in 4^(i-1). Only the two divider flops run at 1.2 GHz.
 
 ## Power
 
