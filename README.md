@@ -112,7 +112,7 @@ Draw the datasheet's plots in doc/plots from a sign-off run folder, naming the r
 
 ## Operation
 
-Trim the ring after start-up and after every 5 K change of the die temperature, then run a calibration conversion. A trim made at one temperature does not hold at another: the gm stage's offset stays in volts while Kvco falls with temperature, so a code found at 25 °C can leave the ring far from 250 MHz at -40 °C. The trim search sets each bit from the MSB, keeps it while freq_count reads at or below 250 MHz, and takes one more measurement to keep the nearer of two codes. freq_count reads 0 both for a stopped ring and for a ring faster than the level shifter follows: a 0 at a code above one that ran counts as too fast, a 0 below one that ran as too slow, and when the first code reads 0 the search measures code 0 once to tell the two apart (measure/trim.py).
+Trim the ring after start-up, after every 5 K change of the die temperature and after any change of vdd, then run a calibration conversion. A trim made at one temperature does not hold at another: the gm stage's offset stays in volts while Kvco falls with temperature, so a code found at 25 °C can leave the ring far from 250 MHz at -40 °C. The trim search sets each bit from the MSB, keeps it while freq_count reads at or below 250 MHz, and takes one more measurement to keep the nearer of two codes. freq_count reads 0 both for a stopped ring and for a ring faster than the level shifter follows: a 0 at a code above one that ran counts as too fast, a 0 below one that ran as too slow, and when the first code reads 0 the search measures code 0 once to tell the two apart (measure/trim.py).
 
 | Pin | Direction | Function |
 |---|---|---|

@@ -11,7 +11,7 @@ The IP has three analog blocks and one logic block. The core (gm stage, ring osc
                                         ▼
    ┌──────────────────────────── yamber_phase_ctrl (logic) ─────────────────────────────┐
    │ drive period timing, phase DAC (F_DEM, 11.25 deg a code)                           ├─ drive ─▶ filter heater
-   │ 8-bit up/down counter and TRIM counter in the clk_cco domain                       ├─▶ phase, freq_count
+   │ 8-bit up/hold/down counter and TRIM counter in the clk_cco domain                  ├─▶ phase, freq_count
    │ decimation, theta_cal, flags                                                       ├─▶ busy, done, flags
    └─────┬────────────────────────────────────▲─────────────────────────────────────┬───┘
          │ code[5:0], code_n[5:0]             │ clk_cco                             │ cal_p, cal_n,
@@ -25,7 +25,7 @@ The IP has three analog blocks and one logic block. The core (gm stage, ring osc
    filter thermopiles, 8 kΩ each ────┴──────────┴────────────────────────────────────┴────┴────┘
 ```
 
-The gm stage turns the thermopile voltage into the ring's current on its lower rail, ccol, and the ring runs near 250 MHz. The level shifter gives a full-swing clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and steps F_DEM's phase by 11.25 degrees from the counter's three MSBs, which closes a first-order loop on the filter's phase.
+The gm stage turns the thermopile voltage into the ring's current on its lower rail, ccol, and the ring runs near 250 MHz. The level shifter gives a full-swing clk_cco. The logic counts clk_cco up while F_DEM is high and down while it is low, and holds the count for 5 clocks of the 75 MHz clock (28.1 degrees) on either side of each F_DEM edge. It steps F_DEM's phase by 11.25 degrees from the counter's three MSBs, which closes a first-order loop on the filter's phase.
 
 ![Core layout](core_layout.png)
 
@@ -118,11 +118,11 @@ Set trim_mode low and cal_mode high, set log2_periods, and pulse start. In CAL_M
 
 ### Conversion
 
-Set cal_mode and trim_mode low, set p (log2_periods, 2 to 10), and pulse start while busy is low. A conversion takes one settling period, two open-loop probe periods that measure the loop's gain, and N = 2^p closed-loop periods. From the start to done it takes up to 7.5 µs for N = 4, 17.7 µs for N = 16 and 878 µs for N = 1024 (1.14 kSa/s). The logic then shows
+Set cal_mode and trim_mode low, set p (log2_periods, 2 to 10), and pulse start while busy is low. A conversion takes one settling period, two open-loop probe periods that measure the loop's gain, and N = 2^p closed-loop periods. From the start to done it takes up to 7.9 µs for N = 4, 18.2 µs for N = 16 and 878 µs for N = 1024 (1.14 kSa/s). The logic then shows
 
 phase = theta - theta_cal + 22.5 degrees
 
-in degrees × 256, where theta is this conversion's raw phase. Before any calibration theta_cal is 22.5 degrees, so phase is the raw theta. done rises and busy falls in the same clock at the end of every conversion. A conversion that ends with over or no_signal leaves phase and theta_cal unchanged, so read the flags with every result.
+in degrees × 256, where theta is this conversion's raw phase. phase is the filter's phase as the three-level count reads it, which for the bench model lies above the phase of the filter's fundamental by 0.32 degrees at 35 degrees and 0.45 degrees at 60 degrees (measure.etf.ideal_reading with the logic's hold of 28.125 degrees), a share that the filter sets and calibration does not remove, so map phase to temperature through that reading. Before any calibration theta_cal is 22.5 degrees, so phase is the raw theta. done rises and busy falls in the same clock at the end of every conversion. A conversion that ends with over or no_signal leaves phase and theta_cal unchanged, so read the flags with every result.
 
 | Case | Result |
 |---|---|
@@ -134,7 +134,7 @@ in degrees × 256, where theta is this conversion's raw phase. Before any calibr
 
 ### When to trim and calibrate
 
-Run the trim search, then a calibration conversion, at start-up and after every change of the die temperature of 5 K or more. A code found at one temperature does not hold at another: the gm stage's offset stays in volts while Kvco falls with temperature, so a code found at 25 °C can leave the ring far from 250 MHz at -40 °C, where the filter's signal can stall it every period (design review, case 14). The readout's delay also moves with temperature, and the calibration conversion takes it out again. Over 8 mismatch samples at typical, a code trimmed at 25 °C and held at 20 and 30 °C keeps the ring at 238.7 to 260.9 MHz, inside 250 ± 30 MHz, the largest move 6.7 MHz for 5 K (sweep `make trim-hold` on commit 591753d, extracted core; "Sweeps outside the sign-off"). The slow and fast corners were not run for it.
+Run the trim search, then a calibration conversion, at start-up, after every change of the die temperature of 5 K or more, and after any change of vdd. A code found at one temperature does not hold at another: the gm stage's offset stays in volts while Kvco falls with temperature, so a code found at 25 °C can leave the ring far from 250 MHz at -40 °C, where the filter's signal can stall it every period (design review, case 14). The readout's delay also moves with temperature, and the calibration conversion takes it out again. Over 8 mismatch samples at typical, a code trimmed at 25 °C and held at 20 and 30 °C keeps the ring at 238.7 to 260.9 MHz, inside 250 ± 30 MHz, the largest move 6.7 MHz for 5 K (sweep `make trim-hold` on commit 591753d, extracted core; "Sweeps outside the sign-off"). The slow and fast corners were not run for it.
 
 ## Electrical characteristics
 
@@ -155,8 +155,8 @@ The filter is a bench model with 8 kΩ thermopiles and 1.3 mVpp at 35 or 60 degr
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
 | Phase delay at 1.17 MHz, before calibration | every corner, 35 and 60 deg | 3.496 | 3.677, 3.717 | 3.959 (slow_hot, 60 deg) | at most 4 | deg | readout |
-| Residual phase error after calibration | every corner, 35 and 60 deg | 0.003 | 0.050, 0.090 | 0.114 (fast_cold, 60 deg) | at most 0.3 | deg | readout |
-| Residual phase error after calibration, mismatch | typical, 35 deg, 4 samples | 0.010 | | 0.100 | at most 0.3 | deg | readout |
+| Residual phase error after calibration | every corner, 35 and 60 deg; the delay to the filter less the delay to the calibration source, the harmonics' share excluded | 0.003 | 0.050, 0.090 | 0.114 (fast_cold, 60 deg) | at most 0.3 | deg | readout |
+| Residual phase error after calibration, mismatch | typical, 35 deg, 4 samples; the delay to the filter less the delay to the calibration source, the harmonics' share excluded | 0.010 | | 0.100 | at most 0.3 | deg | readout |
 | Input noise at 1.17 MHz, thermopile excluded, a .noise estimate | every corner, 125 °C | 12.40 | 13.27 | 14.23 (slow corners) | at most 15 | nV/√Hz | readout |
 | Trimmed oscillator frequency | every corner | 238.1 (fast_cold) | 247.8 | 249.0 | 220 to 280 | MHz | readout |
 | Trimmed oscillator frequency, mismatch | typical, 8 samples | 243.8 | | 258.6 | 220 to 280 | MHz | readout |
