@@ -428,9 +428,9 @@ module yamber_phase_ctrl (
   assign residue_outside   = residue_next > RESIDUE_LIMIT || residue_next < -RESIDUE_LIMIT;
   assign residue_magnitude = residue_next[13] ? -residue_next[10:0] : residue_next[10:0];
 
-  // next period's code from this period's running count, one period of delay,
-  // falling by MAX_FALL at most
-  assign loop_code   = running[7:5];
+  // next period's code from this period's running count, one period of delay, or the
+  // preset's code after the probes; either falls by MAX_FALL at most
+  assign loop_code   = period == 11'd3 ? preset_code : running[7:5];
   assign lowest_code = phase_code > MAX_FALL ? phase_code - MAX_FALL : 3'd0;
   assign next_code   = loop_code < lowest_code ? lowest_code : loop_code;
 
@@ -620,8 +620,6 @@ module yamber_phase_ctrl (
         phase_code <= first_probe;
       else if (period <= 11'd2)
         phase_code <= first_probe + 3'd2;
-      else if (period == 11'd3)
-        phase_code <= preset_code;
       else
         phase_code <= next_code;
     end

@@ -127,7 +127,7 @@ in degrees × 256, where theta is this conversion's raw phase. phase is the filt
 | Case | Result |
 |---|---|
 | start while busy | ignored |
-| p outside 2 to 10 | bad_setting rises, busy and done stay low |
+| p outside 2 to 10 | bad_setting rises, done, over and no_signal clear, busy stays low, phase and theta_cal are kept |
 | cal_mode or trim_mode changes while busy | abort: busy falls, done stays low, theta_cal and phase are kept |
 | filter's signal missing or too weak | no_signal with done |
 | phase outside 11.25 to 90 degrees, delay included | over with done |

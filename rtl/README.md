@@ -64,11 +64,11 @@ A 6-bit counter numbers the 64 clocks of the drive period (5.625 degrees a clock
 | 62 | next period's code loaded |
 | 48 | `freq_count` updated in TRIM |
 
-The count holds for 5 clocks (28.1 degrees) on either side of each F_DEM edge, and counts up for 22 clocks and down for 22 clocks, so between two samples the free-running counts cancel and each interval holds exactly one code's pattern, whatever code came before. The gap is the previous code's hold before F_DEM's rising edge, stretched or shortened to the new code's: it lasts 10 + 2(k - k') clocks. The next code may fall by 3 at most, which keeps the gap 4 clocks or longer. The sample is taken in the gap, where the count stands still, so the moment it is taken does not enter the count. The sample of one period reaches the `clk` domain after the next code has had to be chosen, so each period's code comes from the running count one period earlier: the loop has one period of delay, and its gain, 11.25 G/32 with G in whole counts a degree, must stay below 1. It is at most about 0.42, in the calibration at fast_cold (Kvco 170 MHz/mV) with 15 % more calibration current.
+The count holds for 5 clocks (28.1 degrees) on either side of each F_DEM edge, and counts up for 22 clocks and down for 22 clocks, so between two samples the free-running counts cancel and each interval holds exactly one code's pattern, whatever code came before. The gap is the previous code's hold before F_DEM's rising edge, stretched or shortened to the new code's: it lasts 10 + 2(k - k') clocks. The next code, the preset's included, may fall by 3 at most, which keeps the gap 4 clocks or longer. A start sets both codes to the first probe, so period 0 opens with that code's down span, and its gap gives the first sample, which the period-0 read takes as the reference for period 1's increment. The sample is taken in the gap, where the count stands still, so the moment it is taken does not enter the count. The sample of one period reaches the `clk` domain after the next code has had to be chosen, so each period's code comes from the running count one period earlier: the loop has one period of delay, and its gain, 11.25 G/32 with G in whole counts a degree, must stay below 1. It is at most about 0.42, in the calibration at fast_cold (Kvco 170 MHz/mV) with 15 % more calibration current.
 
 The three-level count weighs the filter's harmonic n by cos(28.1 n degrees)/n² against the square count's 1/n²: the third harmonic falls to a tenth, and the reading lies 0.32 degrees above the filter's phase at 35 degrees and 0.45 above it at 60 degrees, where the square count read 0.44 and 1.27 above it (`measure.etf.ideal_reading` with `hold` = 28.125). The calibration source's square wave reads its own phase, with no share of this kind.
 
-Each edge of the count window is resolved to half a ring cycle: the window is sampled on both clk_cco edges, and where the falling-edge sample, taken half a cycle before the rising-edge one, differs from it, a 4-bit half count moves by one with the count's sign. The count in half cycles is twice the 8-bit count plus the half count, and the decimation uses it; the quantizer takes the whole count.
+Each edge of the count window is resolved to half a ring cycle: the window is sampled on both clk_cco edges, and where the falling-edge sample, taken half a cycle before the rising-edge one, differs from it, a 4-bit half count moves by one: against the count's sign where the window opens (the half cycle before the whole count's first edge did not count) and with it where it closes (the half cycle after its last edge did). A period's increment in half counts is twice the 8-bit count's increment plus the 4-bit half count's, each taken modulo its width between two samples, and the decimation uses it; the quantizer takes the whole count.
 
 ## Modes
 
@@ -117,7 +117,7 @@ From the accepted start, a conversion takes up to 1.25 periods of arming, N + 3 
 | Case | Result |
 |---|---|
 | `start` while `busy` | ignored |
-| p outside 2 to 10 | `bad_setting` rises, `busy` and `done` stay low, nothing else changes |
+| p outside 2 to 10 | `bad_setting` rises, `done`, `over` and `no_signal` clear, `busy` stays low, `phase` and theta_cal are kept |
 | `cal_mode` or `trim_mode` changes while `busy` | abort: `busy` falls, `done` stays low, theta_cal and `phase` are kept |
 | no hand-over from the clk_cco domain by clock 25 + 2k' of a period | `no_signal`, with `done`; a ring below about 40 MHz ends a conversion this way (the code pair cases run at 40 MHz and fail at 35 MHz) |
 
@@ -135,7 +135,7 @@ A start in TRIM needs no valid p. It raises `busy`, and `done` rises once `freq_
 | counter | `clk_cco`, gated by the conversion's run enable | synchronizers of the count window (on both edges) and the direction, 8-bit counter, half count, sample and toggle |
 | TRIM | `clk_cco`, gated by TRIM, then divided by 4 | divide-by-4, reference synchronizer, window counter, result and toggle |
 
-Only single-bit synchronizers cross between the domains: the count window (`count_enable`, on both ring edges) and the direction (`count_up`) into the counter domain, the reference into the TRIM domain, and the two toggles back into `clk`. The direction changes only inside the holds, one clock before the window opens and five clocks after it closes, so the two synchronizers never disagree while the count runs. The sample and TRIM result buses are read only after their toggle has passed its synchronizer, and they stay still for a whole period. Every clk_cco flop has an asynchronously asserted reset that is released by its own reset synchronizer. The domains' clock gates take their enables straight from `clk` registers, which is safe because each gated domain is held in reset whenever its enable changes.
+Only single-bit synchronizers cross between the domains: the count window (`count_enable`, on both ring edges) and the direction (`count_up`) into the counter domain, the reference into the TRIM domain, and the two toggles back into `clk`. The direction rises one clock before the up span opens (22 + 2k, in the gap, at least 3 clocks after the gap opened) and falls at F_DEM's falling edge, 5 clocks into the hold after the up span, so the two synchronizers never disagree while the count runs. The sample and TRIM result buses are read only after their toggle has passed its synchronizer, and they stay still for a whole period. Every clk_cco flop has an asynchronously asserted reset that is released by its own reset synchronizer. The domains' clock gates take their enables straight from `clk` registers, which is safe because each gated domain is held in reset whenever its enable changes.
 
 The counter domain's synchronizers, half count and sample are clocked only around the changes of the two lines: a gate opens one `clk` period before each change (`sync_window`, a `clk` register that is not synchronized) and keeps open three periods after it, at least two ring cycles at 55 MHz, so the first flops take the new value inside it, and the domain's own `settling` term keeps it open until every stage and the half-count and sample logic hold the new value. While the window opens or closes, every flop behind that gate already holds its input, so a clipped clock pulse cannot change one. Its rising-edge flops then see about one ring edge in three. The reset synchronizers of the `clk` and counter domains are clocked only until their release has passed them.
 
