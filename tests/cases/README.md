@@ -19,3 +19,4 @@ Inputs for the tests of the measurement code, written here.
 | merge_garbled.spice, merge_garbled_size.spice | that extracted core broken on purpose, a MOS line with three nets and one with a garbled ad, each of which must fail the finger merge |
 | plots_run/ | a sign-off run folder in small for doc/plots.py: values.csv with the phase, noise and headroom rows at the five corners, the noise bench's list of contributions at slow_hot, a three-step trim search at each corner, and two model bench folders whose worse (slow_hot, 0.52 C) holds 32 made-up conversions |
 | plots_values_garbled.csv, plots_values_short_row.csv, plots_noise_garbled.log, plots_trim_garbled.log, plots_conversions_garbled.txt | plot inputs broken on purpose, each of which must fail |
+| power/routed.log | benches/logic_power.tcl's report in small, its lines taken from a run on the routed netlist: two dummy loads left out of the SPEF, every pin annotated from the VCD, two registers, a clock gate, three clock trees and two hold buffers; test_power.py breaks it on purpose, and each break must raise |
