@@ -101,16 +101,20 @@ def routed_power(flow):
     loads, unwired = power_report.unwired_loads(report)
     if unwired:
         raise readout.BenchError(f"the SPEF leaves out {len(unwired)} drivers, {', '.join(unwired[:5])} first; see {log}")
-    annotated = ", ".join(f"{count} from {origin}" for origin, count in sorted(report.origins.items())
+    annotated = ", ".join(f"{count} pins from the {origin.upper()}" for origin, count in sorted(report.origins.items())
                           if origin != "unannotated")
-    print(f"activity: {annotated} pins, none unannotated (the clock trees' buffers included)")
+    print(f"activity: {annotated}, none unannotated (the clock trees' buffers included)")
     print(f"parasitics: every driver's net from the SPEF but the {len(loads)} open outputs of the "
           "clock trees' dummy loads, which drive no wire")
 
-    for group in power_report.groups(report):
+    groups = power_report.groups(report)
+    for group in groups:
         cells = ", ".join(f"{count} {ref}" for ref, count in sorted(group.refs.items(), key=lambda item: -item[1])[:4])
-        loads_text = f", {group.loads} of them dummy loads" if group.loads else ""
+        loads_text = {0: "", 1: ", 1 of them a dummy load"}.get(group.loads, f", {group.loads} of them dummy loads")
         print(f"power_group {group.name}: {group.mw:.4f} mW, {group.cells} cells{loads_text} ({cells})")
+    trees = [group for group in groups if group.name.startswith("clock tree")]
+    print(f"power_group all {len(trees)} clock trees: {sum(group.mw for group in trees):.4f} mW, "
+          f"{sum(group.cells for group in trees)} cells")
     print("the logic's power is a Liberty estimate from OpenSTA (typical 1.2 V 25 C cells, activity "
           "from the routed netlist's VCD, parasitics from its SPEF), not a transistor simulation", flush=True)
     return report.total_w * 1e3
