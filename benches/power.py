@@ -1,7 +1,6 @@
 """Readout power: transistors, plus the routed logic's Liberty estimate."""
 
 import os
-import signal
 import subprocess
 from pathlib import Path
 
@@ -17,7 +16,7 @@ PERIODS = 1
 RESULTS = "orfs/results/ihp-sg13g2/yamber_phase_ctrl/base"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SCOPE = "yamber_phase_power_tb/dut"
-FLOW_MINUTES = 60
+FLOW_MINUTES = 30
 
 
 def start_flow():
@@ -26,18 +25,7 @@ def start_flow():
     log = (readout.folder() / "flow.log").open("w")
     print(f"running the flow (flow/run.sh), log in {readout.folder() / 'flow.log'}", flush=True)
     return subprocess.Popen(["bash", str(readout.ROOT / "flow/run.sh"), str(build)], cwd=readout.ROOT,
-                            stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
-
-
-def stop(process):
-    """End the flow and every process it started."""
-    if process.poll() is None:
-        os.killpg(process.pid, signal.SIGTERM)
-        try:
-            process.wait(timeout=30)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
+                            stdout=log, stderr=subprocess.STDOUT)
 
 
 def step(name, command, log, cwd=None, env=None, minutes=10):
@@ -138,7 +126,10 @@ def bench():
         print(f"analog power {analog:.4f} mW; waiting for the flow", flush=True)
         logic = routed_power(flow)
     finally:
-        stop(flow)
+        # after a failure the flow may still run: its tools share the bench's process
+        # group, which the sign-off ends as a whole once the bench exits
+        if flow.poll() is None:
+            flow.terminate()
     print(f"analog_power_mw = {analog:.4f}")
     print(f"logic_power_mw = {logic:.4f}")
     print(f"readout_power_mw = {analog + logic:.4f}")
