@@ -92,8 +92,8 @@ def routed_power(flow):
     annotated = ", ".join(f"{count} pins from the {origin.upper()}" for origin, count in sorted(report.origins.items())
                           if origin != "unannotated")
     print(f"activity: {annotated}, none unannotated (the clock trees' buffers included)")
-    print(f"parasitics: every driver's net from the SPEF but the {len(loads)} open outputs of the "
-          "clock trees' dummy loads, which drive no wire")
+    print("parasitics: every driver's net from the SPEF" + (f" but the {len(loads)} open outputs of the clock "
+                                                             "trees' dummy loads, which drive no wire" if loads else ""))
 
     groups = power_report.groups(report)
     for group in groups:
