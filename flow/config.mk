@@ -30,14 +30,15 @@ export SETUP_SLACK_MARGIN = 0.0
 # flops that launch its enable. Without it each gate's clock pin and the flops on
 # the same clock net arrive together; the counter's pairs are chained so that each
 # gate's enable comes from the flops on its own clock net (rtl/yamber_phase_counter.sv).
-# Clock buffers of drive 1 and 2, roots of drive 4, and no dummy loads: the buffers
-# that the tree builder infers (sg13g2_buf_8 and buf_16, dummy loads of buf_8) took
-# 0.361 of the routed logic's 0.761 mW (power bench, signoff sim of commit 15d45a4).
-# Drive 1 alone, roots too, misses hold and the TRIM divider's pulse width.
+# Clock buffers of drive 1 and 2 and no dummy loads: the buffers that the tree
+# builder infers (sg13g2_buf_8 and buf_16, dummy loads of buf_8) took 0.361 of the
+# routed logic's 0.761 mW (power bench, signoff sim of commit 15d45a4). Drive 1 alone
+# misses hold and the TRIM divider's pulse width; roots of drive 4 can stop the repair
+# after global routing in OpenROAD's required-time search (flow/post_cts.tcl).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -distance_between_buffers 100 -sink_clustering_size 8 \
                   -no_insertion_delay -buf_list {sg13g2_buf_1 sg13g2_buf_2} \
-                  -root_buf sg13g2_buf_4 -dont_use_dummy_load
+                  -dont_use_dummy_load
 
 # the clock tree's timing repair runs after the SDC is read again with propagated clocks
 export SKIP_CTS_REPAIR_TIMING = 1
