@@ -20,3 +20,4 @@ Inputs for the tests of the measurement code, written here.
 | plots_run/ | a sign-off run folder in small for doc/plots.py: values.csv with the phase, noise and headroom rows at the five corners, the noise bench's list of contributions at slow_hot, a three-step trim search at each corner, and two model bench folders whose worse (slow_hot, 0.52 C) holds 32 made-up conversions |
 | plots_values_garbled.csv, plots_values_short_row.csv, plots_noise_garbled.log, plots_trim_garbled.log, plots_conversions_garbled.txt | plot inputs broken on purpose, each of which must fail |
 | model/ | the real-number model's printed output in small: edge records (whole, garbled, out of order), conversion logs with and without a flagged conversion, and a log of four calibration and conversion pairs, one of them flagged |
+| power/routed.log | benches/logic_power.tcl's report in small, its lines taken from a run on the routed netlist: two dummy loads left out of the SPEF, every pin annotated from the VCD, two registers, a clock gate, three clock trees and two hold buffers; test_power.py breaks it on purpose, and each break must raise |
