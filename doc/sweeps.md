@@ -62,3 +62,43 @@ after every 5 K takes it out.
 
 Not run: the slow and fast corners, whose process and supply would each need their own three
 temperatures (the sign-off's corners pair each process with -40 and 125 C only), and mismatch.
+
+## 4-period conversions from several starting points (`make conversion-starts`)
+
+The specification's 4-period rows hold for every 4-period conversion, wherever it starts,
+and the sign-off's conversion bench runs one starting point a corner. The sweep
+(sweeps/conversion_starts.toml, bench benches/conversion.py with its setting start_clocks)
+releases the logic's reset, and with it every start and drive edge, 0 to 10 clocks later
+against the ring, which starts at time 0: each clock moves the drive edges by about 3.3 ring
+cycles, so each run's calibration and conversion begin at another phase of the ring. Each run
+is the bench's trim search, then a 4-period calibration conversion and a 4-period conversion
+in one transient through the logic (d_cosim), extracted core, schematic trim DAC and
+calibration source.
+
+Run: `make conversion-starts` on commit c4a79cd, 2026-12-21 (the next commit, faba60b, keeps
+the preset's code from falling by 4, which these runs do not reach).
+
+| Corner, phase | start_clocks | Calibration | Conversion | Error |
+|---|---|---|---|---|
+| typical, 60 | 0 | 26.625 | 60.316 | 0.316 |
+| typical, 60 | 2 | 26.250 | 60.703 | 0.703 |
+| typical, 60 | 4 | 26.766 | 60.645 | 0.645 |
+| typical, 60 | 6 | 26.625 | 60.316 | 0.316 |
+| typical, 60 | 8 | 26.438 | 60.516 | 0.516 |
+| typical, 60 | 10 | 26.766 | 60.195 | 0.195 |
+| slow_hot, 35 | 0 | 27.461 | 35.352 | 0.352 |
+| slow_hot, 35 | 2 | 26.801 | 35.074 | 0.074 |
+| slow_hot, 35 | 4 | 27.133 | 34.742 | 0.258 |
+| slow_hot, 35 | 6 | 27.461 | 35.352 | 0.352 |
+| slow_hot, 35 | 8 | 26.719 | 35.344 | 0.344 |
+| slow_hot, 35 | 10 | 27.133 | 34.742 | 0.258 |
+
+All in degrees; the error is against the filter model's phase. Every run reads within 0.71
+degrees, against the limit of 3: at most 0.70 at typical and 60 degrees (the filter's
+harmonics in the three-level count take 0.45 of it on average) and 0.35 at slow_hot, where a
+whole count is about 2.4 degrees. The model with the logic reads 300 noiseless pairs at each
+corner's parameters within 1.95 degrees at 35 and 1.64 at 60 (model bench), so six starting
+points sample the spread but not its tails.
+
+Not run: the other corners at 35 degrees, and 60 degrees away from typical.
+
