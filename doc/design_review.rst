@@ -478,3 +478,113 @@ corners; at most 7 measurements), and the 40 ns reading window where no stop pre
 budget, mismatch runs. It also measured an LSB of about 50 MHz at ff, -40 C near 250 MHz
 (codes 20 to 22: 189.5, 240.5 and 290.6 MHz), so a reading error of 5 MHz there is a tenth
 of the step.
+
+Review of the three-level count
+-------------------------------
+
+The 4-period conversion read within 3 degrees only from the one starting point of the
+conversion bench (R20 below). The counter now holds around each F_DEM edge, resolves each
+window edge to half a ring cycle, takes the period's sample in the gap before the up span, and
+chooses each period's code from the running count one period earlier; its synchronizers are
+clocked only around the lines' changes. One reviewer who had no part in the change was given
+the specification and the changed plan (the logic README's drive period, conversion and clock
+domains, with the readout's figures), worked cases by hand and with a period-level model of
+its own, and reported:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 34 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Answer
+     - Test or run
+   * - R12
+     - serious
+     - At slow_hot with 125 C noise the probes' split averages 15.2 half counts with 2.55
+       rms, so about 1 conversion in 80 ends no_signal below the 10-half-count threshold.
+     - Not a fault of this change: the split against its threshold is the one of before
+       (7.6 counts against 5), row conversions_flagged, pending. Probes three codes apart
+       would answer it; not built.
+     - Model bench, conversions_flagged.
+   * - R13
+     - serious
+     - The plan's words move the half count with the count's sign at every window edge,
+       which is wrong where the window opens (149 half counts for a true 147).
+     - Held for the words: the logic moves it against the sign at an opening and with it
+       at a closing; the README now says so.
+     - Logic bench, code pairs (each increment within one half count).
+   * - R14
+     - moderate
+     - Twice the count plus the 4-bit half count, formed for each sample, loses 16 half
+       counts when the half count wraps.
+     - Held for the words: each period's increment takes both differences modulo their
+       widths; the README now says so.
+     - Logic bench, decimation arithmetic.
+   * - R15
+     - serious
+     - Period 0 has no earlier down span, so no gap opens to give its first sample.
+     - Not held: a start sets both codes to the first probe and the lines run in ARM, so
+       period 0 opens with that code's down span; the README now says so.
+     - Logic bench, every conversion case.
+   * - R16
+     - moderate
+     - Logic between a falling-edge and a rising-edge flop has 0.65 ns at 555 MHz and duty
+       0.64, where a 50 % clock allows 0.90 ns.
+     - Held as built: the falling-edge sample goes straight into a rising-edge flop; the
+       flow times the counter domain at duty 0.36 and 0.64 (0.067 ns least slack; a reset
+       release into the falling-edge flops taken out of the check).
+     - Flow bench, counter_duty_setup_slack_ns (project row counter_duty_slack).
+   * - R17
+     - minor
+     - "Five clocks after the window closes" for the direction cannot hold in a 4-clock
+       gap.
+     - Held for the words: the direction rises one clock before the up span, at least 3
+       clocks into the gap, and falls at F_DEM's falling edge.
+     - Logic bench, code pairs at 55 MHz.
+   * - R18
+     - minor
+     - The preset could fall 4 codes below the last probe, leaving a 2-clock gap.
+     - Held: the preset's code falls by 3 at most, like every loop step.
+     - Logic bench; model bench, conversion_pairs_flagged.
+   * - R19
+     - minor
+     - A refused start cannot both keep done low and change nothing else.
+     - Held for the words: a refused start clears done, over and no_signal.
+     - Logic bench, log2_periods cases.
+
+Found sound in that review: the drive period's events and the gap of 10 + 2(k - k') clocks
+with one code's 22 up and 22 down clocks between samples; the loop gain, at most 0.417 (the
+calibration at 170 MHz/mV and +15 %), stable with the one period of delay; the widths (|R| at
+most 756 half counts against 2047, D at most 53); the read 160 ns after the gap opens against
+a hand-over of about 113 ns at 55 MHz; the unsynchronized sync_window, open 2.2 ring cycles
+past a change at 55 MHz, while every gated flop holds its input; the conversion's 7.92, 18.16
+and 878.3 µs. Not checked there: the harmonics' share on any filter but the bench model's,
+the cells' timing and the synchronizers' MTBF, supply and ring phase noise.
+
+Found after the landing of commit cb34fae:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 34 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Answer
+     - Test or run
+   * - R20
+     - serious
+     - 4-period pairs from other starting points: model, 200 pairs, up to 5.56 degrees off at
+       slow_hot, 4.15 at typical and 60 degrees.
+     - Three-level count, half-cycle window edges, sample in the gap: at most 1.95 degrees
+       over 300 pairs.
+     - Model bench, conversion_pairs_35 and _60; make conversion-starts on transistors.
+   * - R21
+     - moderate
+     - The datasheet gave the result as the filter's phase, omitting the count's harmonic
+       share (1.27 degrees at 60), and no re-trim after a vdd change.
+     - Datasheet and README: the share, now 0.32 and 0.45 degrees, and a re-trim and
+       calibration after any change of vdd.
+     - measure.etf.ideal_reading with the hold; none for the words.
