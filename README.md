@@ -104,6 +104,10 @@ Run the sweep that holds a trim code over a 5 K change of the die temperature on
     make trim-hold
     make drift
 
+Run the transistor conversion pair (calibration, then a 4-period conversion, through the logic) from six starting points, at 60 degrees at typical and at 35 degrees at slow_hot (outside the sign-off; each run is a transistor conversion through d_cosim, about 90 minutes for the twelve on the 8-core machine with other work running; results in "Sweeps outside the sign-off"):
+
+    make conversion-starts
+
 Draw the datasheet's plots in doc/plots from a sign-off run folder, naming the run's commit in each plot (`SKIP=histogram` for a run without the model bench):
 
     make plots RUN=build/signoff/yamber_phase COMMIT=<commit>
