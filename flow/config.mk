@@ -40,6 +40,9 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -no_insertion_delay -buf_list {sg13g2_buf_1 sg13g2_buf_2} \
                   -dont_use_dummy_load
 
+# trees only on clock nets with more than 8 sinks and on the TRIM clocks (flow/pre_cts.tcl)
+export PRE_CTS_TCL = $(YP_FLOW_DIR)/pre_cts.tcl
+
 # the clock tree's timing repair runs after the SDC is read again with propagated clocks
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(YP_FLOW_DIR)/post_cts.tcl
