@@ -1,6 +1,7 @@
 """Readout power: transistors, plus the routed logic's Liberty estimate."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -49,18 +50,28 @@ def routed_power(flow):
         raise readout.BenchError(f"flow/run.sh failed (exit {status}); see {readout.folder() / 'flow.log'}")
     results = readout.folder() / "flow" / RESULTS
     liberty = Path(readout.setting("root", prefix="PDK_")) / LIBERTY
-    for path in (results / "6_final.v", results / "6_final.spef", liberty):
+    for path in (results / "6_final.odb", results / "6_final.v", results / "6_final.spef", liberty):
         if not path.is_file():
             raise readout.BenchError(f"missing file {path}")
     print("flow done: routed netlist and parasitics in", results, flush=True)
 
-    # the conversion of make -C rtl power on the routed netlist, under the synthesised
-    # netlist's name; -o keeps make from synthesising it again
+    # 6_final.v with the router's antenna diodes, under the synthesised netlist's name
     gate = readout.folder() / "gate"
     gate.mkdir(exist_ok=True)
     netlist = gate / "yamber_phase_ctrl.netlist.v"
     netlist.unlink(missing_ok=True)
-    netlist.symlink_to(results / "6_final.v")
+    env = dict(os.environ, YP_ODB=str(results / "6_final.odb"), YP_NETLIST=str(netlist))
+    step("OpenROAD", ["openroad", "-no_splash", "-no_init", "-exit", str(readout.ROOT / "benches/routed_netlist.tcl")],
+         gate / "netlist.log", env=env)
+    diodes = re.findall(r"^antenna_diodes = (\d+)$", (gate / "netlist.log").read_text(), re.M)
+    if len(diodes) != 1 or not netlist.is_file():
+        raise readout.BenchError(f"the routed netlist was not written; see {gate / 'netlist.log'}")
+    count = int(diodes[0])
+    print(f"routed netlist: 6_final.v with the router's {count} antenna diode{'' if count == 1 else 's'}, "
+          "written from 6_final.odb", flush=True)
+
+    # the conversion of make -C rtl power on that netlist; -o keeps make from
+    # synthesising it again
     print("simulating a 16-period conversion on the routed netlist (Icarus, the cells' functional models)",
           flush=True)
     step("the routed netlist's conversion",
@@ -72,10 +83,10 @@ def routed_power(flow):
     window = [line for line in (gate / "power_sim.log").read_text().splitlines() if line.startswith("window ")]
     if len(window) != 1:
         raise readout.BenchError(f"no conversion result in {gate / 'power_sim.log'}")
-    print(f"routed netlist: {window[0]}", flush=True)
+    print(f"conversion on the routed netlist: {window[0]}", flush=True)
 
     print("estimating the routed logic's power with OpenSTA", flush=True)
-    env = dict(os.environ, YP_LIBERTY=str(liberty), YP_NETLIST=str(results / "6_final.v"),
+    env = dict(os.environ, YP_LIBERTY=str(liberty), YP_NETLIST=str(netlist),
                YP_SPEF=str(results / "6_final.spef"), YP_VCD=str(vcd), YP_SCOPE=SCOPE)
     log = readout.folder() / "logic_power.log"
     step("OpenSTA", ["sta", "-no_splash", "-exit", str(readout.ROOT / "benches/logic_power.tcl")], log,
