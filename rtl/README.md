@@ -143,27 +143,26 @@ In the counter domain the 8-bit counter is split into four 2-bit pairs, each ste
 
 ## Power
 
-Registers that change only at drive-period events are written with enables, and synthesis gates their clocks with `sg13g2_lgcp_1` cells. `make power` estimates the logic's power with OpenSTA from a gate-level simulation of one 16-period conversion (clk 75 MHz, clk_cco around 250 MHz) on the typical Liberty. This is a Liberty estimate, not a transistor simulation.
+Registers that change only at drive-period events or when their value changes are written with enables, and synthesis gates their clocks with `sg13g2_lgcp_1` cells, down to a single flop. The logic's power at the readout's power row is the routed logic's, from the sign-off's power bench (benches/power.py): it runs the flow, simulates a 16-period conversion on the routed netlist in Icarus (the cells' functional models), and OpenSTA reads the power of that netlist with its extracted parasitics and the VCD's activity on every pin, the clock trees' buffers included (benches/logic_power.tcl). `make power` gives the same estimate on the synthesised netlist, with no clock tree and no wires. Both are Liberty estimates on the typical Liberty (1.2 V, 25 C), not transistor simulations.
 
 | Figure | Value | Run |
 |---|---|---|
-| cells | 1650 (243 flip-flops, 23 clock gates), 26393 um^2 | `make -C rtl synth` |
-| logic power, one conversion | 0.3945 mW (0.405 mW with the pairs' gates on the domain's clock) | `make -C rtl power` |
+| cells, synthesised | 2100 (280 flip-flops, 40 clock gates), 32574 um^2 | `make -C rtl synth` on commit 0dcfd0f |
+| logic power, synthesised netlist | 0.259 mW | `make -C rtl power` on commit 0dcfd0f |
+| logic power, routed netlist with parasitics | 0.357 mW | power bench, `signoff sim signoff/yamber_phase.toml power --corner typical` on commit 0dcfd0f |
 
-`make power` also breaks the figure down by group (`power_group` lines). A register belongs to the block whose named net it drives, the clock gates stand for the clock tree (the synthesized netlist has no clock buffers), and a gate goes to the divider when its output is a divider net:
+The routed figure by group (power bench's `power_group` lines, same run):
 
 | Group | Cells | Power |
 |---|---|---|
-| clk_cco counter domain flops | 26 | 0.1795 mW |
-| 75 MHz registers | 151 | 0.1343 mW |
-| clock gates (clock tree) | 23 | 0.0613 mW |
-| control logic | 1384 | 0.0157 mW |
-| divider registers | 42 | 0.0036 mW |
-| clk_cco TRIM domain flops | 24 | 0.0001 mW |
+| registers | 280 | 0.137 mW |
+| clock tree of clk | 13 sg13g2_buf_2 | 0.065 mW |
+| clock tree of the counter domain's synchronizer clock | 3 sg13g2_buf_2, 2 inverters | 0.013 mW |
+| 12 other clock trees, of 75 MHz register groups of 9 to 37 flops | | 0.002 mW |
+| clock gates | 40 | about 0.08 mW |
+| other cells | | about 0.05 mW |
 
-The clock gates took 0.0711 mW while every pair gate sat on the domain's clock; chained, the second and third pair gates see one ring edge in 4 and in 16. The divider costs almost nothing: its registers load only during the 4 and 21 steps of a division, behind their clock gates. The largest cost is the counter domain, whose always-clocked flops (the two synchronizers, the reference edge flop, the reset synchronizer and the lowest pair) see every ring edge; next are the 75 MHz registers that load every clock (drive period counter, pins, synchronizers, state). Neither is lowered by gating more clocks without changing what the blocks do, so no change was made.
-
-The 15 flops that run at clk_cco during a conversion take about half of it, so the logic exceeds the 0.25 mW that the architecture's Budgets table plans for it (failure note "Logic power above its budget").
+Most of the flops see few clock edges. At clk_cco, during a conversion, only the lowest counter pair (behind the count window's gate) and the synchronizers' clock (open about a third of the time) run; the reset synchronizers stop once released; at 75 MHz only the drive period counter's lowest bit, the calibration switches' three registers and the clock gates' own inputs see every clock. A tree is built only on a clock net with more than 8 sinks (flow/pre_cts.tcl), so clk_cco and the counter domain's gated clocks of two to four sinks are driven by their port or gate directly: with a tree on every clock net, the routed logic read 0.431 mW (failure note "Logic power above its budget").
 
 ## Flow
 
