@@ -588,3 +588,10 @@ Found after the landing of commit cb34fae:
      - Datasheet and README: the share, now 0.32 and 0.45 degrees, and a re-trim and
        calibration after any change of vdd.
      - measure.etf.ideal_reading with the hold; none for the words.
+   * - R22
+     - serious
+     - The power row took the logic from the synthesised netlist, with no clock tree or
+       wires; routed with its parasitics it read 0.761 mW, the readout 1.149 mW.
+     - Power bench on the routed netlist; small clock trees only where fanout needs them;
+       gated synchronizers and registers: 0.745 mW.
+     - Power bench, power and power_routed.
