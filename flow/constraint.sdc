@@ -130,9 +130,9 @@ set_false_path -hold -from [get_ports rst_n]
 #    only, so the window's and the direction's synchronizers see their edges within
 #    one count of each other; their hold check has no meaning between unrelated clocks.
 set sync_first_d [concat \
-  [yp_sync_d counter.enable_meta] \
-  [yp_sync_d counter.up_meta] \
-  [yp_sync_d counter.enable_fall_meta] \
+  [yp_sync_d counter.enable_sync_stage.meta] \
+  [yp_sync_d counter.up_sync_stage.meta] \
+  [yp_sync_d counter.enable_fall_stage.meta] \
   [yp_sync_d trim_counter.reference_sync_stage.meta] \
   [yp_sync_d sample_toggle_stage.meta] \
   [yp_sync_d trim_toggle_stage.meta]]
@@ -167,8 +167,9 @@ set_false_path -hold -from $domain_controls -to [get_clocks {clk_cco clk_trim}]
 #    first sample follows the release by many ring cycles, so a release that misses a
 #    falling edge only delays their first sample by a cycle: no recovery or removal
 #    check there.
-set counter_release [yp_driver_cells counter.local_reset_n]
-set falling_stages [concat [yp_driver_cells counter.enable_fall_meta] [yp_driver_cells counter.enable_fall_sync]]
+set counter_release [get_cells -of_objects [yp_need "the counter domain's reset release" \
+  [get_pins -of_objects [get_nets counter.reset_sync.meta] -filter "direction == input && name == D"]]]
+set falling_stages [concat [yp_driver_cells counter.enable_fall_stage.meta] [yp_driver_cells counter.enable_fall_stage.q]]
 set_false_path -from $counter_release -to [get_pins -of_objects $falling_stages -filter "name == RESET_B"]
 
 # 4. The TRIM reset's release into the divided clocks. The divide-by-4's flops are held

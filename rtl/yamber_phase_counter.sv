@@ -15,11 +15,10 @@ module yamber_phase_counter (
   logic       local_reset_n;
   logic       sync_clk;
   logic       settling;
-  logic       enable_meta;
   logic       enable_sync;
-  logic       up_meta;
+  logic       enable_settled;
   logic       up_sync;
-  logic       enable_fall_meta;
+  logic       up_settled;
   logic       enable_fall_sync;
   logic       enable_late;
   logic       settled_last;
@@ -45,7 +44,7 @@ module yamber_phase_counter (
   // every stage and the half-count and sample logic hold the new value. While the
   // window opens or closes every gated flop already holds its input, so a clipped
   // clock pulse from the gate cannot change one.
-  assign settling = enable_meta != enable_sync || up_meta != up_sync
+  assign settling = !enable_settled || !up_settled
                  || enable_late != enable_sync || settled != settled_last;
 
   yamber_phase_clock_gate sync_gate (
@@ -54,32 +53,34 @@ module yamber_phase_counter (
     .gated_clk (sync_clk)
   );
 
-  // identical two-flop synchronizers keep the window and the direction aligned
-  always_ff @(posedge sync_clk or negedge local_reset_n)
-    if (!local_reset_n) begin
-      enable_meta <= 1'b0;
-      enable_sync <= 1'b0;
-      up_meta     <= 1'b0;
-      up_sync     <= 1'b0;
-    end else begin
-      enable_meta <= count_enable;
-      enable_sync <= enable_meta;
-      up_meta     <= count_up;
-      up_sync     <= up_meta;
-    end
+  // identical synchronizers keep the window and the direction aligned
+  yamber_phase_sync enable_sync_stage (
+    .clk     (sync_clk),
+    .reset_n (local_reset_n),
+    .d       (count_enable),
+    .q       (enable_sync),
+    .settled (enable_settled)
+  );
+
+  yamber_phase_sync up_sync_stage (
+    .clk     (sync_clk),
+    .reset_n (local_reset_n),
+    .d       (count_up),
+    .q       (up_sync),
+    .settled (up_settled)
+  );
 
   // the window again on the falling edges, then back onto the rising edge
   // enable_late is the window as sampled half a ring cycle before the sample that
   // enable_sync carries, so the two differ for one edge only when a window edge fell
   // in that half cycle.
-  always_ff @(negedge sync_clk or negedge local_reset_n)
-    if (!local_reset_n) begin
-      enable_fall_meta <= 1'b0;
-      enable_fall_sync <= 1'b0;
-    end else begin
-      enable_fall_meta <= count_enable;
-      enable_fall_sync <= enable_fall_meta;
-    end
+  yamber_phase_sync #(.FALLING(1'b1)) enable_fall_stage (
+    .clk     (sync_clk),
+    .reset_n (local_reset_n),
+    .d       (count_enable),
+    .q       (enable_fall_sync),
+    .settled ()
+  );
 
   always_ff @(posedge sync_clk or negedge local_reset_n)
     if (!local_reset_n)
