@@ -10,7 +10,7 @@
 | `yamber_phase_counter.sv` | 8-bit up/hold/down counter with its half-cycle count, its synchronizers and the sample hand-over (clk_cco domain) |
 | `yamber_phase_trim_counter.sv` | divide-by-4 and the saturating TRIM counter |
 | `yamber_phase_divider.sv` | sequential restoring divider for the preset and the residue |
-| `yamber_phase_sync.sv`, `yamber_phase_reset_sync.sv` | two-flop synchronizer, reset synchronizer (optionally clocked only until its release) |
+| `yamber_phase_sync.sv`, `yamber_phase_reset_sync.sv` | two-flop synchronizer (on either clock edge), reset synchronizer (optionally clocked only until its release) |
 | `yamber_phase_clock_gate.sv` | latch-based clock gate, mapped to `sg13g2_lgcp_1` in synthesis |
 | `yamber_phase_cosim.sv` | one-vector wrapper for ngspice's d_cosim |
 | `Makefile` | `sim`, `reset`, `cosim`, `synth`, `power` |
