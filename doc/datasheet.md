@@ -138,7 +138,7 @@ Run the trim search, then a calibration conversion, at start-up, after every cha
 
 ## Electrical characteristics
 
-Unless a row says otherwise, every figure comes from the signoff run of commit 845d0ae (configuration yamber_phase, CI run of 2026-12-21 in a fresh clone), over five corners:
+Unless a row says otherwise, every figure comes from the signoff run of commit 8260032 (configuration yamber_phase, CI run of 2026-12-22 in a fresh clone), over five corners:
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -164,10 +164,11 @@ The filter is a bench model with 8 kΩ thermopiles and 1.3 mVpp at 35 or 60 degr
 | Trimmed frequency with a -3 σ or +3 σ input offset, the higher of the two | every corner | 246.0 | 246.0 | 316.1 (fast_cold) | 220 to 280 | MHz | readout, **missed** |
 | Least clk_cco through the filter's signal, trimmed with a 3 σ offset | every corner | 80.5 (slow_cold) | 183.6 | 213.6 | at least 55 | MHz | readout |
 | Greatest clk_cco through the filter's signal, trimmed with a 3 σ offset | every corner | 290.8 | 304.6 | 405.8 (fast_cold) | at most 555 | MHz | readout |
-| 4-period conversion less 4-period calibration, error against the filter's phase | every corner, 35 deg | 0.543 | 0.543 | 1.348 (fast_hot) | at most 3 | deg | readout and logic |
-| The same at 60 deg | typical, 60 deg | | 2.703 | | at most 3 | deg | readout and logic |
+| 4-period conversion less 4-period calibration, error against the filter's phase | every corner, 35 deg, one starting point | 0.223 | 0.223 | 1.027 (fast_hot) | at most 3 | deg | readout and logic |
+| The same at 60 deg | typical, 60 deg, one starting point | | 0.316 | | at most 3 | deg | readout and logic |
+| The same from six starting points | typical at 60 deg, slow_hot at 35 deg | 0.074 | 0.195 to 0.703 | 0.703 (typical) | at most 3 | deg | readout and logic, sweep `make conversion-starts` on commit c4a79cd |
 | no_signal with the filter's amplitude at 0 | typical | | set | | set | | readout and logic |
-| Readout power, heater excluded | typical, 1.2 V | | 0.783 | | at most 0.8 | mW | 0.388 mW on the transistors, plus the logic's 0.3945 mW, a Liberty estimate from OpenSTA on the synthesised netlist |
+| Readout power, heater excluded | typical, 1.2 V | | 0.745 | | at most 0.8 | mW | 0.388 mW on the transistors, plus the logic's 0.357 mW, a Liberty estimate from OpenSTA on the routed netlist with its parasitics and clock trees |
 | Bias and oscillator settling after a 0.3 µs supply ramp and enable | every corner | 0.413 | 0.737 | 1.138 (slow_cold) | at most 20 | µs | readout |
 | Phase margin of the loop that holds tpcm, least over the modes | every corner | 72.8 (slow_cold) | 77.1 | 81.8 | at least 45 | deg | readout |
 | Input pair drain-source voltage above saturation | every corner, 35 deg | 0.228 (slow_cold) | 0.282 | 0.347 | at least 0.1 | V | readout |
@@ -179,7 +180,7 @@ The drawn core's own configuration (yamber_phase_core, same run) reads the core'
 
 ### Model
 
-The real-number model (model/, SystemVerilog, run with the logic in Verilator) takes its parameters at each corner from one transient of the three blocks: after the trim search, the filter's input steps by ±0.3 mV through its thermopile resistance, and the lines through clk_cco's edges before and after each step give the free-running frequency f0, Kvco and the readout's group delay τ; .noise at the trimmed code gives the readout's input noise, to which the thermopiles' 4kT·16 kΩ at the corner's temperature is added as a seeded white sequence. The same transient then drives the filter at 1.17 MHz for three periods, the phase delay the model is held to. The model runs with the logic for one calibration and 256 conversions of N = 1024 periods (1 kSa/s) with the filter at the temperature law's phase for the corner's temperature.
+The real-number model (model/, SystemVerilog, run with the logic in Verilator) takes its parameters at each corner from one transient of the three blocks: after the trim search, the filter's input steps by ±0.3 mV through its thermopile resistance, and the lines through clk_cco's edges before and after each step give the free-running frequency f0, Kvco and the readout's group delay τ; .noise at the trimmed code gives the readout's input noise, to which the thermopiles' 4kT·16 kΩ at the corner's temperature is added as a seeded white sequence. The same transient then drives the filter at 1.17 MHz for three periods, the phase delay the model is held to. The model runs with the logic for one calibration and 256 conversions of N = 1024 periods (1 kSa/s) with the filter at the temperature law's phase for the corner's temperature, and for 300 noiseless pairs of a 4-period calibration and a 4-period conversion at 35 and at 60 degrees, each pair started after its own wait of 0 to 63 clocks with the ring's f0 moved by up to 5 MHz.
 
 | Parameter | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|---|
@@ -191,10 +192,13 @@ The real-number model (model/, SystemVerilog, run with the logic in Verilator) t
 | Phase delay, three periods of the filter | 3.689 | 3.678 | 3.949 | 3.492 | 3.678 | at most 4 | deg | readout |
 | Phase delay of the model | 3.637 | 3.656 | 3.934 | 3.476 | 3.638 | at most 4 (typical) | deg | model |
 | Model against transistors | 0.052 | 0.022 | 0.014 | 0.017 | 0.039 | at most 0.15 | deg | model and readout |
-| Resolution, rms of 256 conversions at 1 kSa/s | 0.551 | 0.514 | **0.765** | 0.517 | **0.675** | at most 0.6 (**missed** at the hot corners; stretch 0.5) | °C rms | model |
-| Conversions that ended with a flag, of 256 | 0 | **1** | **7** | 0 | 0 | 0 (**missed** at the slow corners) | | model |
+| Resolution, rms of 256 conversions at 1 kSa/s | 0.423 | 0.385 | 0.538 | 0.388 | 0.519 | at most 0.6 (stretch 0.5, **missed** at the hot corners) | °C rms | model |
+| Conversions that ended with a flag, of 256 | 0 | 0 | **3** | 0 | 0 | 0 (**missed** at slow_hot) | | model |
+| Largest error of 300 noiseless 4-period pairs (calibration, then conversion) from their own starting points, 35 deg | 1.215 | 1.273 | 2.270 | 0.898 | 1.465 | at most 3 | deg | model |
+| The same at 60 deg | 1.484 | 1.422 | 2.438 | 0.961 | 1.391 | at most 3 (typical) | deg | model |
+| Pairs that ended with a flag, of 600 | 0 | 0 | 0 | 0 | 0 | 0 | | model |
 
-The resolution is the conversions' rms over the temperature law's local slope (0.1508 to 0.1524 °/K). At 125 °C the thermopiles' and the readout's noise alone take 0.52 °C, and the re-clocking of F_DEM to ring edges adds 0.82/(G√N) degrees, which the low Kvco at slow_hot makes 0.063 degrees; the analysis and what was tried are in the failure note "Resolution past 0.6 °C at the hot corners". The flagged conversions end with no_signal: the probes' split averages 7.7 counts at slow_hot against the 5-count threshold.
+The resolution is the conversions' rms over the temperature law's local slope (0.1508 to 0.1524 °/K). The three-level count with its half-cycle window edges leaves about 0.29 count rms of quantization a period, and counts the filter's fundamental at cos(28.1°) of the square count's slope, so at 125 °C the thermopiles' and the readout's noise set most of the 0.54 °C at slow_hot. The flagged conversions end with no_signal: at slow_hot the probes' split from one period each sits near its 10-half-count threshold against the 125 °C noise (design review, case R12).
 
 The drift of the readout's phase error from -40 to 125 °C after one calibration at 25 °C (stretch row, at most 0.5 degrees) is not in the sign-off, since it needs the readout's delay at three temperatures of one die. The sweep `make drift` (commit 2ea59ab, extracted core) reads it on a typical die: the error after the 25 °C calibration is -0.38 degrees at -40 °C, +0.07 at 25 °C and +0.32 at 125 °C, a drift of 0.449 degrees; the slow and fast dies were not run.
 
@@ -202,18 +206,19 @@ The drift of the readout's phase error from -40 to 125 °C after one calibration
 
 | Parameter | Conditions | Value | Limit | Unit | From |
 |---|---|---|---|---|---|
-| Failed checks of the self-checking logic bench | Icarus, the model as front end | 0 (71 cases passed) | at most 0 | | logic |
+| Failed checks of the self-checking logic bench | Icarus, the model as front end | 0 (73 cases passed) | at most 0 | | logic |
 | Outputs unknown after reset | Icarus, clk_cco held still | 0 of 45 output bits | at most 0 | | logic |
-| Setup slack after routing | slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners, 5 % derate | 0.091 (slow corner; 0.48 fast) | at least 0 | ns | flow |
-| Hold slack after routing | the same | 0.046 (fast corner; 0.18 slow) | at least 0 | ns | flow |
+| Setup slack after routing | slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners, 5 % derate | 0.096 (slow corner) | at least 0 | ns | flow |
+| Hold slack after routing | the same | 0.039 (fast corner) | at least 0 | ns | flow |
+| Setup slack with clk_cco's duty cycle at 0.36 and 0.64 | the same, counter domain at 1.8 ns | 0.096 | at least 0 | ns | flow |
 | Routing violations | | 0 | at most 0 | | flow |
-| Skew between cal_p and cal_n at their ports | the same | 1.3 (0.5 slow, 1.3 fast) | at most 10 (design review R10) | ps | flow |
+| Skew between cal_p and cal_n at their ports | the same | 1.1 | at most 10 (design review R10) | ps | flow |
 | freq_count with clk_cco at 1.2 and 1.34 GHz | routed netlist, the cells' functional models | 255 at both | 255 | | flow |
-| TRIM divider's pulse width and period slack at 1.2 and 1.34 GHz | both corners, duty cycles 0.36 and 0.64 | 0.066 at 1.2 GHz, 0.034 at 1.34 GHz | at least 0 | ns | flow |
-| Logic cells and area after routing | | 30,760 (design area after routing, 47 % of the core area) | | µm² | flow |
-| Logic power, one 16-period conversion | typical Liberty, 1.2 V, 25 °C | 0.3945 | | mW | logic, a Liberty estimate from OpenSTA |
+| TRIM divider's pulse width and period slack at 1.2 and 1.34 GHz | both corners, duty cycles 0.36 and 0.64 | 0.045 at 1.2 GHz, 0.014 at 1.34 GHz | at least 0 | ns | flow |
+| Logic cells and area after routing | | 35,150 (design area after routing, 44 % of the core area) | | µm² | flow |
+| Logic power, one 16-period conversion | routed netlist with its parasitics and clock trees, typical Liberty, 1.2 V, 25 °C | 0.357 | | mW | power bench, a Liberty estimate from OpenSTA |
 
-The logic's flow is flow/run.sh through the kit's stock OpenROAD flow (platform ihp-sg13g2): the clk_cco counter domain timed at 1.8 ns, the TRIM divide-by-4 at 0.8 ns, clk at 13.33 ns, every crossing a single-bit synchronizer or a bus read after its toggle has crossed. Beside the analog core, the logic takes 30,760 µm² against the drawn core's 20,756 µm² (the trim DAC and the calibration source are not drawn), and 0.3945 mW against the transistors' 0.388 mW at typical: the clk_cco counter domain's flops, which must see every ring edge, are its largest share (0.18 mW of the 0.405 mW before the counter's pair gates were chained).
+The logic's flow is flow/run.sh through the kit's stock OpenROAD flow (platform ihp-sg13g2): the clk_cco counter domain timed at 1.8 ns, the TRIM divide-by-4 at 0.8 ns, clk at 13.33 ns, every crossing a single-bit synchronizer or a bus read after its toggle has crossed, clock trees of sg13g2_buf_1 and buf_2 only on clock nets of more than 8 sinks. Beside the analog core, the logic takes 35,150 µm² against the drawn core's 20,756 µm² (the trim DAC and the calibration source are not drawn), and 0.357 mW against the transistors' 0.388 mW at typical: registers 0.137 mW, the clk tree 0.065, the other clock trees 0.015, the clock gates 0.096 and the rest 0.044. Most flops see few clock edges: the counter domain's synchronizers are clocked only around the changes of their lines, and registers load only when they change.
 
 ### Limits not met and open items
 
@@ -221,9 +226,9 @@ These stand on the sign-off's pending list, with their reasons and what was trie
 
 | Item | Figure | Limit or aim | State |
 |---|---|---|---|
-| Resolution at the hot corners | 0.765 °C rms at slow_hot, 0.675 at fast_hot (model) | 0.6 °C rms | missed: the thermopiles' and readout's noise alone give 0.52 °C at 125 °C, and the low Kvco at slow_hot adds the count's quantization; needs about 1.7 times the Kvco and less readout noise |
+| Resolution at the hot corners, stretch | 0.538 °C rms at slow_hot, 0.519 at fast_hot (model) | 0.5 °C rms (stretch; 0.6 met) | missed: the thermopiles' and readout's noise set most of it at 125 °C |
 | Kvco | 66.0 MHz/mV at slow_hot, 101.9 at fast_hot, 107.8 at typical | 110 to 220 MHz/mV (plan) | missed at three corners: the ring's share of the second stage's current is held fixed over temperature |
-| Conversions ending with no_signal | 7 of 256 at slow_hot, 1 at slow_cold (model) | none | missed: the probes' split averages 7.7 counts (1.9 rms) at slow_hot and 12.6 (2.4 rms) at slow_cold against the 5-count threshold, 17 % below 22.5 G because the filter's harmonics flatten the count's slope |
+| Conversions ending with no_signal | 3 of 256 at slow_hot (model) | none | missed: at slow_hot the probes' split, one period each, sits near its threshold of 10 half counts against the 125 °C noise (design review, case R12) |
 | Trimmed frequency with a -3 σ input offset at slow_cold | 147.9 MHz at code 63 | 220 to 280 MHz | missed: needs about code 70. The DAC's LSB follows the bias current, which falls at the cold corners while the pair's gm does not, so the range in millivolts is short there, and the centre moves with process |
 | Trimmed frequency with a +3 σ input offset at fast_cold | 316.1 MHz at code 0 | 220 to 280 MHz | missed: needs about two codes below 0, same cause |
 | Phase delay margin before drawing | 3.959 deg at slow_hot, 60 deg | 3.5 deg | not kept; the limit of 4 deg is met |
@@ -231,31 +236,30 @@ These stand on the sign-off's pending list, with their reasons and what was trie
 | Calibration current with resistor and transistor corners crossed | 54.8 to 109.5 nA | 80 nA ± 15 % | outside, at crossings outside the locked corners; the residual at 35 deg still reads 0.098 and 0.029 deg at both -40 °C extremes |
 | clk_cco duty cycle at the trimmed code | 0.38 at fast_hot, 0.64 at slow_cold | 40 to 60 % | outside; the TRIM divider's pulse widths meet at duty cycles of 0.36 and 0.64 in the flow |
 | Trim after a step that stops the ring | readings up to 11.7 MHz high at ss, -40 °C; 7.5 MHz low at code 48 in the trim-hold sweep | within 250 ± 30 MHz | within the limit, but the search can keep a code one off |
-| 4-period conversions | 0.54 to 1.35 deg at 35 deg, 2.70 deg at 60 deg | 3 deg | met; the count's quantization sets the error, 0.60 deg rms a 4-period conversion in the model, noiseless (the model binary of commit aba2a34 run on its own at typical's parameters, 200 conversions) |
 | freq_count at 1.2 and 1.34 GHz | 255 on the routed netlist's functional models | | no SDF timing simulation; OpenSTA's pulse width and period checks stand in |
 | Drift from -40 to 125 °C after one calibration at 25 °C | 0.449 deg on a typical die (sweep `make drift`) | 0.5 deg (stretch) | outside the sign-off's budget; the slow and fast dies not run |
-| CI on the standard 2-core machine | 15,041 s of CPU for the CI run of commit 845d0ae (41 minutes on 8 cores): at least 125 minutes on 2 cores | 120 minutes | does not fit with room |
+| CI on the standard 2-core machine | 20,832 s of CPU for the CI run of commit 8260032 (54 minutes on 8 cores): at least 174 minutes on 2 cores | 120 minutes | does not fit |
 
 ## Plots
 
 ![Phase delay and residual](plots/phase.png)
 
-*Phase delay before calibration and residual after it, at every corner with the filter at 35 and 60 degrees. Signoff run of commit 845d0ae, extracted core with the schematic trim DAC and calibration source.*
+*Phase delay before calibration and residual after it, at every corner with the filter at 35 and 60 degrees. Signoff run of commit 8260032, extracted core with the schematic trim DAC and calibration source.*
 
 ![Input noise sources](plots/noise.png)
 
-*Largest input noise sources at the worst corner, 125 °C, with their flicker parts, as the noise bench lists them. Signoff run of commit 845d0ae, extracted core with the schematic trim DAC, a .noise estimate.*
+*Largest input noise sources at the worst corner, 125 °C, with their flicker parts, as the noise bench lists them. Signoff run of commit 8260032, extracted core with the schematic trim DAC, a .noise estimate.*
 
 ![Trim search](plots/trim.png)
 
-*Codes measured by the trim search at each corner, and the code kept. Signoff run of commit 845d0ae, extracted core with the schematic trim DAC and calibration source.*
+*Codes measured by the trim search at each corner, and the code kept. Signoff run of commit 8260032, extracted core with the schematic trim DAC and calibration source.*
 
 ![Headroom](plots/headroom.png)
 
-*Drain-source voltage above saturation of the gm stage's pair, tail, second stage and cascode, over whole drive periods of the running ring. Signoff run of commit 845d0ae, extracted core.*
+*Drain-source voltage above saturation of the gm stage's pair, tail, second stage and cascode, over whole drive periods of the running ring. Signoff run of commit 8260032, extracted core.*
 
 ![Conversion histogram](plots/histogram.png)
 
-*The model's 256 conversions of N = 1024 at 1 kSa/s at its worst corner, slow_hot, with the thermopiles' and the readout's noise; the 7 that ended with no_signal give no result. Signoff run of commit 845d0ae, the model with the logic, its parameters from the extracted core.*
+*The model's 256 conversions of N = 1024 at 1 kSa/s at its worst corner, slow_hot, with the thermopiles' and the readout's noise; the 3 that ended with no_signal give no result. Signoff run of commit 8260032, the model with the logic, its parameters from the extracted core.*
 
 Each plot is made by `make plots RUN=<run folder> COMMIT=<commit>` and names its run and commit in its footer and in its PNG text. With `SKIP=histogram` the script leaves out the model's histogram for a run that has no model bench. A run that lacks a row or holds a line that the script cannot read makes it fail, and no plot is drawn from it.

@@ -92,17 +92,16 @@ the calibration and the conversion (theta - theta_cal + 22.5), or `pair i failed
 
 ## Speed
 
-`make -C model speed` runs one corner of the model bench: the calibration and 256 conversions of N = 1024 (225 ms simulated) at f0 = 250 MHz, Kvco = 150 MHz/mV, tau = 9.5 ns, 24 nV/rtHz, 47.5 degrees. On one core of the shared 8-core AMD EPYC machine, three runs took 39.2, 47.6 and 48.2 s of wall time, the same in CPU time, and two runs while other jobs loaded every core took 61.3 and 61.9 s; five corners take 3 to 5 minutes. Icarus runs the same bench about 100 times slower (31 s for the calibration and one conversion, against 0.3 s). That run reads:
+`make -C model speed` runs one corner of the model bench: the calibration and 256 conversions of N = 1024 (225 ms simulated) at f0 = 250 MHz, Kvco = 150 MHz/mV, tau = 9.5 ns, 24 nV/rtHz, 47.5 degrees. On one core of the 8-core machine, with the logic of commit 8260032 and nothing else running, it took 90.4 s of wall time, the same in CPU time: the three-level counter's gated clocks (the count window, the synchronizers' window, the falling-edge stage) add events beside the ring's edges, and the same bench with the square count of commit cb34fae took 39 to 48 s. Five corners take about 8 minutes of CPU, the 300 pairs at two phases a few seconds each. Icarus runs the same bench about 100 times slower. That run reads:
 
 | Figure | Value |
 |---|---|
-| calibration | 26.512 deg (the lag and the square wave's harmonics: 26.508 for an ideal decimation) |
-| mean of 256 conversions | 48.392 deg, for a filter at 47.5 deg |
-| the filter's harmonics in that mean | +0.881 deg (`measure.etf.ideal_reading(47.5)` = 48.381) |
-| the lag at the harmonics, left by calibration | -0.008 deg (an ideal decimation of the model reads 48.373) |
-| rms of the 256 conversions | 0.092 deg (the architecture's budget gives 0.084 at 24 nV/rtHz and G = 0.93: 0.080 noise, 0.028 quantization) |
+| calibration | 26.480 deg |
+| mean of 256 conversions | 47.977 deg, for a filter at 47.5 deg |
+| the filter's harmonics in the three-level count | +0.461 deg (`measure.etf.ideal_reading(47.5, hold=LOGIC_HOLD_DEG)` = 47.961) |
+| rms of the 256 conversions | 0.082 deg |
 
-Verilator's `--timing` scheduler costs about 145 ns an event before any logic (a bare 75 MHz clock and a 250 MHz toggle run at 10.7 ms/s on the same machine, 21 s for 225 ms), and the run has about 650,000 events a simulated millisecond, nearly 80 % of them clk_cco edges. Two changes took the run from about 100 s, measured under load, to its present time: the bench waits on `done` alone, with a once-a-period watchdog, where a `wait` in a `fork ... join_any` with a time-out was resumed by the scheduler at every event (17 %), and the model's runtime and code are compiled at -O3 in place of Verilator's default -Os (21 %). The model's arithmetic is about a third of what is left. Profile-guided compilation gained 5 % and is not used.
+Verilator's `--timing` scheduler costs about 145 ns an event before any logic (a bare 75 MHz clock and a 250 MHz toggle run at 10.7 ms/s on the same machine, 21 s for 225 ms), and the clk_cco edges and the counter domain's gated clocks make most of the events. The bench waits on `done` alone, with a once-a-period watchdog, where a `wait` in a `fork ... join_any` with a time-out was resumed by the scheduler at every event, and the model's runtime and code are compiled at -O3 in place of Verilator's default -Os.
 
 ## What the model leaves out
 

@@ -169,7 +169,7 @@ Most of the flops see few clock edges. At clk_cco, during a conversion, only the
 `bash flow/run.sh [BUILD]` takes the logic through the stock OpenROAD flow in `$FLOW_HOME`, platform ihp-sg13g2, to a routed layout. Everything it writes goes under `BUILD` (default `build/flow`).
 
 1. `make -C rtl synth`: the project's own synthesis, whose clock gates are `sg13g2_lgcp_1` cells (the platform keeps that cell out of its own synthesis). The flow takes the netlist as `SYNTH_NETLIST_FILES`.
-2. The stock flow with `flow/config.mk` and `flow/constraint.sdc`, floorplan to final report: CORNERS = slow fast (1.08 V 125 C and 1.32 V -40 C Liberty), hold repaired with a 50 ps margin, clock-tree clusters of 8 sinks and a 100 um buffer distance (Liberty's fanout limit of 8) and no insertion delay (each clock gate's clock pin arrives with the flops on the same clock net, which the counter's chained pair gates need), tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a global-routing layer adjustment of 0.3, fillers without decaps, two threads. Before the pins are placed and again after global placement, `flow/cal_switches.tcl` builds cal_p, cal_n and cal_dump as three copies of one register (sg13g2_dfrbpq_2), port buffer (sg13g2_buf_2, kept from the repair) and port, side by side one register width (13.44 um) apart on the bottom edge, so the two switch drives have the same wires and loads (design review case R10; failure note "cal_p to cal_n skew 19.8 ps at the slow corner"). After the tree is built, `flow/post_cts.tcl` reads the constraints again with propagated clocks and repairs timing; timing is repaired again after global routing, with the whole constraints.
+2. The stock flow with `flow/config.mk` and `flow/constraint.sdc`, floorplan to final report: CORNERS = slow fast (1.08 V 125 C and 1.32 V -40 C Liberty), hold repaired with a 50 ps margin, clock trees of sg13g2_buf_1 and buf_2 with no dummy loads, built only on clock nets of more than 8 sinks and on the TRIM clocks (`flow/pre_cts.tcl`; a smaller net is driven by its port or clock gate), clusters of 8 sinks and a 100 um buffer distance (Liberty's fanout limit of 8) and no insertion delay (each clock gate's clock pin arrives with the flops on the same clock net, which the counter's chained pair gates need), tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a global-routing layer adjustment of 0.3, fillers without decaps, two threads. Before the pins are placed and again after global placement, `flow/cal_switches.tcl` builds cal_p, cal_n and cal_dump as three copies of one register (sg13g2_dfrbpq_2), port buffer (sg13g2_buf_2, kept from the repair) and port, side by side one register width (13.44 um) apart on the bottom edge, so the two switch drives have the same wires and loads (design review case R10; failure note "cal_p to cal_n skew 19.8 ps at the slow corner"). After the tree is built, `flow/post_cts.tcl` reads the constraints again with propagated clocks and repairs timing; timing is repaired again after global routing, with the whole constraints.
 3. `flow/report.tcl`: the final database with its extracted parasitics, one Liberty corner a session (slow, then fast), the constraints with propagated clocks and the 5% derate. It writes `yp_timing_slow.rpt` and `yp_timing_fast.rpt` beside the flow's own reports: worst setup and hold slack over every check, check_setup, the cal_p/cal_n skew and the TRIM divider's pulse width and period checks.
 
 `benches/flow.sh` runs it and prints the figures below as the command bench `flow` (`signoff sim signoff/yamber_phase.toml flow`); a missing report or a line it cannot parse stops it with a non-zero exit.
@@ -189,39 +189,42 @@ Every crossing is listed; a path between the domains that is not listed is timed
 
 | Crossing | Constraint | Why |
 |---|---|---|
-| F_DEM and reference into the counter's synchronizers, reference into the TRIM synchronizer, the two toggles into clk | max delay 1.8 ns, data path only; no hold check | single-bit two-flop synchronizers; the bound keeps the F_DEM and reference edges within one count of each other |
+| the count window (both edges) and the direction into the counter's synchronizers, reference into the TRIM synchronizer, the two toggles into clk | max delay 1.8 ns, data path only; no hold check | single-bit two-flop synchronizers; the bound keeps the window's and the direction's edges within one count of each other |
 | sample and TRIM result buses into clk | max delay 13.333 ns, data path only; no hold check | read only after their toggle has crossed, at least two clk periods after they were launched with it; the bound is what keeps that margin |
 | cco_run, trim_run and the clk reset into the ring domains' clock gates and resets | max delay 13.333 ns, data path only; no hold check | each domain is held in reset whenever its enable changes and releases through its own reset synchronizer |
+| sync_window into the counter domain's synchronizer clock gate | max delay 13.333 ns, data path only; no hold check | it opens one clk period ahead of each line change and closes three after, while every gated flop holds its input |
+| the counter domain's reset release into the window's falling-edge synchronizer | no recovery or removal check | those two flops sample an unsynchronized line anyway, and the domain's first sample follows the release by many ring cycles |
 | TRIM reset release into the divided clocks | no removal check | the divider flops are in the same reset, so the divided clocks stand still until one TRIM period after the release; recovery stays timed |
 
 ### Figures
 
-From `signoff sim signoff/yamber_phase.toml flow` on commit 6f71baa (chained counter pair gates, tree without insertion delay, repair after global routing, the switch drives built side by side), as printed by `benches/flow.sh`:
+From the flow bench in the CI run of commit 8260032 (`signoff run signoff/yamber_phase.toml`), as printed by `benches/flow.sh`:
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Printed |
 |---|---|---|---|
-| setup slack, all checks | 0.091 ns | 0.477 ns | `setup_slack_ns = 0.091` |
-| hold slack, all checks | 0.178 ns | 0.046 ns | `hold_slack_ns = 0.0461` |
+| setup slack, all checks | 0.096 ns | 0.479 ns | `setup_slack_ns = 0.0963` |
+| hold slack, all checks | 0.165 ns | 0.039 ns | `hold_slack_ns = 0.0386` |
+| setup slack with clk_cco's duty cycle at 0.36 and 0.64 | 0.096 ns | 0.376 ns | `counter_duty_setup_slack_ns = 0.0963` |
 | routing violations | | | `route_violations = 0` |
-| cal_p to cal_n skew | 0.5 ps | 1.3 ps | `cal_switch_skew_ps = 1.3` |
-| TRIM divider pulse width / period slack, 1.2 GHz | 0.066 ns | 0.219 ns | `trim_pulse_slack_1200mhz_ns = 0.0658` |
-| TRIM divider pulse width / period slack, 1.34 GHz | 0.034 ns | 0.187 ns | `trim_pulse_slack_1340mhz_ns = 0.0344` |
+| cal_p to cal_n skew | 0.5 ps | 1.1 ps | `cal_switch_skew_ps = 1.1` |
+| TRIM divider pulse width / period slack, 1.2 GHz | 0.045 ns | 0.207 ns | `trim_pulse_slack_1200mhz_ns = 0.0449` |
+| TRIM divider pulse width / period slack, 1.34 GHz | 0.014 ns | 0.175 ns | `trim_pulse_slack_1340mhz_ns = 0.0135` |
 | freq_count of the routed netlist, 1.2 GHz | | | `trim_count_1200mhz = 255` |
 | freq_count of the routed netlist, 1.34 GHz | | | `trim_count_1340mhz = 255` |
 
-The run before it, on commit 3cecb45 with the switch drives where the placer put them (sg13g2_dfrbpq_1 and sg13g2_buf_1), read the same but for 0.063 ns setup at the slow corner, 19.8 ps skew at the slow corner and 5.8 at the fast, and 0.064 and 0.033 ns TRIM slack. The one before that, on commit 9cf651f with the pairs' gates on the domain's clock and the tree's default insertion delay, read -0.0685 ns setup at the slow corner at one pair gate (failure note "Counter clock gate 69 ps short at the slow corner"), 0.0465 ns hold, 10.7 ps skew and 0.0676 and 0.0363 ns TRIM slack. The flow's own multi-corner final report (`6_report.json`, both corners in one session) now reads 0.063 ns setup and -0.186 ns hold (-0.270 and -0.035 ns before); in one session a divided clock's latency mixes the corners, so the figures above come from one corner a session.
+The flow's own multi-corner final report (`6_report.json`, both corners in one session) reads 0.060 ns setup and -0.195 ns hold; in one session a divided clock's latency mixes the corners, so the figures above come from one corner a session.
 
-The skew is the larger difference between the arrivals of cal_p and cal_n at the ports, cal_p rising against cal_n falling and cal_p falling against cal_n rising, late against late and early against early (`flow/report.tcl`). At about 0.1 degree for 40 ps, 1.3 ps is about 0.003 degree. The two paths are copies of one another, so what is left is each cell pair's own rise/fall difference into the port's 10 fF, which dfrbpq_2 with buf_2 keeps within about 1 ps at both corners (failure note "cal_p to cal_n skew 19.8 ps at the slow corner").
+The skew is the larger difference between the arrivals of cal_p and cal_n at the ports, cal_p rising against cal_n falling and cal_p falling against cal_n rising, late against late and early against early (`flow/report.tcl`). At about 0.1 degree for 40 ps, 1.1 ps is about 0.003 degree. The two paths are copies of one another, so what is left is each cell pair's own rise/fall difference into the port's 10 fF, which dfrbpq_2 with buf_2 keeps within about 1 ps at both corners (failure note "cal_p to cal_n skew 19.8 ps at the slow corner").
 
-The TRIM checks redefine clk_cco and the TRIM clock at 1.2 and 1.34 GHz with a high time of 0.36 and of 0.64 of the period (the ring's duty cycle reads 0.38 to 0.64 on the extracted core) and read every pulse width and period check on the TRIM clock gate, the two divider flops and the TRIM reset synchronizer; the worst is the first divider flop's low time at duty 0.64. The count itself is a run of the routed netlist (`6_final.v`) on the cells' functional models with 100 ps register delays (`tb/yamber_phase_trim_gate_tb.sv`), at 250, 600 and 1100 MHz as well while the bench was written: 53, 128 and 235. It is not timed: Icarus cannot read the cells' specify blocks, so the flow's SDF cannot be annotated, and OpenSTA's pulse width and period checks stand in for the timing.
+The TRIM checks redefine clk_cco and the TRIM clock at 1.2 and 1.34 GHz with a high time of 0.36 and of 0.64 of the period (the ring's duty cycle reads 0.38 to 0.64 on the extracted core) and read every pulse width and period check on the TRIM clock gate, the two divider flops and the TRIM reset synchronizer; the worst is the first divider flop's low time at duty 0.64. The duty-cycle check reads the constraints again with clk_cco at 1.8 ns and a high time of 0.36 and of 0.64 of it, so the counter domain's one path from a falling-edge flop to a rising-edge flop gets the ring's shorter half. The count itself is a run of the routed netlist (`6_final.v`) on the cells' functional models with 100 ps register delays (`tb/yamber_phase_trim_gate_tb.sv`). It is not timed: Icarus cannot read the cells' specify blocks, so the flow's SDF cannot be annotated, and OpenSTA's pulse width and period checks stand in for the timing.
 
 | Figure | Value |
 |---|---|
-| cells after routing (run on commit 3cecb45) | 1957 (243 flip-flops, 23 clock gates, 109 clock buffers, 21 clock inverters, 183 repair buffers), fillers aside |
-| cell area after routing | 30731 um^2 in a core of 64916 um^2 (die 85191 um^2) |
-| wall time of the stock flow, floorplan to final report, two threads | 319 s on commit 3cecb45 (the synthesis takes 2 s, each corner's report 2 s); 334 s for the whole script in the `signoff sim` run on commit 6f71baa (`flow_seconds`) |
+| cells after routing | 2384, fillers aside: 280 flip-flops, 40 clock gates, 73 clock buffers |
+| cell area after routing | 35150 um^2 in a core of 80695 um^2 (die 102634 um^2) |
+| wall time of the flow script, two threads | 580 s in the CI run of commit 8260032 (`flow_seconds`; the stock flow 568 s) |
 
-Not run: the flow's `make lvs` (fails as installed), its DRC, a timed simulation with SDF, and the power of the routed netlist.
+Not run: the flow's `make lvs` (fails as installed), its DRC, and a timed simulation with SDF.
 
 ## Testbenches
 
@@ -245,9 +248,9 @@ The logic bench's front end is the real-number readout model (model/README.md): 
 | noise, 2.4 degrees rms a period | 22.6 nV/rtHz: white noise of density S, demodulated by a +-1 square over a period T, gives Kvco^2 S T/2 counts^2, so sqrt(S) = 2.4 A (2/pi) (pi/180) sqrt(2T) whatever the gain |
 | stopped ring, TRIM at 0 Hz to 1.2 GHz | Kvco = 0 and f0 at the wanted frequency; a ring at or below 1 MHz stops |
 
-The expected reading of a case is what an ideal decimation reads from the model's input: the falling zero of the count difference from the heater's odd harmonics through the three sections and the lag, less 90 degrees, as the filter model's ideal reading does without the lag. The filter's harmonics move it from the phase plus the delay by 0.09 degrees at 20 degrees, 0.79 at 45 and 1.49 at 80, and the calibration source's square wave reads 25.00 degrees for 22.5 plus 2.5. A calibrated case expects its raw reading less the calibration's, plus 22.5. A case passes within 0.3 degrees plus three times the architecture's quantization figure, 0.82/(G sqrt(N)) a conversion, and the seeded noise cases add 2.4 degrees rms a period, the architecture's input noise at 125 C. The bench also recomputes every completed conversion from the design's own per-period data and checks the result to two LSBs. At every clock it checks that `cal_dump` is the only switch on outside CAL_MODE, in TRIM and in reset, and off in CAL_MODE, and it checks `code` and `code_n` against six trim codes.
+The expected reading of a case is what an ideal decimation reads from the model's input: the falling zero of the count difference from the heater's odd harmonics through the three sections and the lag, each weighed by the three-level count's cos(28.125 n degrees)/n, less 90 degrees, as the filter model's ideal reading with the logic's hold does without the lag. The filter's harmonics move it from the phase plus the delay by 0.09 degrees at 20 degrees, 0.44 at 45 and 0.13 at 80, and the calibration source's square wave reads 25.00 degrees for 22.5 plus 2.5. A calibrated case expects its raw reading less the calibration's, plus 22.5. A case passes within 0.3 degrees plus three times the count's quantization, 0.33/(G sqrt(N)) a conversion (four window edges a period, each to half a ring cycle, 0.29 count rms, over the three-level count's slope of G cos(28.125 degrees)), and the seeded noise cases add 2.4 degrees rms a period, the architecture's input noise at 125 C, which the three-level count reads as 0.94 of that. Two cases hold the ring at 250 and at 55 MHz with no signal after the probes, force the next period's code through every pair of codes that the loop allows (a fall of 3 at most), and check that every period's increment is 0 within one half count. The bench also recomputes every completed conversion from the design's own per-period data and checks the result to two LSBs. At every clock it checks that `cal_dump` is the only switch on outside CAL_MODE, in TRIM and in reset, and off in CAL_MODE, and it checks `code` and `code_n` against six trim codes.
 
-The bench currently prints `71 passed, 0 failed` and lists no miss (about 28 s in Icarus). "gain 0.75 45 deg N 16", a miss with the former sine front end, reads 46.41 degrees against 45.79 +- 1.46 with the model (failure note "Idle pattern in a noiseless conversion"). The power bench's 16-period conversion at 45 degrees reads 48.81 degrees against the model's 48.29, and `make -C rtl power` printed 0.405 mW with the counter of that time, 0.3945 mW once the pairs' gates were chained.
+The bench prints `73 passed, 0 failed` and lists no miss (in the CI run of commit 8260032). "gain 0.75 45 deg N 16", a miss with the former sine front end (failure note "Idle pattern in a noiseless conversion"), reads 45.16 degrees against 45.44 +- 0.77. The power bench's 16-period conversion at 45 degrees reads 47.93 degrees on the routed netlist against the model's 47.94.
 
 ## Co-simulation in ngspice
 
