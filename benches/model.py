@@ -9,8 +9,8 @@ The model, run with the logic, then reads the same filter for its own phase dela
 converts 256 times at 1 kSa/s for the resolution, taken over the conversions that give a
 result; those that end with a flag are counted. It then runs 300 noiseless pairs of a
 4-period calibration and a 4-period conversion at 35 and at 60 degrees, each pair from its
-own starting point, for the largest error of a 4-period conversion. The three periods of the transistors
-are the delay the model is held to.
+own starting point, for the largest error of a 4-period conversion. The three periods of
+the transistors are the delay the model is held to.
 """
 
 import math

@@ -385,7 +385,7 @@ module yamber_phase_ctrl (
   assign mode_changed = !idle && (cal_mode != cal_latched || trim_mode != trim_latched);
 
   // each period's sample closes the previous code's interval in the gap at clock
-  // 13 + 2k' and is read ten clocks after the gap opens, after its hand-over
+  // 13 + 2k' and is read twelve clocks after the gap opens, after its hand-over
   assign sample_tick = SAMPLE_FIRST + {2'b00, previous_code, 1'b0};
 
   assign fresh       = sample_toggle_sync != sample_seen;
