@@ -578,8 +578,8 @@ Found after the landing of commit cb34fae:
      - serious
      - 4-period pairs from other starting points: model, 200 pairs, up to 5.56 degrees off at
        slow_hot, 4.15 at typical and 60 degrees.
-     - Three-level count, half-cycle window edges, sample in the gap: at most 1.95 degrees
-       over 300 pairs.
+     - Three-level count, half-cycle window edges, sample in the gap: at most 2.27 degrees
+       over 300 pairs (CI run of commit 8260032).
      - Model bench, conversion_pairs_35 and _60; make conversion-starts on transistors.
    * - R21
      - moderate

@@ -16,6 +16,6 @@ At four periods it rests on a few whole counts. Three parts of the count each lo
 
 A three-level count, as the architecture plans: the count holds for 5 clocks on either side of each F_DEM edge, so each period has four window edges of half the weight of a reversal, and the third harmonic's weight falls to a tenth. Each window edge is resolved to half a ring cycle by a falling-edge synchronizer and a 4-bit half count, and the decimation works in half counts. The sample moved from the drive edge into the hold before the up span, where the count stands still, so its instant no longer enters the count; that hold is stretched or shortened to the next code's, so every interval between samples holds exactly one code's pattern, and each period's code comes from the running count one period earlier.
 
-The model with the new logic, 300 pairs a corner and phase, seed 3: largest error 1.25 degrees at typical and 35 degrees, 1.30 at slow_cold, 1.95 at slow_hot, 0.93 at fast_cold, 1.86 at fast_hot and 1.64 at typical and 60 degrees; over 500 pairs with two other seeds at most 2.50 at slow_hot. On the transistors with the logic through d_cosim, at typical, the conversion bench's pair read 0.22 degrees off at 35 degrees and 0.32 at 60 degrees (signoff sim of the conversion bench at typical on the change), where it had read 0.54 and 2.70. The model bench now runs 300 noiseless pairs at 35 and 60 degrees at every corner (rows conversion_pairs_35, at every corner, and conversion_pairs_60, at typical).
+The model with the new logic, 300 pairs a corner and phase, seed 3: largest error 1.25 degrees at typical and 35 degrees, 1.30 at slow_cold, 1.95 at slow_hot, 0.93 at fast_cold, 1.86 at fast_hot and 1.64 at typical and 60 degrees; over 500 pairs with two other seeds at most 2.50 at slow_hot, and over 10,000 pairs (ten seeds) at most 2.30 at slow_hot and 35 degrees and 1.88 at typical and 60 degrees. The model bench now runs 300 noiseless pairs at 35 and 60 degrees at every corner (rows conversion_pairs_35, at every corner, and conversion_pairs_60, at typical); in the CI run of commit 8260032 they read at most 2.27 degrees (slow_hot) and 1.48 (typical, 60 degrees), with no pair flagged. On the transistors with the logic through d_cosim the conversion bench's one pair a corner read 0.22 to 1.03 degrees off at 35 degrees and 0.32 at 60 degrees in that run, where it had read 0.54 to 1.35 and 2.70, and six starting points a corner read 0.20 to 0.70 degrees at typical and 60 degrees and 0.07 to 0.35 at slow_hot and 35 degrees (sweep make conversion-starts, "Sweeps outside the sign-off").
 
 Tried first, in the Python model: half-cycle resolution on the plain square count alone (slow_hot 2.14 degrees over 100 pairs, typical at 60 degrees 2.40, the harmonics' 1.27 left in), and the three-level count with the sample at clock 6 in the down span and whole-cycle window edges (slow_hot 2.15; 1.33 with the sample resolved to half a cycle as well).
