@@ -153,11 +153,11 @@ That CI run (`.ci/run` in a fresh clone with an empty home, from install through
 | analog/ | SPICE subcircuits: gm_stage, cco, level_shifter, core, trim_dac, cal_source |
 | layout/ | Magic Tcl script of the core, the finger-merging generator of its simulated netlist, and the layout plot |
 | rtl/, tb/, syn/ | conversion control logic, its bench (on the real-number model) and reset test, synthesis and power estimate |
-| flow/ | the logic through the kit's stock OpenROAD flow: configuration, constraints and reports (benches/flow.sh runs it) |
+| flow/ | the logic through the kit's stock OpenROAD flow: configuration, constraints, clock-tree choice and reports (benches/flow.sh and benches/power.py run it) |
 | model/ | real-number model of the readout and the model bench with the logic, built by Verilator (`make model`) |
 | benches/ | ngspice decks and command benches of the sign-off configuration; benches/blocks/ has block benches |
-| sweeps/ | configurations of sweeps outside the sign-off (`make trim-hold`), recorded in doc/sweeps.md |
-| measure/ | measurement code: edge times, demodulated phase, trim search, settling, step response, the model's output |
+| sweeps/ | configurations of sweeps outside the sign-off (`make trim-hold`, `make drift`, `make conversion-starts`), recorded in doc/sweeps.md |
+| measure/ | measurement code: edge times, demodulated phase, trim search, settling, step response, the model's output, the routed logic's power report |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs written here |
 | signoff/ | configurations of the readout and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet and its plots (doc/plots.py), design review table and failure notes |
