@@ -308,14 +308,16 @@ module yamber_phase_ctrl (
     .clk     (sample_sync_clk),
     .reset_n (reset_n),
     .d       (sample_toggle),
-    .q       (sample_toggle_sync)
+    .q       (sample_toggle_sync),
+    .settled ()
   );
 
   yamber_phase_sync trim_toggle_stage (
     .clk     (trim_sync_clk),
     .reset_n (reset_n),
     .d       (trim_toggle),
-    .q       (trim_toggle_sync)
+    .q       (trim_toggle_sync),
+    .settled ()
   );
 
   // TRIM frequency, zero when no window was handed over

@@ -42,7 +42,8 @@ module yamber_phase_trim_counter (
     .clk     (quarter),
     .reset_n (local_reset_n),
     .d       (reference),
-    .q       (reference_sync)
+    .q       (reference_sync),
+    .settled ()
   );
 
   always_ff @(posedge quarter or negedge local_reset_n)
